@@ -49,10 +49,11 @@ vp1b  phi1b  0 pwl(0 0 {t1} 0 {t1+tedge} {vddv})
 vp2   phi2   0 pwl(0 0 {t1+tedge+tno} 0 {t1+2*tedge+tno} {vddv})
 vp2b  phi2b  0 pwl(0 {vddv} {t1+tedge+tno} {vddv} {t1+2*tedge+tno} 0)
 
-* transmission gate of kit devices
+* transmission gate of kit devices; L = 0.5 um: at 125 C a 0.15 um switch
+* leaks the virtual-ground charge away (3.7 % gain error at ff 125 C)
 .subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 .ends tg
 
 * ---------------- DUT and its SC network ----------------
@@ -94,43 +95,61 @@ cla outp 0 {cload}
 clb outn 0 {cload}
 
 * ---------------- probes ----------------
-* differential output and input, as nodes the meas lines can read
+.save v(outp) v(outn) v(vina) v(vinb) v(vdd) i(vdd) v(vcmfb) v(gp) v(gn)
+* timing handed to the control section (one place for each figure)
+.csparam tstep={tstep} tend={tend} tsetup={t1}
 .control
 * set points: tcl/bench.tcl rewrites these two lines per corner
-compose temps_c values 27 -40 125
-compose vdds_v values 1.5 1.35 1.65
+compose temps_c values 27
+compose vdds_v values 1.5
 let npt = length(temps_c)
 let k = 0
 while k < npt
-  let t_now = temps_c[$&k]
-  let v_now = vdds_v[$&k]
-  option temp = $&t_now
-  alterparam vddv = $&v_now
+  * set points live in the const plot; each tran opens a new plot
+  setplot const
+  * a one-value compose makes a scalar, which cannot be indexed
+  if npt = 1
+    let t_now = temps_c
+    let v_now = vdds_v
+  else
+    let t_now = temps_c[k]
+    let v_now = vdds_v[k]
+  end
+  set tnow = "$&t_now"
+  set vnow = "$&v_now"
+  alterparam vddv = $vnow
   reset
-  tran 2n 4.3u
+  * after reset: reset puts the temperature back to the deck's
+  option temp = $tnow
+  tran 2n $&tend
   let vod = v(outp) - v(outn)
   let vid = v(vina) - v(vinb)
-  echo "point temp_c = $&t_now vdd_v = $&v_now"
+  echo "point temp_c = $tnow vdd_v = $vnow"
+  * the supply really applied, read back for the driver
+  meas tran vdd_applied_v find v(vdd) at=$&tsetup
   * supply current: mean over the whole cycle, reference current included
-  meas tran ivdd_avg avg i(vdd) from=0.1u to=4.3u
+  meas tran ivdd_avg avg i(vdd) from=0.1u to=$&tend
   let supply_current_ua = -ivdd_avg * 1e6
   * gain: output change over input change across the CDS step
-  meas tran vod0 find vod at=1.29u
-  meas tran vod1 find vod at=4.29u
-  meas tran vid0 find vid at=1.29u
-  meas tran vid1 find vid at=4.29u
+  let t_before = tstep - 10n
+  let t_after = tend - 10n
+  meas tran vod0 find vod at=$&t_before
+  meas tran vod1 find vod at=$&t_after
+  meas tran vid0 find vid at=$&t_before
+  meas tran vid1 find vid at=$&t_after
   let gain = abs((vod1 - vod0) / (vid1 - vid0))
   let gain_error_pct = abs(gain / 4 - 1) * 100
   * settling: last time vod leaves a 0.1 % band around its final value
   let band = abs(vod1 - vod0) * 1e-3
   let err = abs(vod - vod1)
   meas tran t_last when err = $&band cross=last
-  let settle_0p1pct_ns = (t_last - 1.3u) * 1e9
+  let settle_0p1pct_ns = (t_last - tstep) * 1e9
   echo "supply_current_ua = $&supply_current_ua"
   echo "gain = $&gain"
   echo "gain_error_pct = $&gain_error_pct"
   echo "settle_0p1pct_ns = $&settle_0p1pct_ns"
   echo "end point"
+  setplot const
   let k = k + 1
 end
 quit

@@ -2,7 +2,7 @@
 * (Castello & Gray, shared/refs/000_*.txt section 3.1), fixed-bias cascodes.
 *
 * Pins
-*   inp inn    differential input (optimum input CM about VDD-0.45 V, 3.1.1)
+*   inp inn    differential input (input CM about VDD - 50 mV: see README)
 *   outp outn  differential output; outp follows inp
 *   vcmfb      gate of the common-mode feedback sinks (driven by the SC CMFB)
 *   ibias      reference current INTO this pin (0.25 uA); also the CMFB
@@ -10,7 +10,7 @@
 *   vdd vss    supply
 *
 * Current plan at Iref = 0.25 uA (tt 27 C 1.5 V): paths 2 x 1.05 uA, level
-* shifters 2 x 0.38 uA, outputs 2 x (1.05 + 0.13) uA, bias 4 x 0.25 uA: 6.4 uA.
+* shifters 2 x 0.38 uA, outputs 2 x (1.05 + 0.25) uA, bias 4 x 0.25 uA: 6.7 uA.
 .subckt ota inp inn outp outn vcmfb ibias vdd vss
 
 * ---- bias: reference diode, pfet bias, cascode biases ----
@@ -47,16 +47,16 @@ XMNB  ndb   ndb   vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=2
 
 * ---- output outp: sources path A from the top, sinks path B at the bottom ----
 XMPOP xp    pda   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=1
-XMPFP xp    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=1 L=4
+XMPFP xp    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=4
 XMPCP outp  vbpc  xp   vdd  sky130_fd_pr__pfet_01v8_lvt W=16 L=1.5
 XMNCP outp  vbnc  yp   vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
 XMNOP yp    ndb   vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=2
-XMNFP yp    vcmfb vss  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=2
+XMNFP yp    vcmfb vss  vss  sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 * ---- output outn: mirror image ----
 XMPON xn    pdb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=32 L=1
-XMPFN xn    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=1 L=4
+XMPFN xn    vbp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=2 L=4
 XMPCN outn  vbpc  xn   vdd  sky130_fd_pr__pfet_01v8_lvt W=16 L=1.5
 XMNCN outn  vbnc  yn   vss  sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5
 XMNON yn    nda   vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=2
-XMNFN yn    vcmfb vss  vss  sky130_fd_pr__nfet_01v8_lvt W=1 L=2
+XMNFN yn    vcmfb vss  vss  sky130_fd_pr__nfet_01v8_lvt W=2 L=2
 .ends ota
