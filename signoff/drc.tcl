@@ -15,7 +15,10 @@ if {[llength $argv] != 1} {
 }
 set run  [file normalize [lindex $argv 0]]
 set cell ota
-set pdk  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
+    puts "nokit: PDK_ROOT unset or without sky130A"; exit 1
+}
+set pdk  $env(PDK_ROOT)
 set rc   $pdk/sky130A/libs.tech/magic/sky130A.magicrc
 set deck $pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 

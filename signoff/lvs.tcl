@@ -22,7 +22,10 @@ if {[llength $argv] != 2} {
 set run  [file normalize [lindex $argv 0]]
 set ref  [file normalize [lindex $argv 1]]
 set cell ota
-set pdk  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
+    puts "nokit: PDK_ROOT unset or without sky130A"; exit 1
+}
+set pdk  $env(PDK_ROOT)
 set rc    $pdk/sky130A/libs.tech/magic/sky130A.magicrc
 set setup $pdk/sky130A/libs.tech/netgen/sky130A_setup.tcl
 

@@ -8,6 +8,9 @@
 #   -dut      netlist holding `.subckt ota` (schematic or extracted)
 #   -run      run folder (made fresh; results in DIR/results.tcl)
 
+# sourced twice is sourced once
+if {[info commands bench::run] ne ""} return
+
 set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
 source [file join $here kit.tcl]

@@ -5,6 +5,9 @@
 #   kit::missing             list of what is missing (library use)
 #   kit::pdk                 the sky130A folder
 
+# sourced twice is sourced once
+if {[info commands kit::missing] ne ""} return
+
 namespace eval kit {
     variable tools {ngspice magic netgen klayout}
     # files the flow reads from the kit, relative to $PDK_ROOT/sky130A

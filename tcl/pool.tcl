@@ -4,6 +4,9 @@
 #                       under sh in its dir with stdout+stderr to dir/NAME.out.
 #                       Returns dict name -> exit status.
 
+# sourced twice is sourced once
+if {[info commands pool::run] ne ""} return
+
 namespace eval pool {
     variable status
     variable live 0

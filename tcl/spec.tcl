@@ -8,6 +8,9 @@
 #   spec::verdicts RECORDS     per-row verdict dicts
 #   spec::gate VERDICTS        list of CI failures (empty = pass)
 
+# sourced twice is sourced once
+if {[info commands spec::load] ne ""} return
+
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable table   ;# row -> dict
