@@ -48,7 +48,7 @@ proc kit::missing {} {
 
 # Number of parallel workers: from nproc, never from a guess.
 proc kit::cores {} {
-    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS nproc} n] || ![string is integer -strict $n] || $n < 1} {
         error "cannot read the core count (nproc): $n"
     }
     return $n

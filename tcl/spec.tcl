@@ -82,7 +82,7 @@ proc spec::_row {name body} {
             } elseif {$u eq "deg"} {
                 set ok [expr {abs($l - $b) <= 10.0}]
             } else {
-                set ok [expr {$b != 0 && $l / $b <= 2.0 && $l / $b >= 0.5}]
+                set ok [expr {$b != 0 && double($l) / $b <= 2.0 && double($l) / $b >= 0.5}]
             }
             if {!$ok} {
                 error "spec row '$name': limit $l moves more than allowed from brief $b"

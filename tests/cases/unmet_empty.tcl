@@ -1,0 +1,1 @@
+# case: an empty unmet list
