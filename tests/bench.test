@@ -15,7 +15,7 @@ test bench-2 {a bench without its set-point lines is refused} -body {
 } -returnCodes error -match glob -result {*want exactly one*}
 
 test bench-3 {the driver reads name = value lines per set point} -body {
-    set r [lindex [bench::parse [file join $ROOT tests fixtures sc_gain_tt.out]] 0]
+    set r [lindex [bench::parse [file join $ROOT tests fixtures sc_gain_tt.txt]] 0]
     list [dict get $r temp_c] [dict get $r vdd_v] \
         [expr {[dict get $r figures supply_current_ua] > 0}] \
         [dict exists $r figures gain_error_pct] [dict exists $r figures settle_0p1pct_ns]
