@@ -15,9 +15,8 @@ if {[llength $argv] != 1} {
 }
 set run  [file normalize [lindex $argv 0]]
 set cell ota
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
-    puts "nokit: PDK_ROOT unset or without sky130A"; exit 1
-}
+source [file join $here .. tcl kit.tcl]
+if {[llength [set miss [kit::missing]]]} { foreach m $miss { puts "nokit: $m" }; exit 1 }
 set pdk  $env(PDK_ROOT)
 set rc   $pdk/sky130A/libs.tech/magic/sky130A.magicrc
 set deck $pdk/sky130A/libs.tech/klayout/drc/sky130A_mr.drc

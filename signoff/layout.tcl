@@ -8,10 +8,8 @@ set here [file dirname [file normalize [info script]]]
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr "usage: tclsh layout.tcl RUN_DIR ?LAYOUT_SCRIPT?"; exit 2
 }
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
-    puts "nokit: PDK_ROOT unset or without sky130A"; exit 1
-}
-if {[auto_execok magic] eq ""} { puts "nokit: tool magic not on PATH"; exit 1 }
+source [file join $here .. tcl kit.tcl]
+if {[llength [set miss [kit::missing]]]} { foreach m $miss { puts "nokit: $m" }; exit 1 }
 set run [file normalize [lindex $argv 0]]
 set script [file normalize [expr {[llength $argv] == 2 ? [lindex $argv 1] \
                                       : [file join $here .. layout ota.tcl]}]]

@@ -8,9 +8,8 @@
 # Prints: pex = rc|c, pex_devices = N, pex_caps = N, pex_resistors = N.
 set here [file dirname [file normalize [info script]]]
 if {[llength $argv] != 2} { puts stderr "usage: tclsh pex.tcl LAYOUT_DIR RUN_DIR"; exit 2 }
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/sky130A]} {
-    puts "nokit: PDK_ROOT unset or without sky130A"; exit 1
-}
+source [file join $here .. tcl kit.tcl]
+if {[llength [set miss [kit::missing]]]} { foreach m $miss { puts "nokit: $m" }; exit 1 }
 set lay [file normalize [lindex $argv 0]]
 set run [file normalize [lindex $argv 1]]
 set rc $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
