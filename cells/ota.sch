@@ -739,10 +739,10 @@ N 2540 830 2600 830 {lab=vss}
 C {devices/lab_pin.sym} 2600 830 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {devices/ipin.sym} -400 0 0 0 {name=p_inp lab=inp}
 C {devices/ipin.sym} -400 40 0 0 {name=p_inn lab=inn}
-C {devices/ipin.sym} -400 80 0 0 {name=p_vcmfb lab=vcmfb}
-C {devices/ipin.sym} -400 120 0 0 {name=p_ibias lab=ibias}
 C {devices/opin.sym} 2900 0 0 0 {name=p_outp lab=outp}
 C {devices/opin.sym} 2900 40 0 0 {name=p_outn lab=outn}
+C {devices/ipin.sym} -400 80 0 0 {name=p_vcmfb lab=vcmfb}
+C {devices/ipin.sym} -400 120 0 0 {name=p_ibias lab=ibias}
 C {devices/iopin.sym} 2900 80 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} 2900 120 0 0 {name=p_vss lab=vss}
 T {ota: fully differential class-A/B OTA, cross-coupled input stage (from cells/ota.spice)} -400 -260 0 0 0.6 0.6 {}

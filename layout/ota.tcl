@@ -2,7 +2,7 @@
 #
 # Run (writes nothing outside the run folder):
 #   cd $RUN_DIR && RUN_DIR=$RUN_DIR magic -dnull -noconsole -rcfile $RC \
-#       /work/main/layout/ota.tcl </dev/null
+#       layout/ota.tcl </dev/null   (or: tclsh signoff/layout.tcl RUN_DIR)
 # Output: $RUN_DIR/ota.mag (+ generated device cells), $RUN_DIR/ota.gds
 #
 # Floorplan (simple, not yet common-centroid):
@@ -381,6 +381,11 @@ set bb [box values]
 puts [format "ota: cell size %.2f x %.2f um, %d nfet tracks, %d pfet tracks" \
     [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] \
     [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}] $nN $nP]
+# the cell's extent, for the report (column pitch row of the table)
+set fh [open [file join $RUN ota_size.txt] w]
+puts $fh [format "cell_width_um = %.2f\ncell_height_um = %.2f" \
+    [expr {([lindex $bb 2]-[lindex $bb 0])/200.0}] [expr {([lindex $bb 3]-[lindex $bb 1])/200.0}]]
+close $fh
 writeall force
 gds write [file join $RUN ota.gds]
 quit -noprompt

@@ -45,6 +45,7 @@ proc check::run {files} {
         set d [dict get $v $row]
         set st [dict get $d status]
         if {$st eq "unmeasured"} { set st "not measured" }
+        if {$st eq "met" && [spec::field $row dir] eq "none"} { set st "measured" }
         set listed [expr {[spec::is_unmet_listed $row] ? " (unmet list)" : ""}]
         lappend lines [format "%-18s %-8s %-12s %-14s %-13s %s%s" $row [spec::field $row kind] \
             $st [spec::limit_text $row] \

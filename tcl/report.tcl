@@ -54,10 +54,20 @@ set files {}
 foreach f {sim/results.tcl pex/sim/results.tcl} {
     if {[file exists $runs/$f]} { lappend files $runs/$f } else { lappend bad "no $f"; lappend out "missing $f" }
 }
+# the layout's width stands for the column pitch (stretch row, printed)
+if {[file exists $runs/layout/ota_size.txt]} {
+    set sz [keyval $runs/layout/ota_size.txt]
+    set f $runs/layout/results.tcl
+    spec::results_write $f [list [dict create view layout corner - temp_c - vdd_v - \
+        figures [dict create column_pitch_um [dict get $sz cell_width_um]]]]
+    lappend files $f
+    lappend out "LAYOUT cell [dict get $sz cell_width_um] um x [dict get $sz cell_height_um] um"
+    lappend out ""
+}
 set records {}
 foreach f $files { lappend records {*}[spec::results_read $f] }
 
-lappend out [bench::table $records [spec::bench_rows sc_gain]]
+lappend out [bench::table [lsearch -all -inline -not -glob $records {view layout *}] [spec::bench_rows sc_gain]]
 lappend out ""
 lassign [check::run $files] text fails
 lappend out $text

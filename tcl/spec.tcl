@@ -177,7 +177,10 @@ proc spec::verdicts {records} {
             set dir [field $row dir]
             if {$worst eq "" || ($dir eq "max" && $v > $worst) || ($dir eq "min" && $v < $worst)} {
                 set worst $v
-                set where "[dict get $rec view] [dict get $rec corner] [dict get $rec temp_c]C [dict get $rec vdd_v]V"
+                set where [dict get $rec view]
+                if {[dict get $rec corner] ne "-"} {
+                    append where " [dict get $rec corner] [dict get $rec temp_c]C [dict get $rec vdd_v]V"
+                }
             }
         }
         if {$n == 0} {
