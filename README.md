@@ -23,6 +23,7 @@ one per step and per test; nothing a tool writes lands in git.
 | folder | what |
 |---|---|
 | `cells/ota.spice` | the OTA, one cell per file; the LVS reference |
+| `cells/ota.sch` | xschem schematic of the same cell; `tests/schematic.test` matches it to the netlist in netgen |
 | `bench/sc_gain.spice` | SC gain-of-4 CDS bench: supply current, gain error, settling to 0.1 % into 1 pF |
 | `layout/ota.tcl` | Magic Tcl layout of the OTA (kit device generators, tap rings, ports) |
 | `spec/spec.tcl` | the specification table, every row of the brief; each figure typed once |
