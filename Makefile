@@ -19,7 +19,7 @@ refs: ## copy ../shared/refs and its INDEX.md into docs/refs, unchanged
 	@test -f $(SHARED)/refs/INDEX.md || { echo "no $(SHARED)/refs/INDEX.md"; exit 1; }
 	@mkdir -p docs/refs
 	cp $(SHARED)/refs/* docs/refs/
-	@cd docs/refs && for f in *; do cmp -s "$$f" "../../$(SHARED)/refs/$$f" || { echo "docs/refs/$$f differs"; exit 1; }; done
+	@for f in $(SHARED)/refs/*; do cmp -s "$$f" "docs/refs/$${f##*/}" || { echo "docs/refs/$${f##*/} differs"; exit 1; }; done
 
 sim: kit ## SC gain-of-4 bench on the schematic at the CI corners
 	$(TCLSH) tcl/bench.tcl -dut cells/ota.spice -run $(RUNS)/sim -view sch

@@ -58,8 +58,7 @@ if {![llength $problems]} {
 # ---- KLayout
 set kl_n failed
 if {[file exists $run/$cell.gds] && [file exists $deck]} {
-    set thr 1
-    catch {set thr [string trim [exec env -u OMP_NUM_THREADS nproc]]}
+    set thr [kit::cores]
     set lyrdb $run/$cell.lyrdb
     file delete -force $lyrdb
     set t0 [now]

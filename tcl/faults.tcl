@@ -23,7 +23,6 @@ namespace eval faults {
     variable root [file dirname $here]
 }
 
-proc faults::slurp {f} { set fh [open $f]; set s [read $fh]; close $fh; return $s }
 proc faults::spit {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh }
 
 # Edit TEXT: replace the single line matching RE with NEW ("" deletes it).
@@ -66,7 +65,7 @@ proc faults::keyval {text key} {
 proc faults::plant_spacing {run} {
     variable root
     file delete -force $run; file mkdir $run
-    set s [edit_line [slurp $root/layout/ota.tcl] {^(jumper outp\s+)7\.2(\s+;# FAULT-HOOK spacing)} {\17.65\2}]
+    set s [edit_line [spec::slurp $root/layout/ota.tcl] {^(jumper outp\s+)7\.2(\s+;# FAULT-HOOK spacing)} {\17.65\2}]
     spit $run/ota.tcl $s
     build $run/layout $run/ota.tcl
     lassign [script $root/signoff/drc.tcl $run/layout] st out
@@ -79,7 +78,7 @@ proc faults::plant_spacing {run} {
 proc faults::plant_open {run} {
     variable root
     file delete -force $run; file mkdir $run
-    set s [edit_line [slurp $root/layout/ota.tcl] {^jumper gpa\s.*FAULT-HOOK open} ""]
+    set s [edit_line [spec::slurp $root/layout/ota.tcl] {^jumper gpa\s.*FAULT-HOOK open} ""]
     spit $run/ota.tcl $s
     build $run/layout $run/ota.tcl
     lassign [script $root/signoff/lvs.tcl $run/layout $root/cells/ota.spice] st out
@@ -90,7 +89,7 @@ proc faults::plant_open {run} {
 proc faults::plant_size {run} {
     variable root
     file delete -force $run; file mkdir $run
-    set s [edit_line [slurp $root/cells/ota.spice] {^(XMB0\s.*\s)W=2 (L=2)$} {\1W=0.5 \2}]
+    set s [edit_line [spec::slurp $root/cells/ota.spice] {^(XMB0\s.*\s)W=2 (L=2)$} {\1W=0.5 \2}]
     spit $run/ota.spice $s
     # LVS: the unchanged layout against the mis-sized netlist
     build $run/layout $root/layout/ota.tcl

@@ -12,10 +12,9 @@ source [file join $here spec.tcl]
 source [file join $here check.tcl]
 source [file join $here bench.tcl]
 
-proc slurp {f} { set fh [open $f]; set s [read $fh]; close $fh; return $s }
 proc keyval {f} {
     set d [dict create]
-    foreach line [split [slurp $f] \n] {
+    foreach line [split [spec::slurp $f] \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> k v]} { dict set d $k $v }
     }
     return $d
@@ -46,7 +45,7 @@ foreach {step f keys} {
     }
     if {$step eq "LVS" && [dict get $d lvs] ne "match"} {
         lappend bad "LVS mismatch"
-        foreach line [split [slurp $runs/$f] \n] { if {[string match reason:* $line]} { lappend out "     $line" } }
+        foreach line [split [spec::slurp $runs/$f] \n] { if {[string match reason:* $line]} { lappend out "     $line" } }
     }
 }
 lappend out ""

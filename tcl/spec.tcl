@@ -29,11 +29,11 @@ proc spec::load {{specfile ""} {unmetfile ""}} {
     set i [interp create -safe]
     $i alias row spec::_row
     $i alias corners spec::_corners
-    $i eval [_slurp $specfile]
+    $i eval [slurp $specfile]
     interp delete $i
     set i [interp create -safe]
     $i alias unmet spec::_unmet
-    $i eval [_slurp $unmetfile]
+    $i eval [slurp $unmetfile]
     interp delete $i
     foreach r [array names unmet] {
         if {![info exists table($r)]} {
@@ -46,7 +46,7 @@ proc spec::load {{specfile ""} {unmetfile ""}} {
     return $order
 }
 
-proc spec::_slurp {f} {
+proc spec::slurp {f} {
     set fh [open $f]; set s [read $fh]; close $fh; return $s
 }
 
@@ -131,7 +131,7 @@ proc spec::bench_rows {bench} {
 # Result records: one dict per line: view corner temp_c vdd_v figures {name value ...}
 proc spec::results_read {file} {
     set out {}
-    foreach line [split [_slurp $file] \n] {
+    foreach line [split [slurp $file] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         foreach k {view corner temp_c vdd_v figures} {

@@ -17,8 +17,10 @@ test refs-1 {docs/refs holds INDEX.md and every reference, byte for byte} -body 
     set out
 } -result {}
 
-test refs-2 {make refs copies by command} -body {
-    exec grep -c {cp $(SHARED)/refs/\* docs/refs/} [file join $ROOT Makefile]
-} -result 1
+test refs-2 {make refs copies by command and leaves the copy unchanged} -body {
+    if {![file isdirectory $SHARED]} { error "no $SHARED beside the project" }
+    set st [catch {exec make -C $ROOT --no-print-directory refs SHARED=[file dirname $SHARED] 2>@1} out]
+    list $st [exec git -C $ROOT status --porcelain -- docs/refs]
+} -result {0 {}}
 
 cleanupTests
