@@ -5,14 +5,17 @@
 SHARED ?= ../shared
 RUNS   := runs
 TCLSH  := tclsh
-export OMP_NUM_THREADS := 1
+# Monte Carlo samples per point of the mc corner set (CI: MC_N=40)
+MC_N   ?= 500
+# figures files held against the table by `make check`
+FIGURES ?= $(RUNS)/sweep/figures.csv $(RUNS)/pex_sweep/figures.csv $(RUNS)/mc/figures.csv
 
-.PHONY: help kit refs sim layout drc lvs pex check signoff faults test unmet clean
+.PHONY: help kit refs sweep mc layout drc lvs pex check signoff faults test unmet bench-speed clean
 
 help: ## list the targets
-	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z]+):.*## /  make \1\t/' | expand -t 20
+	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z-]+):.*## /  make \1\t/' | expand -t 22
 
-kit: ## check the process kit and every tool (prints nokit: <what> and fails if one is missing)
+kit: ## check the process kit, every tool and Tcl package the flow and tests use (nokit: <what> if missing)
 	@$(TCLSH) tcl/kit.tcl
 
 refs: ## copy ../shared/refs and its INDEX.md into docs/refs, unchanged
@@ -21,8 +24,11 @@ refs: ## copy ../shared/refs and its INDEX.md into docs/refs, unchanged
 	cp $(SHARED)/refs/* docs/refs/
 	@for f in $(SHARED)/refs/*; do cmp -s "$$f" "docs/refs/$${f##*/}" || { echo "docs/refs/$${f##*/} differs"; exit 1; }; done
 
-sim: kit ## SC gain-of-4 bench on the schematic at the CI corners
-	$(TCLSH) tcl/bench.tcl -dut cells/ota.spice -run $(RUNS)/sim -view sch
+sweep: kit ## CDS bench on the schematic at the 45 points (corner set full) -> runs/sweep/figures.csv
+	$(TCLSH) tcl/bench.tcl -dut cells/ota.spice -run $(RUNS)/sweep -set full -view sch
+
+mc: kit ## Monte Carlo, MC_N fixed-seed samples (default 500) at the mc set -> runs/mc/figures.csv
+	$(TCLSH) tcl/bench.tcl -dut cells/ota.spice -run $(RUNS)/mc -set mc -view sch -samples $(MC_N)
 
 layout: kit ## draw the OTA (layout/ota.tcl) into runs/layout
 	$(TCLSH) signoff/layout.tcl $(RUNS)/layout
@@ -35,14 +41,16 @@ lvs: layout ## Magic extraction + netgen against cells/ota.spice: unique match, 
 	rm -rf $(RUNS)/lvs && mkdir -p $(RUNS)/lvs && cp $(RUNS)/layout/*.mag $(RUNS)/lvs/
 	$(TCLSH) signoff/lvs.tcl $(RUNS)/lvs cells/ota.spice
 
-pex: layout ## flat RC extraction, then the bench re-run on the extracted netlist
+pex: layout ## flat RC extraction, then the CDS bench on it at the quick set -> runs/pex_sweep/figures.csv
 	$(TCLSH) signoff/pex.tcl $(RUNS)/layout $(RUNS)/pex
-	$(TCLSH) tcl/bench.tcl -dut $(RUNS)/pex/ota_pex.spice -run $(RUNS)/pex/sim -view pex
+	$(TCLSH) tcl/bench.tcl -dut $(RUNS)/pex/ota_pex.spice -run $(RUNS)/pex_sweep -set quick -view pex
 
-check: ## hold the schematic and extracted figures against spec/spec.tcl
-	$(TCLSH) tcl/check.tcl $(RUNS)/sim/results.tcl $(RUNS)/pex/sim/results.tcl
+check: ## hold FIGURES (default: sweep, pex, mc) against spec/spec.tcl; fails on a miss not listed
+	$(TCLSH) tcl/check.tcl $(FIGURES)
 
-signoff: sim drc lvs pex ## the main job: all of the above, ending in the sign-off report
+signoff: ## the main job: sweep, drc, lvs, pex, mc, then the report; pass only with an empty unmet list
+	rm -f $(RUNS)/signoff.txt
+	$(MAKE) --no-print-directory sweep drc lvs pex mc
 	$(TCLSH) tcl/report.tcl $(RUNS)
 
 faults: kit ## plant the faults in scratch copies; fails unless every check catches its fault
@@ -53,6 +61,9 @@ test: ## the tcltest suite; ends with "N passed, N failed"
 
 unmet: ## print the unmet list
 	@$(TCLSH) tcl/check.tcl -unmet
+
+bench-speed: kit ## time the 45-point sweep: one ngspice per corner against one per point (not a test)
+	$(TCLSH) tcl/bench_speed.tcl $(RUNS)/bench_speed
 
 clean: ## remove every run folder
 	rm -rf $(RUNS)

@@ -1,12 +1,21 @@
-# bench.tcl - run one ngspice bench over a corner set, one model load per
-# corner, one run folder per corner, one thread per ngspice, workers sized
-# from nproc. Reads the `name = value` lines the bench's control section
-# prints; writes result records for tcl/check.tcl.
+# bench.tcl - run one ngspice bench over a corner set of spec/spec.tcl:
+# one model load per model corner (its ngspice loops over the corner's
+# points, and over Monte Carlo seeds), one run folder per ngspice, one
+# thread inside each ngspice (`set num_threads=1` in .spiceinit), as many
+# ngspice at once as nproc. Reads the `name = value` lines of the bench's
+# control section; writes RUN/figures.csv for tcl/check.tcl.
 #
-# tclsh tcl/bench.tcl -dut NETLIST -run DIR ?-bench sc_gain? ?-corners ci?
-#                     ?-view sch? ?-only CORNER?
+# tclsh tcl/bench.tcl -dut NETLIST -run DIR ?-bench sc_gain? ?-set full?
+#                     ?-view sch? ?-samples 0? ?-split corner|point? ?-only CORNER?
 #   -dut      netlist holding `.subckt ota` (schematic or extracted)
-#   -run      run folder (made fresh; results in DIR/results.tcl)
+#   -run      run folder (made fresh; figures in DIR/figures.csv)
+#   -set      corner set of spec/spec.tcl (full, quick, mc, ...)
+#   -samples  0: the nominal circuit; N: Monte Carlo seeds 1..N at every
+#             point (the _mm model sections), each model corner's seeds
+#             split over up to nproc ngspice (one per corner per worker)
+#   -benchfile  PATH: run this file as bench -bench (a scratch copy of one)
+#   -seeds    LIST: these Monte Carlo seeds only (a sample rerun alone)
+#   -split    point: one ngspice per point instead (bench-speed only)
 
 # sourced twice is sourced once
 if {[info commands bench::run] ne ""} return
@@ -18,136 +27,262 @@ source [file join $here pool.tcl]
 
 namespace eval bench {}
 
-proc bench::deck {benchfile temps vdds} {
-    set fh [open $benchfile]; set text [read $fh]; close $fh
+# The bench text with its three set-point lines rewritten.
+proc bench::deck {benchfile temps vdds seeds} {
+    set text [spec::slurp $benchfile]
     # negative numbers in parentheses: ngspice reads "27 -40" as 27-40
-    set tl {}; foreach t $temps { lappend tl ($t) }
-    set vl {}; foreach v $vdds { lappend vl ($v) }
+    set new [dict create \
+        temps_c "compose temps_c values [join [lmap t $temps {expr {"($t)"}}]]" \
+        vdds_v  "compose vdds_v values [join [lmap v $vdds {expr {"($v)"}}]]" \
+        seeds   "compose seeds values [join $seeds]"]
     set n 0; set out {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*compose\s+temps_c\s+values\s} $line]} {
-            set line "compose temps_c values [join $tl]"; incr n
-        } elseif {[regexp {^\s*compose\s+vdds_v\s+values\s} $line]} {
-            set line "compose vdds_v values [join $vl]"; incr n
+        if {[regexp {^\s*compose\s+(temps_c|vdds_v|seeds)\s+values\s} $line -> k]} {
+            set line [dict get $new $k]; incr n
         }
         lappend out $line
     }
-    if {$n != 2} {
-        error "$benchfile: want exactly one `compose temps_c values` and one `compose vdds_v values` line, found $n"
+    if {$n != 3} {
+        error "$benchfile: want exactly one `compose temps_c values`, one `compose vdds_v values` and one `compose seeds values` line, found $n"
     }
     return [join $out \n]
 }
 
-# Parse ngspice output: "point temp_c = T vdd_v = V" opens a record,
-# "name = number" lines fill it, "end point" closes it.
+# Parse ngspice output: "point temp_c = T vdd_v = V seed = S" opens a
+# record, "name = number" lines fill it, "end point" closes it.
 proc bench::parse {outfile} {
-    set fh [open $outfile]; set text [read $fh]; close $fh
     set recs {}; set cur ""
-    foreach line [split $text \n] {
-        if {[regexp {^point temp_c = (\S+) vdd_v = (\S+)} $line -> t v]} {
-            set cur [dict create temp_c $t vdd_v $v figures {}]
+    foreach line [split [spec::slurp $outfile] \n] {
+        if {[regexp {^point temp_c = (\S+) vdd_v = (\S+) seed = (\S+)} $line -> t v s]} {
+            set cur [dict create temp_c $t vdd_v $v seed $s figures {}]
         } elseif {[string trim $line] eq "end point" && $cur ne ""} {
             lappend recs $cur; set cur ""
         } elseif {$cur ne "" && [regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> k val]} {
-            if {[string is double -strict $val]} { dict set cur figures $k $val }
+            # a non-number (nan, an empty meas) stays as printed: the check refuses it
+            if {$val ne ""} { dict set cur figures $k $val }
         }
     }
     return $recs
 }
 
-proc bench::tail {file n} {
-    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
-    return [join [lrange $lines end-$n end] \n]
-}
-
-proc bench::run {args} {
-    array set o {-bench sc_gain -corners ci -view sch -only "" -dut "" -run ""}
-    foreach {k v} $args {
-        if {![info exists o($k)]} { error "unknown option $k (have [array names o])" }
-        set o($k) $v
-    }
-    if {$o(-dut) eq "" || $o(-run) eq ""} { error "need -dut NETLIST and -run DIR" }
-    set miss [kit::missing]
-    if {[llength $miss]} { error "nokit: [join $miss {; }]" }
-    set root $spec::root
-    set benchfile [file join $root bench $o(-bench).spice]
-    if {![file readable $benchfile]} { error "no bench $benchfile" }
-    set dut [file normalize $o(-dut)]
-    if {![file readable $dut]} { error "no DUT netlist $dut" }
-    spec::load
-    set rows [spec::bench_rows $o(-bench)]
-    set run [file normalize $o(-run)]
-    file delete -force $run
-    file mkdir $run
-    set pdk [kit::pdk]
-    set jobs {}; set plan {}
-    foreach c [spec::corners $o(-corners)] {
-        lassign $c corner temps vdds
-        if {$o(-only) ne "" && $corner ne $o(-only)} continue
-        set d [file join $run $corner]
-        file mkdir $d
-        file copy -force [file join $pdk libs.tech combined spinit] [file join $d .spiceinit]
-        _write [file join $d corner.inc] ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner\n"
-        _write [file join $d dut.inc] ".include $dut\n"
-        _write [file join $d $o(-bench).spice] [deck $benchfile $temps $vdds]
-        lappend jobs [list $corner $d "OMP_NUM_THREADS=1 ngspice -b $o(-bench).spice"]
-        lappend plan $corner $d [llength $temps]
-    }
-    if {![llength $jobs]} { error "no corner selected" }
-    set t0 [clock milliseconds]
-    set st [pool::run $jobs [kit::cores]]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set records {}; set errs {}
-    foreach {corner d npts} $plan {
-        set out [file join $d $corner.out]
-        if {[dict get $st $corner] != 0} {
-            lappend errs "$corner: ngspice exit [dict get $st $corner]\n[tail $out 15]"
-            continue
-        }
-        set recs [parse $out]
-        if {[llength $recs] != $npts} {
-            lappend errs "$corner: $npts set points planned, [llength $recs] reported\n[tail $out 15]"
-            continue
-        }
-        foreach r $recs {
-            # the supply the deck really applied must be the one asked for
-            set va [expr {[dict exists $r figures vdd_applied_v] ? [dict get $r figures vdd_applied_v] : "none"}]
-            if {$va eq "none" || abs($va - [dict get $r vdd_v]) > 1e-3} {
-                lappend errs "$corner: asked for [dict get $r vdd_v] V, deck applied $va V"
-            }
-            foreach row $rows {
-                if {![dict exists $r figures $row]} {
-                    lappend errs "$corner [dict get $r temp_c]C: no figure $row\n[tail $out 15]"
-                }
-            }
-            lappend records [dict create view $o(-view) corner $corner \
-                temp_c [dict get $r temp_c] vdd_v [dict get $r vdd_v] \
-                figures [dict get $r figures]]
+# What went wrong in an ngspice output: its first error line, then the tail.
+proc bench::diagnose {outfile {n 8}} {
+    if {![file exists $outfile]} { return "(no output file $outfile)" }
+    set lines [split [spec::slurp $outfile] \n]
+    set first ""
+    foreach l $lines {
+        if {[regexp -nocase {error|unknown subckt|could not find|fatal|singular|timestep too small|not found} $l]} {
+            set first [string trim $l]; break
         }
     }
-    if {[llength $errs]} { error "bench $o(-bench) failed:\n[join $errs \n]" }
-    spec::results_write [file join $run results.tcl] $records
-    return [list $records $secs]
+    set s [expr {$first eq "" ? "no error line in the output" : "first error: $first"}]
+    return "$s\n  last lines:\n    [join [lrange $lines end-$n end] "\n    "]"
 }
 
 proc bench::_write {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh }
 
-proc bench::table {records rows} {
-    set hdr [format "%-5s %-6s %-7s %6s %6s" view corner temp_C vdd_V ""]
-    foreach r $rows { append hdr [format " %18s" $r] }
+# split a list into at most n contiguous chunks of near-equal length
+proc bench::chunks {list n} {
+    set len [llength $list]
+    if {$n > $len} { set n $len }
+    set out {}; set i 0
+    for {set k 0} {$k < $n} {incr k} {
+        set m [expr {($len - $i) / ($n - $k) + ((($len - $i) % ($n - $k)) ? 1 : 0)}]
+        lappend out [lrange $list $i [expr {$i + $m - 1}]]
+        incr i $m
+    }
+    return $out
+}
+
+proc bench::run {args} {
+    array set o {-benchfile "" -bench sc_gain -set quick -view sch -samples 0 -seeds "" -split corner -only "" -dut "" -run "" -cores ""}
+    foreach {k v} $args {
+        if {![info exists o($k)]} { error "unknown option $k (have [lsort [array names o]])" }
+        set o($k) $v
+    }
+    if {$o(-dut) eq "" || $o(-run) eq ""} { error "need -dut NETLIST and -run DIR" }
+    if {$o(-split) ni {corner point}} { error "-split corner|point, not '$o(-split)'" }
+    if {![string is integer -strict $o(-samples)] || $o(-samples) < 0} {
+        error "-samples wants an integer >= 0, not '$o(-samples)'"
+    }
+    set miss [kit::missing]
+    if {[llength $miss]} { error "nokit: [join $miss {; }]" }
+    set root $spec::root
+    set benchfile [file join $root bench $o(-bench).spice]
+    if {$o(-benchfile) ne ""} { set benchfile [file normalize $o(-benchfile)] }
+    if {![file readable $benchfile]} { error "no bench $benchfile" }
+    set dut [file normalize $o(-dut)]
+    if {![file readable $dut]} { error "no DUT netlist $dut" }
+    if {![regexp -nocase -line {^\s*\.subckt\s+ota\s} [spec::slurp $dut]]} {
+        error "DUT netlist $dut has no `.subckt ota`"
+    }
+    spec::load
+    set cores [expr {$o(-cores) eq "" ? [kit::cores] : $o(-cores)}]
+    # the work: {corner temp vdd seed} in set order, seeds inner
+    set seeds 0
+    if {$o(-samples)} {
+        set seeds {}
+        for {set i 1} {$i <= $o(-samples)} {incr i} { lappend seeds $i }
+    }
+    # -seeds: these Monte Carlo samples only (to rerun one sample alone)
+    if {$o(-seeds) ne ""} {
+        foreach s $o(-seeds) {
+            if {![string is integer -strict $s] || $s < 1} { error "-seeds wants integers >= 1, not '$s'" }
+        }
+        set seeds $o(-seeds)
+        set o(-samples) [llength $seeds]
+    }
+    set work [dict create]
+    foreach pt [spec::points $o(-set)] {
+        lassign $pt corner t v
+        if {$o(-only) ne "" && $corner ne $o(-only)} continue
+        foreach s $seeds { dict lappend work $corner [list $corner $t $v $s] }
+    }
+    if {![dict size $work]} { error "no point selected (set $o(-set), only '$o(-only)')" }
+    # jobs: one per model corner; Monte Carlo: one per corner per worker
+    set jobs {}
+    dict for {corner items} $work {
+        if {$o(-split) eq "point"} {
+            set parts [lmap it $items {list $it}]
+        } elseif {$o(-samples)} {
+            set parts [chunks $items $cores]
+        } else {
+            set parts [list $items]
+        }
+        set k 0
+        foreach p $parts {
+            lappend jobs [list [expr {[llength $parts] > 1 ? "${corner}_[incr k]" : $corner}] $corner $p]
+        }
+    }
+    set run [file normalize $o(-run)]
+    file delete -force $run
+    file mkdir $run
+    set pdk [kit::pdk]
+    set lib [expr {$o(-samples) ? "_mm" : ""}]
+    set pool {}
+    foreach j $jobs {
+        lassign $j name corner items
+        set d [file join $run $name]
+        file mkdir $d
+        # one thread per ngspice: ngspice ignores OMP_NUM_THREADS
+        _write [file join $d .spiceinit] "[spec::slurp [file join $pdk libs.tech combined spinit]]\nset num_threads=1\n"
+        _write [file join $d corner.inc] ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner$lib\n"
+        _write [file join $d dut.inc] ".include $dut\n"
+        _write [file join $d $o(-bench).spice] [deck $benchfile \
+            [lmap it $items {lindex $it 1}] [lmap it $items {lindex $it 2}] [lmap it $items {lindex $it 3}]]
+        lappend pool [list $name $d "ngspice -b $o(-bench).spice"]
+    }
+    set t0 [clock milliseconds]
+    set st [pool::run $pool $cores]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    # the figures owed at every point: the bench's rows, and in Monte Carlo
+    # the per-sample figures of its sigma rows
+    set rows [spec::bench_rows $o(-bench)]
+    if {$o(-samples)} {
+        foreach r [spec::rows] {
+            if {[spec::field $r bench] eq $o(-bench) && [spec::field $r stat] eq "sigma"} {
+                lappend rows [spec::field $r sample]
+            }
+        }
+    }
+    set byjob {}; set errs {}
+    foreach j $jobs {
+        lassign $j name corner items
+        set out [file join $run $name $name.out]
+        if {[dict get $st $name] != 0} {
+            lappend errs "$name: ngspice exit [dict get $st $name]; [diagnose $out]"
+            continue
+        }
+        set recs [parse $out]
+        if {[llength $recs] != [llength $items]} {
+            lappend errs "$name: [llength $items] points planned, [llength $recs] reported; [diagnose $out]"
+            continue
+        }
+        foreach r $recs it $items {
+            lassign $it c t v s
+            if {[dict get $r temp_c] != $t || [dict get $r vdd_v] != $v || [dict get $r seed] != $s} {
+                lappend errs "$name: planned $c ${t}C ${v}V seed $s, ngspice reported [dict get $r temp_c]C [dict get $r vdd_v]V seed [dict get $r seed]"
+                continue
+            }
+            set figs [dict get $r figures]
+            dict for {k val} $figs {
+                if {![spec::is_number $val]} {
+                    lappend errs "$name ${t}C ${v}V seed $s: $k = '$val' is not a number; [diagnose $out]"
+                    dict unset figs $k
+                }
+            }
+            # the supply the deck really applied must be the one asked for
+            if {![dict exists $figs vdd_applied_v] || abs([dict get $figs vdd_applied_v] - $v) > 1e-3} {
+                lappend errs "$name: asked for $v V, deck applied [expr {[dict exists $figs vdd_applied_v] ? [dict get $figs vdd_applied_v] : {nothing}}]; [diagnose $out]"
+            }
+            foreach row $rows {
+                if {![dict exists $figs $row]} {
+                    lappend errs "$name ${t}C ${v}V seed $s: no figure $row; [diagnose $out]"
+                }
+            }
+            # keep what the table knows: rows and declared figures
+            set keep [dict create]
+            dict for {k val} $figs {
+                if {[spec::is_row $k] || ([spec::is_figure $k] && [spec::figure_field $k bench] in [list $o(-bench) *])} {
+                    dict set keep $k $val
+                }
+            }
+            lappend byjob [dict create view $o(-view) bench $o(-bench) corner $c \
+                temp_c $t vdd_v $v seed $s figures $keep]
+        }
+    }
+    if {[llength $errs]} { error "bench $o(-bench) failed:\n[join $errs \n]" }
+    # set order, seeds ascending: the same file whatever the split
+    set records {}
+    foreach pt [spec::points $o(-set)] {
+        lassign $pt c t v
+        foreach r $byjob {
+            if {[dict get $r corner] eq $c && [dict get $r temp_c] == $t && [dict get $r vdd_v] == $v} {
+                lappend records $r
+            }
+        }
+    }
+    spec::figures_write [file join $run figures.csv] $records
+    return [list $records $secs [llength $jobs]]
+}
+
+# One line per record (nominal) or per Monte Carlo point (mean, sigma).
+proc bench::table {records {cols ""}} {
+    if {$cols eq ""} {
+        foreach r [concat [spec::rows] [spec::figures]] {
+            if {$r in {vdd_applied_v settled}} continue
+            foreach rec $records { if {[dict exists $rec figures $r]} { lappend cols $r; break } }
+        }
+    }
+    set hdr [format "%-5s %-6s %7s %6s %5s" view corner temp_C vdd_V seed]
+    foreach c $cols { append hdr [format " %20s" $c] }
     set lines [list $hdr]
+    set mc [spec::mc_groups $records]
     foreach rec $records {
-        set l [format "%-5s %-6s %-7s %6s %6s" [dict get $rec view] [dict get $rec corner] \
-            [dict get $rec temp_c] [dict get $rec vdd_v] ""]
-        foreach r $rows {
-            set v [expr {[dict exists $rec figures $r] ? [spec::fmt [dict get $rec figures $r]] : "-"}]
-            set mark [expr {$v ne "-" && ![spec::meets $r [dict get $rec figures $r]] ? " MISS" : ""}]
-            append l [format " %18s" "$v$mark"]
+        if {[dict get $rec seed] > 0} continue
+        set l [format "%-5s %-6s %7s %6s %5s" [dict get $rec view] [dict get $rec corner] \
+            [dict get $rec temp_c] [dict get $rec vdd_v] 0]
+        foreach c $cols {
+            set v [expr {[dict exists $rec figures $c] ? [dict get $rec figures $c] : ""}]
+            set mark [expr {$v ne "" && [spec::is_row $c] && ![spec::meets $c $v] ? " MISS" : ""}]
+            append l [format " %20s" "[spec::fmt $v]$mark"]
         }
         lappend lines $l
     }
-    set l [format "%-5s %-6s %-7s %6s %6s" limit "" "" "" ""]
-    foreach r $rows { append l [format " %18s" [spec::limit_text $r]] }
+    dict for {key recs} $mc {
+        lassign $key view corner t v
+        set l [format "%-5s %-6s %7s %6s %5s" $view $corner $t $v "[llength $recs]MC"]
+        foreach c $cols {
+            set vals {}
+            foreach r $recs { if {[dict exists $r figures $c]} { lappend vals [dict get $r figures $c] } }
+            if {![llength $vals]} { append l [format " %20s" -]; continue }
+            lassign [spec::mean_sigma $vals] m s
+            append l [format " %20s" "[spec::fmt $m] s[spec::fmt $s]"]
+        }
+        lappend lines $l
+    }
+    set l [format "%-5s %-6s %7s %6s %5s" limit "" "" "" ""]
+    foreach c $cols { append l [format " %20s" [expr {[spec::is_row $c] ? [spec::limit_text $c] : ""}]] }
     lappend lines $l
     return [join $lines \n]
 }
@@ -157,8 +292,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $res
         exit 1
     }
-    lassign $res records secs
-    array set o {-bench sc_gain}; array set o $argv
-    puts [bench::table $records [spec::bench_rows $o(-bench)]]
-    puts [format "bench %s: %d points in %.1f s" $o(-bench) [llength $records] $secs]
+    lassign $res records secs njobs
+    puts [bench::table $records]
+    puts [format "bench: %d figures lines from %d ngspice in %.1f s on %d cores" \
+        [llength $records] $njobs $secs [kit::cores]]
 }

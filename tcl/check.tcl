@@ -1,13 +1,17 @@
-# check.tcl - hold measured figures against the specification table.
+# check.tcl - hold figures files against the specification table.
 #
-#   tclsh tcl/check.tcl RESULTS.tcl ?RESULTS.tcl ...?   verdict per row; exit 1
+#   tclsh tcl/check.tcl FIGURES.csv ?FIGURES.csv ...?   verdict per row; exit 1
 #                                                        on any CI failure
 #   tclsh tcl/check.tcl -unmet                           print the unmet list
 #
-# Rules (spec::gate): a binding row that misses, or has no bench yet, and is
-# not in spec/unmet.tcl fails; a listed row that is met fails (stale list);
-# a row whose bench ran without giving its figure fails. Stretch rows are
-# printed and gate nothing.
+# Rules: the files together must cover every plan of spec/spec.tcl (each
+# view, each point of its corner set, every Monte Carlo seed 1..M, every
+# figure the bench owes; every cell a number: spec::coverage). Per row the
+# worst case is taken: the max of a max row, the min of a min row, over
+# every point, plus the Monte Carlo statistics the row names (spec::verdicts).
+# A binding miss not in spec/unmet.tcl fails; a listed row now met fails
+# (stale list); a listed row whose worst point moved fails (spec::gate).
+# Stretch rows are printed and gate nothing.
 
 # sourced twice is sourced once
 if {[info commands check::run] ne ""} return
@@ -20,48 +24,57 @@ namespace eval check {}
 proc check::unmet_text {} {
     set lines [list "unmet list (spec/unmet.tcl): [llength [spec::unmet_rows]] row(s); no release while it holds a row"]
     foreach r [spec::unmet_rows] {
-        lappend lines [format "  %-18s %-14s %s" $r [spec::limit_text $r] [spec::unmet_text $r]]
+        set w [spec::unmet_get $r worst]
+        set ws [expr {$w eq "none" ? "not measured" : "worst [spec::fmt $w] [spec::field $r unit] at [spec::unmet_get $r at]"}]
+        set why [regsub -all {\s+} [string trim [spec::unmet_get $r why]] " "]
+        lappend lines [format "  %-18s %-14s %s: %s" $r [spec::limit_text $r] $ws $why]
     }
     return [join $lines \n]
 }
 
-# Returns {text failures}
-proc check::run {files} {
-    set records {}
-    set benches {}
+# Returns {text failures verdicts}. A file that cannot be read (bad header,
+# a non-number) is a failure, never skipped.
+proc check::run {files {plans ""}} {
+    set records {}; set fails {}
     foreach f $files {
-        foreach r [spec::results_read $f] { lappend records $r }
+        if {![file readable $f]} { lappend fails "no figures file $f"; continue }
+        if {[catch {spec::figures_read $f} recs]} { lappend fails $recs; continue }
+        lappend records {*}$recs
     }
-    foreach r $records {
-        foreach row [spec::rows] {
-            if {[dict exists $r figures $row] && [spec::field $row bench] ni $benches} {
-                lappend benches [spec::field $row bench]
-            }
-        }
-    }
+    lappend fails {*}[spec::coverage $records $plans]
     set v [spec::verdicts $records]
-    set lines [list [format "%-18s %-8s %-12s %-14s %-13s %s" row kind status limit worst where]]
+    set lines [list [format "%-18s %-8s %-12s %-14s %-14s %s" row kind status limit worst "where (worst)"]]
     foreach row [spec::rows] {
         set d [dict get $v $row]
         set st [dict get $d status]
         if {$st eq "unmeasured"} { set st "not measured" }
         if {$st eq "met" && [spec::field $row dir] eq "none"} { set st "measured" }
+        if {$st eq "miss"} { set st "MISS [dict get $d misses]/[dict get $d n]" }
         set listed [expr {[spec::is_unmet_listed $row] ? " (unmet list)" : ""}]
-        lappend lines [format "%-18s %-8s %-12s %-14s %-13s %s%s" $row [spec::field $row kind] \
+        set w [dict get $d worst]
+        lappend lines [format "%-18s %-8s %-12s %-14s %-14s %s%s" $row [spec::field $row kind] \
             $st [spec::limit_text $row] \
-            "[spec::fmt [dict get $d worst]] [expr {[dict get $d worst] eq "" ? "" : [spec::field $row unit]}]" \
+            "[spec::fmt $w] [expr {$w eq "" ? "" : [spec::field $row unit]}]" \
             [dict get $d where] $listed]
     }
-    set fails [spec::gate $v $benches]
+    # a waveform that did not settle is a miss with its residual, said so
+    set nmc 0
+    foreach r $records {
+        if {![dict exists $r figures settled] || [dict get $r figures settled] != 0} continue
+        if {[dict get $r seed] > 0} { incr nmc; continue }
+        set res [expr {[dict exists $r figures settle_residual_pct] ? [spec::fmt [dict get $r figures settle_residual_pct]] : "?"}]
+        lappend lines "  not settled: [spec::pointname $r]: still moving by $res % of its step in the flat window"
+    }
+    if {$nmc} { lappend lines "  not settled: $nmc Monte Carlo samples" }
+    lappend fails {*}[spec::gate $v]
     return [list [join $lines \n] $fails $v]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {spec::load} err]} { puts "spec table error: $err"; exit 1 }
     if {$argv eq "-unmet"} { puts [check::unmet_text]; exit 0 }
-    if {![llength $argv]} { puts stderr "usage: tclsh tcl/check.tcl RESULTS.tcl ... | -unmet"; exit 2 }
-    if {[catch {check::run $argv} res]} { puts "check error: $res"; exit 1 }
-    lassign $res text fails
+    if {![llength $argv]} { puts stderr "usage: tclsh tcl/check.tcl FIGURES.csv ... | -unmet"; exit 2 }
+    lassign [check::run $argv] text fails
     puts $text
     puts [check::unmet_text]
     if {[llength $fails]} {

@@ -1,11 +1,14 @@
-# report.tcl - the short sign-off report of the column, from measured files.
+# report.tcl - the sign-off report of the column, from measured files.
 #
 #   tclsh tcl/report.tcl RUNS_DIR
-# Reads RUNS/drc/drc.txt, RUNS/lvs/lvs.txt, RUNS/pex/pex.txt and the bench
-# results RUNS/sim/results.tcl (schematic) and RUNS/pex/sim/results.tcl
-# (extracted); prints DRC counts, the LVS verdict and the figures of every
-# corner beside their limits, then the check; writes RUNS/signoff.txt.
-# Exit 1 when a step is missing, DRC or LVS failed, or the check fails.
+# Reads RUNS/drc/drc.txt, RUNS/lvs/lvs.txt, RUNS/pex/pex.txt, the figures
+# RUNS/sweep (schematic, 45 points), RUNS/pex_sweep (extracted, quick set)
+# and RUNS/mc (Monte Carlo), and the layout size; prints DRC counts, the
+# LVS verdict, every point beside the limits, the check and the unmet list;
+# writes RUNS/signoff.txt. The last line is
+#   signoff = pass                          every check passes, unmet list empty
+#   signoff = not released: N rows unmet    every check passes, N rows listed (exit 2)
+#   signoff = FAIL (...)                    a step or a check failed (exit 1)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
@@ -21,6 +24,9 @@ proc keyval {f} {
 }
 
 set runs [file normalize [lindex $argv 0]]
+set report $runs/signoff.txt
+# never leave an old report behind
+file delete -force $report
 spec::load
 set out {}; set bad {}
 lappend out "eddy-readout sign-off: cell ota ([clock format [clock seconds] -format %Y-%m-%d])"
@@ -38,6 +44,7 @@ foreach {step f keys} {
     foreach k $keys {
         set v [expr {[dict exists $d $k] ? [dict get $d $k] : "missing"}]
         lappend parts "$k = $v"
+        dict set d $k $v
     }
     lappend out [format "%-4s %s" $step [join $parts {, }]]
     if {$step eq "DRC" && ([dict get $d drc_magic_errors] ne "0" || [dict get $d drc_klayout_errors] ne "0")} {
@@ -47,33 +54,42 @@ foreach {step f keys} {
         lappend bad "LVS mismatch"
         foreach line [split [spec::slurp $runs/$f] \n] { if {[string match reason:* $line]} { lappend out "     $line" } }
     }
-}
-lappend out ""
-set files {}
-foreach f {sim/results.tcl pex/sim/results.tcl} {
-    if {[file exists $runs/$f]} { lappend files $runs/$f } else { lappend bad "no $f"; lappend out "missing $f" }
+    if {$step eq "PEX" && [dict get $d pex] ni {rc c}} { lappend bad "PEX failed" }
 }
 # the layout's width stands for the column pitch (stretch row, printed)
 if {[file exists $runs/layout/ota_size.txt]} {
     set sz [keyval $runs/layout/ota_size.txt]
-    set f $runs/layout/results.tcl
-    spec::results_write $f [list [dict create view layout corner - temp_c - vdd_v - \
-        figures [dict create column_pitch_um [dict get $sz cell_width_um]]]]
-    lappend files $f
-    lappend out "LAYOUT cell [dict get $sz cell_width_um] um x [dict get $sz cell_height_um] um"
+    lappend out "LAYOUT cell [dict get $sz cell_width_um] um x [dict get $sz cell_height_um] um; column_pitch_um (stretch) = [dict get $sz cell_width_um]"
+}
+lappend out ""
+set files {}
+foreach {f what} {sweep/figures.csv "schematic, corner set full"
+                  pex_sweep/figures.csv "extracted (RC), corner set quick"
+                  mc/figures.csv "Monte Carlo (mean and sigma per point)"} {
+    lappend files $runs/$f
+    if {![file exists $runs/$f]} { lappend out "$what: missing $f"; continue }
+    if {[catch {spec::figures_read $runs/$f} recs]} { lappend out "$what: $recs"; continue }
+    lappend out "$what ($f):"
+    lappend out [bench::table $recs]
     lappend out ""
 }
-set records {}
-foreach f $files { lappend records {*}[spec::results_read $f] }
-
-lappend out [bench::table [lsearch -all -inline -not -glob $records {view layout *}] [spec::bench_rows sc_gain]]
-lappend out ""
 lassign [check::run $files] text fails
 lappend out $text
+lappend out ""
 lappend out [check::unmet_text]
 foreach f $fails { lappend out "FAIL $f" }
-lappend out [expr {[llength $fails] || [llength $bad] ? "signoff = FAIL ([join [concat $bad $fails] {; }])" : "signoff = pass (figures held against the table; the unmet list above stands)"}]
+set nun [llength [spec::unmet_rows]]
+if {[llength $fails] || [llength $bad]} {
+    lappend out "signoff = FAIL ([join [concat $bad $fails] {; }])"
+    set rc 1
+} elseif {$nun} {
+    lappend out "signoff = not released: $nun rows unmet"
+    set rc 2
+} else {
+    lappend out "signoff = pass"
+    set rc 0
+}
 set text [join $out \n]
 puts $text
-set fh [open $runs/signoff.txt w]; puts $fh $text; close $fh
-exit [expr {[llength $fails] || [llength $bad]}]
+set fh [open $report w]; puts $fh $text; close $fh
+exit $rc

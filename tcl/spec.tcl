@@ -1,34 +1,57 @@
-# spec.tcl - read the specification table, the unmet list and measured
-# results, and hold the figures against the table.
+# spec.tcl - read the specification table, the unmet list and figures
+# files, and hold the figures against the table.
 #
 #   spec::load ?specfile? ?unmetfile?
-#   spec::rows                 row names in table order
-#   spec::field ROW FIELD
-#   spec::results_read FILE    list of result records (dicts)
-#   spec::verdicts RECORDS     per-row verdict dicts
-#   spec::gate VERDICTS        list of CI failures (empty = pass)
+#   spec::rows / spec::field ROW FIELD      the table, in order
+#   spec::figures / spec::figure_field      the non-row columns a bench prints
+#   spec::points SET                        {corner temp vdd} list of a corner set
+#   spec::plans / spec::plan NAME           what a complete figures set holds
+#   spec::figures_read FILE                 records of a figures.csv
+#   spec::figures_write FILE RECORDS        the same, written
+#   spec::verdicts RECORDS                  per-row worst value and point
+#   spec::coverage RECORDS                  CI failures of a figures set's
+#                                           coverage (plan, points, columns)
+#   spec::gate VERDICTS                     CI failures of the verdicts
+#
+# A record is a dict: view bench corner temp_c vdd_v seed figures {name value ...}
 
 # sourced twice is sourced once
 if {[info commands spec::load] ne ""} return
 
 namespace eval spec {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable table   ;# row -> dict
+    variable table      ;# row -> dict
     variable order {}
-    variable unmet   ;# row -> text
-    variable cornerset ;# name -> list
-    variable fields {unit kind dir brief limit reason bench what}
+    variable aux        ;# figure -> dict
+    variable auxorder {}
+    variable unmet      ;# row -> dict {worst at why}
+    variable cornerset  ;# name -> list of points
+    variable plans      ;# name -> dict
+    variable planorder {}
+    variable fields {unit kind dir brief brief_row limit reason bench stat sample what}
+    # the columns of figures.csv before the figures
+    variable meta {view bench corner temp_c vdd_v seed}
+}
+
+# a finite number: Tcl takes NaN and Inf for doubles, a check must not
+proc spec::is_number {v} {
+    return [expr {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]}]
+}
+
+proc spec::slurp {f} {
+    set fh [open $f]; set s [read $fh]; close $fh; return $s
 }
 
 proc spec::load {{specfile ""} {unmetfile ""}} {
     variable root; variable table; variable order; variable unmet; variable cornerset
+    variable aux; variable auxorder; variable plans; variable planorder
     if {$specfile eq ""} { set specfile [file join $root spec spec.tcl] }
     if {$unmetfile eq ""} { set unmetfile [file join $root spec unmet.tcl] }
     array unset table; array unset unmet; array unset cornerset
-    set order {}
+    array unset aux; array unset plans
+    set order {}; set auxorder {}; set planorder {}
     set i [interp create -safe]
-    $i alias row spec::_row
-    $i alias corners spec::_corners
+    foreach c {row figure corners plan} { $i alias $c spec::_$c }
     $i eval [slurp $specfile]
     interp delete $i
     set i [interp create -safe]
@@ -43,11 +66,17 @@ proc spec::load {{specfile ""} {unmetfile ""}} {
             error "unmet list names stretch row '$r': only binding rows belong there"
         }
     }
+    foreach r $order {
+        set s [dict get $table($r) sample]
+        if {$s ne "" && ![info exists aux($s)]} {
+            error "spec row '$r': sample figure '$s' is not declared with `figure`"
+        }
+    }
+    foreach p $planorder {
+        set s [dict get $plans($p) set]
+        if {![info exists cornerset($s)]} { error "plan '$p': no corner set '$s'" }
+    }
     return $order
-}
-
-proc spec::slurp {f} {
-    set fh [open $f]; set s [read $fh]; close $fh; return $s
 }
 
 proc spec::_row {name body} {
@@ -62,10 +91,17 @@ proc spec::_row {name body} {
     }
     set kind [dict get $body kind]
     set dir [dict get $body dir]
+    set stat [dict get $body stat]
     if {$kind ni {binding stretch}} { error "spec row '$name': kind '$kind'" }
     if {$dir ni {max min none}} { error "spec row '$name': dir '$dir'" }
     if {$kind eq "binding" && $dir eq "none"} {
         error "spec row '$name': a binding row needs dir max or min"
+    }
+    if {$stat ni {each {nominal mean3sigma} sigma}} {
+        error "spec row '$name': stat '$stat' (want each, {nominal mean3sigma} or sigma)"
+    }
+    if {($stat eq "sigma") != ([dict get $body sample] ne "")} {
+        error "spec row '$name': a sigma row names its sample figure, and only a sigma row does"
     }
     if {$dir ne "none"} {
         set b [dict get $body brief]; set l [dict get $body limit]
@@ -76,15 +112,7 @@ proc spec::_row {name body} {
             if {[dict get $body reason] eq ""} {
                 error "spec row '$name': limit $l differs from brief $b without a reason"
             }
-            set u [dict get $body unit]
-            if {$u eq "dB"} {
-                set ok [expr {abs($l - $b) <= 6.0}]
-            } elseif {$u eq "deg"} {
-                set ok [expr {abs($l - $b) <= 10.0}]
-            } else {
-                set ok [expr {$b != 0 && double($l) / $b <= 2.0 && double($l) / $b >= 0.5}]
-            }
-            if {!$ok} {
+            if {![moved_ok [dict get $body unit] $b $l]} {
                 error "spec row '$name': limit $l moves more than allowed from brief $b"
             }
         }
@@ -93,126 +121,405 @@ proc spec::_row {name body} {
     lappend order $name
 }
 
-proc spec::_unmet {name text} {
-    variable unmet
-    if {[info exists unmet($name)]} { error "unmet list names '$name' twice" }
-    set unmet($name) $text
-}
-
-proc spec::_corners {name list} {
-    variable cornerset
-    foreach c $list {
-        lassign $c corner temps vdds
-        if {[llength $c] != 3 || [llength $temps] != [llength $vdds] || ![llength $temps]} {
-            error "corner set '$name': bad entry '$c' (want {corner {temps} {vdds}})"
+# A limit moves by a factor of 2 at most, 6 dB in dB, 10 degrees in deg.
+proc spec::moved_ok {unit brief limit} {
+    switch -- $unit {
+        dB  { return [expr {abs($limit - $brief) <= 6.0 + 1e-9}] }
+        deg { return [expr {abs($limit - $brief) <= 10.0 + 1e-9}] }
+        default {
+            if {$brief == 0 || $limit == 0 || ($brief < 0) != ($limit < 0)} { return 0 }
+            set r [expr {double($limit) / $brief}]
+            return [expr {$r <= 2.0 + 1e-12 && $r >= 0.5 - 1e-12}]
         }
     }
-    set cornerset($name) $list
+}
+
+proc spec::_figure {name body} {
+    variable aux; variable auxorder; variable table
+    if {[info exists aux($name)] || [info exists table($name)]} {
+        error "figure '$name' typed twice (or named as a row)"
+    }
+    foreach f {unit bench what} {
+        if {![dict exists $body $f]} { error "figure '$name': missing field '$f'" }
+    }
+    set aux($name) $body
+    lappend auxorder $name
+}
+
+proc spec::_unmet {name args} {
+    variable unmet
+    if {[info exists unmet($name)]} { error "unmet list names '$name' twice" }
+    if {[llength $args] % 2} { error "unmet $name: want -worst V -at POINT -why TEXT" }
+    set d [dict create]
+    foreach {k v} $args {
+        if {$k ni {-worst -at -why}} { error "unmet $name: unknown option '$k'" }
+        dict set d [string range $k 1 end] $v
+    }
+    foreach k {worst at why} {
+        if {![dict exists $d $k]} { error "unmet $name: missing -$k" }
+    }
+    set w [dict get $d worst]
+    if {$w ne "none" && ![string is double -strict $w]} {
+        error "unmet $name: -worst '$w' is neither a number nor none (not measured)"
+    }
+    set unmet($name) $d
+}
+
+proc spec::_corners {name how list} {
+    variable cornerset
+    if {[info exists cornerset($name)]} { error "corner set '$name' typed twice" }
+    set pts {}
+    switch -- $how {
+        -cross {
+            if {[llength $list] != 3} { error "corner set '$name': -cross wants {corners temps vdds}" }
+            lassign $list cs ts vs
+            foreach c $cs { foreach t $ts { foreach v $vs { lappend pts [list $c $t $v] } } }
+        }
+        -points {
+            foreach p $list {
+                if {[llength $p] != 3} { error "corner set '$name': bad point '$p' (want {corner temp vdd})" }
+                lappend pts $p
+            }
+        }
+        default { error "corner set '$name': '$how' (want -cross or -points)" }
+    }
+    foreach p $pts {
+        lassign $p c t v
+        if {![string is double -strict $t] || ![string is double -strict $v] || $v <= 0} {
+            error "corner set '$name': bad point '$p'"
+        }
+    }
+    if {[llength [lsort -unique $pts]] != [llength $pts]} { error "corner set '$name': a point twice" }
+    set cornerset($name) $pts
+}
+
+proc spec::_plan {name body} {
+    variable plans; variable planorder
+    if {[info exists plans($name)]} { error "plan '$name' typed twice" }
+    foreach f {view bench set samples} {
+        if {![dict exists $body $f]} { error "plan '$name': missing field '$f'" }
+    }
+    if {![string is integer -strict [dict get $body samples]] || [dict get $body samples] < 0} {
+        error "plan '$name': samples must be an integer >= 0"
+    }
+    set plans($name) $body
+    lappend planorder $name
 }
 
 proc spec::rows {} { variable order; return $order }
-proc spec::field {row f} { variable table; return [dict get $table($row) $f] }
+proc spec::field {row f} {
+    variable table
+    if {![info exists table($row)]} { error "no spec row '$row'" }
+    return [dict get $table($row) $f]
+}
+proc spec::is_row {name} { variable table; return [info exists table($name)] }
+proc spec::figures {} { variable auxorder; return $auxorder }
+proc spec::is_figure {name} { variable aux; return [info exists aux($name)] }
+proc spec::figure_field {name f} { variable aux; return [dict get $aux($name) $f] }
 proc spec::unmet_rows {} { variable unmet; return [lsort [array names unmet]] }
-proc spec::unmet_text {row} { variable unmet; return $unmet($row) }
+proc spec::unmet_get {row k} { variable unmet; return [dict get $unmet($row) $k] }
 proc spec::is_unmet_listed {row} { variable unmet; return [info exists unmet($row)] }
-proc spec::corners {name} {
+proc spec::plans {} { variable planorder; return $planorder }
+proc spec::plan {name} {
+    variable plans
+    if {![info exists plans($name)]} { error "no plan '$name' (have: [join [plans] {, }])" }
+    return $plans($name)
+}
+proc spec::points {name} {
     variable cornerset
     if {![info exists cornerset($name)]} {
         error "no corner set '$name' (have: [lsort [array names cornerset]])"
     }
     return $cornerset($name)
 }
+proc spec::cornersets {} { variable cornerset; return [lsort [array names cornerset]] }
+
+# the rows a bench measures at every point, in table order
 proc spec::bench_rows {bench} {
     set out {}
-    foreach r [rows] { if {[field $r bench] eq $bench} { lappend out $r } }
-    return $out
-}
-
-# Result records: one dict per line: view corner temp_c vdd_v figures {name value ...}
-proc spec::results_read {file} {
-    set out {}
-    foreach line [split [slurp $file] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        foreach k {view corner temp_c vdd_v figures} {
-            if {![dict exists $line $k]} { error "$file: record without '$k': $line" }
-        }
-        lappend out $line
+    foreach r [rows] {
+        if {[field $r bench] eq $bench && [field $r stat] ne "sigma"} { lappend out $r }
     }
     return $out
 }
 
-proc spec::results_write {file records} {
-    set fh [open $file w]
-    puts $fh "# measured figures: one record per view, corner and set point"
-    foreach r $records { puts $fh [list {*}$r] }
-    close $fh
+# ---------------------------------------------------------------- files
+# figures.csv: header `view,bench,corner,temp_c,vdd_v,seed,<figures...>`;
+# one line per point (and per Monte Carlo sample); values in the unit of
+# their row or figure. Every cell after `seed` must be a number.
+proc spec::figures_read {file} {
+    variable meta
+    set lines [split [string trim [slurp $file]] \n]
+    set hdr [split [lindex $lines 0] ,]
+    if {[lrange $hdr 0 5] ne $meta} {
+        error "$file: header must start with [join $meta ,], found [lindex $lines 0]"
+    }
+    set cols [lrange $hdr 6 end]
+    foreach c $cols {
+        if {![is_row $c] && ![is_figure $c]} {
+            error "$file: column '$c' is neither a spec row nor a declared figure"
+        }
+    }
+    if {[llength [lsort -unique $cols]] != [llength $cols]} { error "$file: a column twice" }
+    set out {}; set n 1
+    foreach line [lrange $lines 1 end] {
+        incr n
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $hdr]} {
+            error "$file line $n: [llength $cells] cells, header has [llength $hdr]"
+        }
+        set rec [dict create]
+        foreach k $meta v [lrange $cells 0 5] { dict set rec $k $v }
+        if {![string is integer -strict [dict get $rec seed]] || [dict get $rec seed] < 0} {
+            error "$file line $n: seed '[dict get $rec seed]' is not an integer >= 0"
+        }
+        foreach k {temp_c vdd_v} {
+            if {![is_number [dict get $rec $k]]} {
+                error "$file line $n: $k '[dict get $rec $k]' is not a number"
+            }
+        }
+        set figs [dict create]
+        foreach c $cols v [lrange $cells 6 end] {
+            if {![is_number $v]} {
+                error "$file line $n: $c = '$v' is not a number ([pointname $rec])"
+            }
+            dict set figs $c $v
+        }
+        dict set rec figures $figs
+        lappend out $rec
+    }
+    return $out
 }
 
-# meets ROW VALUE -> 1/0 (dir none always 1)
+# columns: the rows, then the figures, in table order, that any record has;
+# every record must have every column
+proc spec::figures_write {file records} {
+    variable meta
+    set have {}
+    foreach r $records { foreach k [dict keys [dict get $r figures]] { dict set have $k 1 } }
+    set cols {}
+    foreach c [concat [rows] [figures]] { if {[dict exists $have $c]} { lappend cols $c } }
+    foreach k [dict keys $have] {
+        if {$k ni $cols} { error "figure '$k' is neither a spec row nor a declared figure" }
+    }
+    set lines [list [join [concat $meta $cols] ,]]
+    foreach r $records {
+        set cells {}
+        foreach k $meta { lappend cells [dict get $r $k] }
+        foreach c $cols {
+            if {![dict exists $r figures $c]} { error "[pointname $r]: no figure $c" }
+            lappend cells [dict get $r figures $c]
+        }
+        lappend lines [join $cells ,]
+    }
+    set fh [open $file w]; puts $fh [join $lines \n]; close $fh
+}
+
+# "sch sf -40C 1.35V" (+ " seed 7")
+proc spec::pointname {rec} {
+    set s "[dict get $rec view] [dict get $rec corner] [dict get $rec temp_c]C [dict get $rec vdd_v]V"
+    if {[dict get $rec seed] > 0} { append s " seed [dict get $rec seed]" }
+    return $s
+}
+
+# ---------------------------------------------------------------- verdicts
 proc spec::meets {row value} {
-    set dir [field $row dir]
     set lim [field $row limit]
-    switch $dir {
+    switch [field $row dir] {
         max { return [expr {$value <= $lim}] }
         min { return [expr {$value >= $lim}] }
         none { return 1 }
     }
 }
 
-# Verdict per row: dict row -> {status met|miss|unmeasured worst W where {...} n N}
+proc spec::worse {row a b} {
+    # is a worse than b for this row
+    if {$b eq ""} { return 1 }
+    switch [field $row dir] {
+        max  { return [expr {$a > $b}] }
+        min  { return [expr {$a < $b}] }
+        none { return [expr {$a > $b}] }
+    }
+}
+
+proc spec::mean_sigma {vals} {
+    set n [llength $vals]
+    set m [expr {[tcl::mathop::+ 0.0 {*}$vals] / $n}]
+    if {$n < 2} { return [list $m 0.0] }
+    set s 0.0
+    foreach v $vals { set s [expr {$s + ($v - $m) ** 2}] }
+    return [list $m [expr {sqrt($s / ($n - 1))}]]
+}
+
+# Monte Carlo groups: key "view corner temp vdd" -> list of records (seed > 0)
+proc spec::mc_groups {records} {
+    set g [dict create]
+    foreach r $records {
+        if {[dict get $r seed] == 0} continue
+        dict lappend g [list [dict get $r view] [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]] $r
+    }
+    return $g
+}
+
+# Per row: dict status met|miss|unmeasured, worst, at (the point, a key the
+# unmet list quotes), where (the same, for print), n (figures held), misses
 proc spec::verdicts {records} {
     set out [dict create]
+    set groups [mc_groups $records]
     foreach row [rows] {
-        set n 0; set worst ""; set where ""; set miss 0
-        foreach rec $records {
-            set figs [dict get $rec figures]
-            if {![dict exists $figs $row]} continue
-            set v [dict get $figs $row]
-            if {![string is double -strict $v]} {
-                error "row $row: non-numeric value '$v' in [dict get $rec view] [dict get $rec corner]"
-            }
-            incr n
-            if {![meets $row $v]} { incr miss }
-            set dir [field $row dir]
-            if {$worst eq "" || ($dir eq "max" && $v > $worst) || ($dir eq "min" && $v < $worst)} {
-                set worst $v
-                set where [dict get $rec view]
-                if {[dict get $rec corner] ne "-"} {
-                    append where " [dict get $rec corner] [dict get $rec temp_c]C [dict get $rec vdd_v]V"
+        set cands {}
+        set stat [field $row stat]
+        if {$stat ne "sigma"} {
+            foreach rec $records {
+                if {$stat ne "each" && [dict get $rec seed] > 0} continue
+                if {[dict exists $rec figures $row]} {
+                    set p [pointname $rec]
+                    lappend cands [list [dict get $rec figures $row] $p $p]
                 }
             }
         }
-        if {$n == 0} {
-            set st unmeasured
-        } elseif {$miss} {
-            set st miss
-        } else {
-            set st met
+        dict for {key recs} $groups {
+            lassign $key view corner t v
+            set base "$view $corner ${t}C ${v}V"
+            set col [expr {$stat eq "sigma" ? [field $row sample] : $row}]
+            set vals {}
+            foreach r $recs {
+                if {[dict exists $r figures $col]} { lappend vals [dict get $r figures $col] }
+            }
+            if {![llength $vals]} continue
+            lassign [mean_sigma $vals] m s
+            set n [llength $vals]
+            if {$stat eq "sigma"} {
+                lappend cands [list $s "$base sigma" "$base, sigma of $n samples"]
+            } elseif {"mean3sigma" in $stat} {
+                set x [expr {[field $row dir] eq "min" ? $m - 3 * $s : $m + 3 * $s}]
+                set lbl [expr {[field $row dir] eq "min" ? "mean-3sigma" : "mean+3sigma"}]
+                lappend cands [list $x "$base $lbl" "$base, $lbl of $n samples"]
+            }
         }
-        dict set out $row [dict create status $st worst $worst where $where n $n]
+        set worst ""; set at ""; set where ""; set miss 0
+        foreach c $cands {
+            lassign $c v a w
+            if {![meets $row $v]} { incr miss }
+            if {[worse $row $v $worst]} { set worst $v; set at $a; set where $w }
+        }
+        set st [expr {![llength $cands] ? "unmeasured" : ($miss ? "miss" : "met")}]
+        dict set out $row [dict create status $st worst $worst at $at where $where \
+            n [llength $cands] misses $miss]
     }
     return $out
 }
 
-# CI rules: a binding miss (or unmeasured row) not listed fails; a listed
-# row that is met fails (stale list); a row with a bench that produced no
-# figure fails (the bench broke); stretch rows gate nothing.
-proc spec::gate {verdicts {benches_run {}}} {
+# Coverage of a figures set against the plans: every plan's view present,
+# every point of its corner set there once (every seed 1..M, M >= samples,
+# for Monte Carlo), every figure its bench owes at every point, nothing
+# outside the plans. Returns a list of CI failures.
+proc spec::coverage {records {plans ""}} {
+    if {$plans eq ""} { set plans [spec::plans] }
+    set fail {}
+    set claimed [dict create]
+    foreach p $plans {
+        set pl [plan $p]
+        set view [dict get $pl view]; set bench [dict get $pl bench]
+        set samples [dict get $pl samples]
+        set mine {}
+        set i -1
+        foreach r $records {
+            incr i
+            if {[dict get $r view] ne $view || [dict get $r bench] ne $bench} continue
+            if {($samples == 0) != ([dict get $r seed] == 0)} continue
+            lappend mine $r
+            dict set claimed $i 1
+        }
+        if {![llength $mine]} {
+            lappend fail "plan $p: view $view ([expr {$samples ? "Monte Carlo" : "nominal"}], bench $bench) missing from the figures"
+            continue
+        }
+        # figures owed at every point
+        set owed [bench_rows $bench]
+        if {$samples} {
+            foreach row [rows] {
+                if {[field $row bench] eq $bench && [field $row stat] eq "sigma"} { lappend owed [field $row sample] }
+            }
+        }
+        set seen [dict create]
+        foreach r $mine {
+            set key [list [dict get $r corner] [expr {double([dict get $r temp_c])}] [expr {double([dict get $r vdd_v])}]]
+            dict lappend seen $key [dict get $r seed]
+            foreach f $owed {
+                if {![dict exists $r figures $f]} {
+                    lappend fail "plan $p: [pointname $r]: bench $bench ran but gave no figure $f"
+                }
+            }
+        }
+        set want [dict create]
+        foreach pt [points [dict get $pl set]] {
+            lassign $pt c t v
+            dict set want [list $c [expr {double($t)}] [expr {double($v)}]] 1
+        }
+        dict for {key seeds} $seen {
+            lassign $key c t v
+            if {![dict exists $want $key]} {
+                lappend fail "plan $p: $view $c ${t}C ${v}V is not a point of corner set [dict get $pl set]"
+                continue
+            }
+            set s [lsort -integer $seeds]
+            if {[llength [lsort -unique $s]] != [llength $s]} {
+                lappend fail "plan $p: $view $c ${t}C ${v}V: a point (or seed) twice"
+            }
+            if {$samples} {
+                set m [llength $s]
+                if {$s ne [lsort -integer [lsort -unique $s]] || [lindex $s 0] != 1 || [lindex $s end] != $m} {
+                    lappend fail "plan $p: $view $c ${t}C ${v}V: seeds are not 1..$m"
+                } elseif {$m < $samples} {
+                    lappend fail "plan $p: $view $c ${t}C ${v}V: $m samples, the plan wants $samples at least"
+                }
+            }
+        }
+        dict for {key -} $want {
+            if {![dict exists $seen $key]} {
+                lassign $key c t v
+                lappend fail "plan $p: point $view $c ${t}C ${v}V missing from the figures"
+            }
+        }
+    }
+    set i -1
+    foreach r $records {
+        incr i
+        if {![dict exists $claimed $i]} {
+            lappend fail "figures of [pointname $r] (bench [dict get $r bench]) belong to no plan"
+        }
+    }
+    return $fail
+}
+
+# CI rules on the verdicts: a binding miss (or unmeasured row) not listed
+# fails; a listed row that is met fails (stale list); a listed miss whose
+# worst point is not the one the list names fails (the list is out of
+# date); stretch rows gate nothing.
+proc spec::gate {verdicts} {
     set fail {}
     dict for {row v} $verdicts {
         if {[field $row kind] ne "binding"} continue
         set st [dict get $v status]
         set listed [is_unmet_listed $row]
-        set bench [field $row bench]
-        if {$st eq "unmeasured" && $bench ne "" && $bench in $benches_run} {
-            lappend fail "$row: bench $bench ran but gave no figure"
-        } elseif {$st eq "miss" && !$listed} {
-            lappend fail "$row: MISS [dict get $v worst] [field $row unit] (limit [field $row limit], at [dict get $v where]) and not in the unmet list"
+        set lim "limit [field $row limit] [field $row unit]"
+        if {$st eq "miss" && !$listed} {
+            lappend fail "$row: MISS [fmt [dict get $v worst]] [field $row unit] ($lim, at [dict get $v where]) and not in the unmet list"
         } elseif {$st eq "unmeasured" && !$listed} {
             lappend fail "$row: not measured and not in the unmet list"
         } elseif {$st eq "met" && $listed} {
-            lappend fail "$row: stale unmet list: met (worst [dict get $v worst] [field $row unit], limit [field $row limit])"
+            lappend fail "$row: stale unmet list: met (worst [fmt [dict get $v worst]] [field $row unit], $lim)"
+        } elseif {$st eq "unmeasured" && [unmet_get $row worst] ne "none"} {
+            lappend fail "$row: the unmet list quotes a measured worst, but no figure of it was given"
+        } elseif {$st eq "miss"} {
+            set lw [unmet_get $row worst]; set la [unmet_get $row at]
+            set w [dict get $v worst]
+            if {$lw eq "none"} {
+                lappend fail "$row: the unmet list says not measured; measured worst [fmt $w] [field $row unit] at [dict get $v at]"
+            } elseif {$la ne [dict get $v at] || $w == 0 || abs($lw / $w - 1) > 0.25} {
+                lappend fail "$row: unmet list out of date: lists [fmt $lw] at '$la', measured worst [fmt $w] at '[dict get $v at]'"
+            }
         }
     }
     return $fail

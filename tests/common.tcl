@@ -29,3 +29,4 @@ proc run_script {args} {
     } elseif {$st} { return [list 255 $out] }
     return [list 0 $out]
 }
+proc spit {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh }

@@ -1,8 +1,25 @@
-# spec.test - the specification table, the unmet list and the CI rules.
+# spec.test - the specification table against the brief, and the rules of
+# the table and of the unmet list.
 source [file join [file dirname [info script]] common.tcl]
 
 set SPEC  [file join $ROOT spec spec.tcl]
 set UNMET [file join $ROOT spec unmet.tcl]
+set BRIEF [file normalize [file join $ROOT .. shared BRIEF.md]]
+
+# the brief's binding table: list of {text op value unit}
+proc brief_table {} {
+    if {![file readable $::BRIEF]} { error "no $::BRIEF beside the project" }
+    set out {}
+    foreach line [split [spec::slurp $::BRIEF] \n] {
+        if {[regexp {^\|\s*([^|]+?)\s*\|\s*(<=|>=)\s*([-0-9.]+)\s*(\S+)\s*\|$} $line -> text op v unit]} {
+            lappend out [list $text $op $v $unit]
+        }
+    }
+    if {[llength $out] < 6} { error "brief table not found in $::BRIEF ([llength $out] rows parsed)" }
+    return $out
+}
+# the brief's units against the table's: factor from brief unit to table unit
+set UNITS {us {ns 1000} ns {ns 1} uA {uA 1} % {% 1} uVrms {uVrms 1} mV {mV 1} dB {dB 1}}
 
 test spec-1 {every row of the brief is in the table, binding and stretch} -body {
     spec::load
@@ -11,67 +28,88 @@ test spec-1 {every row of the brief is in the table, binding and stretch} -body 
     set out
 } -result {supply_current_ua binding gain_error_pct binding settle_0p1pct_ns binding noise_in_uvrms binding offset_sigma_mv binding psrr_100k_db binding swing_vppd stretch column_pitch_um stretch cmfb_recovery_ns stretch}
 
-test spec-2 {the brief's figures, each typed once, limit equal to brief today} -body {
+test spec-2 {the table's brief figures, directions and units are the brief's table, parsed from BRIEF.md} -body {
     spec::load
-    set out {}
-    foreach r [spec::rows] {
-        if {[spec::field $r kind] eq "binding"} {
-            lappend out "$r [spec::field $r dir] [spec::field $r brief] [spec::field $r unit]"
-        }
+    set bad {}; set seen {}
+    foreach b [brief_table] {
+        lassign $b text op v unit
+        set rows [lmap r [spec::rows] {expr {[spec::field $r brief_row] eq $text ? $r : [continue]}}]
+        if {[llength $rows] != 1} { lappend bad "brief row '$text': [llength $rows] table rows"; continue }
+        set r [lindex $rows 0]; lappend seen $r
+        if {![dict exists $::UNITS $unit]} { lappend bad "$r: unknown brief unit $unit"; continue }
+        lassign [dict get $::UNITS $unit] tu k
+        if {[spec::field $r unit] ne $tu} { lappend bad "$r: unit [spec::field $r unit], brief $unit" }
+        if {abs([spec::field $r brief] - $v * $k) > 1e-9 * abs($v * $k)} { lappend bad "$r: brief [spec::field $r brief], BRIEF.md $v $unit" }
+        if {[spec::field $r dir] ne [expr {$op eq "<=" ? "max" : "min"}]} { lappend bad "$r: dir [spec::field $r dir], brief $op" }
+        if {[spec::field $r kind] ne "binding"} { lappend bad "$r: not binding" }
     }
-    set out
-} -result {{supply_current_ua max 10 uA} {gain_error_pct max 1 %} {settle_0p1pct_ns max 2000 ns} {noise_in_uvrms max 300 uVrms} {offset_sigma_mv max 2 mV} {psrr_100k_db min 40 dB}}
-
-test spec-3 {a binding row without a bench stands in the unmet list as not yet measured} -body {
-    spec::load
-    set out {}
     foreach r [spec::rows] {
-        if {[spec::field $r kind] eq "binding" && [spec::field $r bench] eq ""} {
-            lappend out $r [string match "not yet measured*" [spec::unmet_text $r]]
-        }
+        if {[spec::field $r kind] eq "binding" && $r ni $seen} { lappend bad "$r: binding but not in the brief's table" }
     }
-    set out
-} -result {noise_in_uvrms 1 offset_sigma_mv 1 psrr_100k_db 1}
+    list [llength $seen] $bad
+} -result {6 {}}
 
-test spec-4 {a binding miss not in the unmet list fails CI} -body {
-    spec::load $SPEC $CASES/unmet_empty.tcl
-    lassign [check::run [list $CASES/results_gain_miss.tcl]] text fails
-    lsort [lmap f $fails {lindex [split $f :] 0}]
-} -result {gain_error_pct noise_in_uvrms offset_sigma_mv psrr_100k_db settle_0p1pct_ns}
-
-test spec-5 {the worst corner is reported, with its view} -body {
-    spec::load $SPEC $CASES/unmet_empty.tcl
-    lassign [check::run [list $CASES/results_gain_miss.tcl]] text fails v
-    dict get [dict get $v gain_error_pct] where
-} -result {sch ss -40C 1.35V}
-
-test spec-6 {a listed row that is now met fails CI: stale list} -body {
-    spec::load $SPEC $UNMET
-    lassign [check::run [list $CASES/results_all_met.tcl]] text fails
-    set fails
-} -match glob -result {{settle_0p1pct_ns: stale unmet list: met*}}
-
-test spec-7 {stretch rows are printed and gate nothing} -body {
+test spec-3 {the stretch rows are the brief's: swing 1.2 Vpp at THD <= -60 dB, pitch, CMFB recovery} -body {
     spec::load
-    lassign [check::run [list $CASES/results_stretch_miss.tcl]] text fails v
-    list $fails [dict get [dict get $v swing_vppd] status]
-} -result {{} miss}
+    set txt [regsub -all {\s+} [spec::slurp $::BRIEF] " "]
+    regexp {Stretch[^:]*: ([0-9.]+) Vpp differential swing at THD <= (-?\d+) dB; column pitch; CMFB recovery time} $txt -> swing thd
+    list $swing $thd [spec::field swing_vppd brief] [spec::field swing_vppd unit] [spec::field swing_vppd dir] \
+        [string match "*THD <= $thd dB*" [spec::field swing_vppd what]]
+} -result {1.2 -60 1.2 Vppd min 1}
 
-test spec-8 {a bench that ran without one of its figures fails CI} -body {
+test spec-4 {corner set full is the brief's 45 points; Monte Carlo 40 in CI, 500 by make mc} -body {
     spec::load
-    lassign [check::run [list $CASES/results_no_figure.tcl]] text fails
-    set fails
-} -result {{gain_error_pct: bench sc_gain ran but gave no figure}}
+    set txt [regsub -all {\s+} [spec::slurp $::BRIEF] " "]
+    regexp {corners ([a-z ]+?) x ([-0-9/]+) °C x ([0-9./]+) V} $txt -> cs ts vs
+    set want {}
+    foreach c $cs { foreach t [split $ts /] { foreach v [split $vs /] { lappend want [list $c $t $v] } } }
+    regexp {Monte Carlo: (\d+) fixed-seed samples in CI, (\d+) by `make mc`} $txt -> nci nmc
+    regexp -line {^MC_N\s*\?=\s*(\d+)} [spec::slurp [file join $::ROOT Makefile]] -> mcn
+    list [llength $want] [expr {[lsort $want] eq [lsort [spec::points full]]}] \
+        [expr {[dict get [spec::plan mc] samples] == $nci}] [expr {$mcn == $nmc}] \
+        [dict get [spec::plan sweep] set] [dict get [spec::plan sweep] view]
+} -result {45 1 1 1 full sch}
 
-test spec-9 {a limit moved more than a factor of 2 is refused} -body {
+test spec-5 {the quick and Monte Carlo sets, and the plans, as the issue names them} -body {
+    spec::load
+    list [spec::points quick] [spec::points mc] [spec::plans] \
+        [dict get [spec::plan pex] view] [dict get [spec::plan pex] set]
+} -result {{{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} {{tt 27 1.5} {ss -40 1.35} {fs 125 1.65}} {sweep pex mc} pex quick}
+
+# load a one-row table written here; returns "ok" or the error
+proc load_row {body} {
+    set d [runfolder spec_row]
+    set fh [open $d/spec.tcl w]; puts $fh [list row r $body]; close $fh
+    if {[catch {spec::load $d/spec.tcl $::CASES/unmet_empty.tcl} err]} { return $err }
+    return ok
+}
+proc row_body {unit brief limit reason} {
+    return [list unit $unit kind binding dir max brief $brief limit $limit reason $reason \
+        bench "" stat each sample "" brief_row "" what "x"]
+}
+
+test spec-6 {a limit equal to the brief needs no reason; a different one needs one} -body {
+    list [load_row [row_body uA 10 10 ""]] [load_row [row_body uA 10 12 ""]] [load_row [row_body uA 10 12 "why"]]
+} -match glob -result {ok {*differs from brief 10 without a reason} ok}
+
+test spec-7 {a limit moves by a factor of 2 at most: boundaries both ways} -body {
+    lmap l {20 20.2 5 4.95} { string match ok [load_row [row_body uA 10 $l "why"]] }
+} -result {1 0 1 0}
+
+test spec-8 {a dB limit moves by 6 dB at most, a degree limit by 10 deg} -body {
+    list {*}[lmap l {34 46 33.9 46.1} { string match ok [load_row [row_body dB 40 $l "why"]] }] \
+         {*}[lmap l {50 70 49.5 70.5} { string match ok [load_row [row_body deg 60 $l "why"]] }]
+} -result {1 1 0 0 1 1 0 0}
+
+test spec-9 {a limit moved more than a factor of 2 is refused (case file)} -body {
     spec::load $CASES/spec_moved_too_far.tcl $CASES/unmet_empty.tcl
 } -returnCodes error -match glob -result {*moves more than allowed*}
 
-test spec-10 {a limit moved without a written reason is refused} -body {
+test spec-10 {a limit moved without a written reason is refused (case file)} -body {
     spec::load $CASES/spec_no_reason.tcl $CASES/unmet_empty.tcl
 } -returnCodes error -match glob -result {*without a reason*}
 
-test spec-11 {dB limits move by 6 dB at most} -body {
+test spec-11 {dB limits move by 6 dB at most (case file)} -body {
     spec::load $CASES/spec_db_moved.tcl $CASES/unmet_empty.tcl
 } -returnCodes error -match glob -result {*psrr_1m_db*moves more than allowed*}
 
@@ -88,9 +126,30 @@ test spec-14 {a revised limit is printed with the brief's figure beside it} -bod
     spec::limit_text psrr_100k_db
 } -result {>= 34 dB (brief 40: one stage, no cascode on the mirror)}
 
-test spec-15 {the committed table and list pass their own rules} -body {
+test spec-15 {an unmet entry names its worst value and point, or says not measured} -body {
+    set d [runfolder spec_unmet]
+    set out {}
+    foreach body {
+        {unmet gain_error_pct -worst 3.1 -at "sch ss -40C 1.35V" -why x}
+        {unmet gain_error_pct -worst 3.1 -why x}
+        {unmet gain_error_pct -worst big -at "" -why x}
+        {unmet gain_error_pct -worst none -at "" -why x}
+    } {
+        set fh [open $d/unmet.tcl w]; puts $fh $body; close $fh
+        lappend out [expr {[catch {spec::load $SPEC $d/unmet.tcl} err] ? [lindex [split $err :] 0] : "ok"}]
+    }
+    set out
+} -result {ok {unmet gain_error_pct} {unmet gain_error_pct} ok}
+
+test spec-16 {the committed table and list pass their own rules; every listed row is binding} -body {
     spec::load
-    llength [spec::unmet_rows]
-} -result 4
+    lmap r [spec::unmet_rows] { spec::field $r kind }
+} -match regexp -result {^(binding ?)+$}
+
+test spec-17 {a sigma row names its per-sample figure, declared with figure} -body {
+    spec::load
+    list [spec::field offset_sigma_mv stat] [spec::field offset_sigma_mv sample] \
+        [spec::is_figure offset_mv] [spec::figure_field offset_mv unit]
+} -result {sigma offset_mv 1 mV}
 
 cleanupTests

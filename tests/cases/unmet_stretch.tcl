@@ -1,2 +1,2 @@
 # case: the unmet list names a stretch row
-unmet swing_vppd {not yet measured}
+unmet swing_vppd -worst none -at "" -why {not yet measured}

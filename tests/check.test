@@ -1,0 +1,217 @@
+# check.test - `make check`: figures files held against the table. Every
+# gate just past its limit on each side, the worst case taken the right
+# way, coverage of the plans, the unmet list's rules.
+source [file join [file dirname [info script]] common.tcl]
+
+set SPEC [file join $ROOT spec spec.tcl]
+spec::load
+
+# A figures set that meets every binding row with margin, covering every
+# plan: nominal points at half of each max limit (min rows 20 dB over),
+# Monte Carlo samples with offsets +-a (sample sigma 0.5 mV).
+proc passing {row} {
+    set l [spec::field $row limit]
+    return [expr {[spec::field $row dir] eq "min" ? $l + 20.0 : 0.5 * $l}]
+}
+proc base_records {} {
+    set out {}
+    foreach p [spec::plans] {
+        set pl [spec::plan $p]
+        set n [dict get $pl samples]
+        set seeds [expr {$n ? [lmap i [lrepeat $n 0] {incr k}] : 0}]
+        unset -nocomplain k
+        foreach pt [spec::points [dict get $pl set]] {
+            lassign $pt c t v
+            foreach s $seeds {
+                set f [dict create]
+                foreach r {supply_current_ua gain_error_pct settle_0p1pct_ns noise_in_uvrms psrr_100k_db} {
+                    dict set f $r [passing $r]
+                }
+                if {$s} { dict set f offset_mv [expr {($s % 2 ? 1 : -1) * 0.5 * sqrt(($n - 1.0) / $n)}] }
+                lappend out [dict create plan $p view [dict get $pl view] bench [dict get $pl bench] \
+                    corner $c temp_c $t vdd_v $v seed $s figures $f]
+            }
+        }
+    }
+    return $out
+}
+# write the records one file per plan, as the flow does; returns the files
+proc write_case {name records} {
+    set d [runfolder check_$name]
+    set files {}
+    foreach p [spec::plans] {
+        set mine [lmap r $records {expr {[dict get $r plan] eq $p ? [dict remove $r plan] : [continue]}}]
+        if {![llength $mine]} continue
+        spec::figures_write $d/$p.csv $mine
+        lappend files $d/$p.csv
+    }
+    return $files
+}
+# set ROW to VALUE in the records that match the glob on "view corner temp vdd seed"
+proc setfig {records match row value} {
+    lmap r $records {
+        if {[string match $match "[dict get $r view] [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v] [dict get $r seed]"]} {
+            dict set r figures $row $value
+        }
+        set r
+    }
+}
+# the check on a case; returns the failure lines
+proc fails_of {records {unmet ""}} {
+    if {$unmet eq ""} { set unmet $::CASES/unmet_empty.tcl }
+    spec::load $::SPEC $unmet
+    lassign [check::run [write_case case $records]] text fails v
+    set ::V $v
+    return $fails
+}
+proc failrows {fails} { lsort -unique [lmap f $fails {lindex [split $f :] 0}] }
+
+test check-1 {the passing case passes with an empty unmet list} -body {
+    fails_of [base_records]
+} -result {}
+
+test check-2 {each max row of stat each: 1.01x its limit at one point fails, 0.99x passes} -body {
+    set out {}
+    foreach r {gain_error_pct settle_0p1pct_ns noise_in_uvrms supply_current_ua} {
+        set l [spec::field $r limit]
+        set over [failrows [fails_of [setfig [base_records] "sch ss -40 1.35 0" $r [expr {1.01 * $l}]]]]
+        set under [fails_of [setfig [base_records] "sch ss -40 1.35 0" $r [expr {0.99 * $l}]]]
+        lappend out $r $over [llength $under]
+    }
+    set out
+} -result {gain_error_pct gain_error_pct 0 settle_0p1pct_ns settle_0p1pct_ns 0 noise_in_uvrms noise_in_uvrms 0 supply_current_ua supply_current_ua 0}
+
+test check-3 {a Monte Carlo sample over the limit fails a row of stat each (gain error), not the mean+3sigma row by itself} -body {
+    set l [spec::field gain_error_pct limit]
+    set a [failrows [fails_of [setfig [base_records] "sch tt 27 1.5 7" gain_error_pct [expr {1.01 * $l}]]]]
+    list $a [dict get $::V gain_error_pct at]
+} -result {gain_error_pct {sch tt 27C 1.5V seed 7}}
+
+# Monte Carlo samples of ROW at a point with mean M and sample sigma S (n even)
+proc mc_set {records point row m s} {
+    set n [dict get [spec::plan mc] samples]
+    set a [expr {$s * sqrt(($n - 1.0) / $n)}]
+    lmap r $records {
+        if {[dict get $r seed] > 0 && [string match $point "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]"]} {
+            dict set r figures $row [expr {$m + ([dict get $r seed] % 2 ? $a : -$a)}]
+        }
+        set r
+    }
+}
+
+test check-4 {offset: a sigma 1.01x the limit fails, 0.99x passes; the worst point is the Monte Carlo point} -body {
+    set l [spec::field offset_sigma_mv limit]
+    set a [failrows [fails_of [mc_set [base_records] "fs 125 1.65" offset_mv 0.3 [expr {1.01 * $l}]]]]
+    set w [dict get $::V offset_sigma_mv worst]; set at [dict get $::V offset_sigma_mv at]
+    set b [fails_of [mc_set [base_records] "fs 125 1.65" offset_mv 0.3 [expr {0.99 * $l}]]]
+    list $a [format %.4f [expr {$w / $l}]] $at $b
+} -result {offset_sigma_mv 1.0100 {sch fs 125C 1.65V sigma} {}}
+
+test check-5 {supply current: mean + 3 sigma 1.01x the limit fails with every sample under it, 0.99x passes} -body {
+    set l [spec::field supply_current_ua limit]
+    # mean 0.7 L, sigma so that mean + 3 sigma = 1.01 L: every sample is under L
+    set s [expr {(1.01 - 0.7) * $l / 3}]
+    set recs [mc_set [base_records] "tt 27 1.5" supply_current_ua [expr {0.7 * $l}] $s]
+    set maxs [tcl::mathfunc::max {*}[lmap r $recs {dict get $r figures supply_current_ua}]]
+    set a [failrows [fails_of $recs]]
+    set at [dict get $::V supply_current_ua at]
+    set s2 [expr {(0.99 - 0.7) * $l / 3}]
+    set b [fails_of [mc_set [base_records] "tt 27 1.5" supply_current_ua [expr {0.7 * $l}] $s2]]
+    list [expr {$maxs < $l}] $a $at $b
+} -result {1 supply_current_ua {sch tt 27C 1.5V mean+3sigma} {}}
+
+test check-6 {a min row (PSRR): 0.1 dB under the limit fails, 0.1 dB over passes} -body {
+    set l [spec::field psrr_100k_db limit]
+    set a [failrows [fails_of [setfig [base_records] "pex fs 125 1.65 0" psrr_100k_db [expr {$l - 0.1}]]]]
+    set b [fails_of [setfig [base_records] "pex fs 125 1.65 0" psrr_100k_db [expr {$l + 0.1}]]]
+    list $a $b
+} -result {psrr_100k_db {}}
+
+test check-7 {the worst case is the max of a max row and the min of a min row, with its point} -body {
+    set recs [base_records]
+    # gain error: 0.2 x at one point, 0.9 x at another: worst 0.9 x (not the min)
+    set recs [setfig $recs "sch tt 27 1.5 0" gain_error_pct [expr {0.2 * [spec::field gain_error_pct limit]}]]
+    set recs [setfig $recs "sch ff -40 1.65 0" gain_error_pct [expr {0.9 * [spec::field gain_error_pct limit]}]]
+    # PSRR: 80 dB at one point, 45 at another: worst 45 (not the max)
+    set recs [setfig $recs "sch tt 27 1.5 0" psrr_100k_db 80]
+    set recs [setfig $recs "pex sf -40 1.35 0" psrr_100k_db 45]
+    set f [fails_of $recs]
+    list $f [dict get $::V gain_error_pct worst] [dict get $::V gain_error_pct at] \
+        [dict get $::V psrr_100k_db worst] [dict get $::V psrr_100k_db at]
+} -result {{} 0.9 {sch ff -40C 1.65V} 45 {pex sf -40C 1.35V}}
+
+test check-8 {a point of a set missing from the figures fails} -body {
+    set recs [lsearch -all -inline -not -glob [base_records] {*corner sf temp_c 125 vdd_v 1.5 *}]
+    fails_of $recs
+} -result {{plan sweep: point sch sf 125.0C 1.5V missing from the figures}}
+
+test check-9 {a view missing fails (no extracted figures)} -body {
+    fails_of [lmap r [base_records] {expr {[dict get $r view] eq "pex" ? [continue] : $r}}]
+} -match glob -result {{plan pex: view pex *missing from the figures}}
+
+test check-10 {a non-number in a figures file fails, with its place} -body {
+    set files [write_case nan [base_records]]
+    set f [lindex $files 0]
+    set lines [split [spec::slurp $f] \n]
+    lset lines 3 [regsub {,[^,]+$} [lindex $lines 3] {,nan}]
+    spit $f [join $lines \n]
+    spec::load $SPEC $CASES/unmet_empty.tcl
+    lassign [check::run $files] text fails
+    lindex $fails 0
+} -match glob -result {*line 4: * = 'nan' is not a number*}
+
+test check-11 {Monte Carlo seeds must be 1..M with M >= the plan's samples; a point twice fails} -body {
+    set recs [base_records]
+    set drop [lsearch -all -inline -not -glob $recs {*corner ss temp_c -40 vdd_v 1.35 seed 40 *}]
+    set gap [lsearch -all -inline -not -glob $recs {*corner tt temp_c 27 vdd_v 1.5 seed 3 *}]
+    set twice [concat $recs [lsearch -all -inline -glob $recs {*view pex bench sc_gain corner tt *}]]
+    list [fails_of $drop] [fails_of $gap] [fails_of $twice]
+} -result {{{plan mc: sch ss -40.0C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc: sch tt 27.0C 1.5V: seeds are not 1..39}} {{plan pex: pex tt 27.0C 1.5V: a point (or seed) twice}}}
+
+test check-12 {figures of a point outside every plan fail} -body {
+    set extra [dict create plan pex view pex bench sc_gain corner ff temp_c 27 vdd_v 1.5 seed 0 \
+        figures [dict get [lindex [base_records] 0] figures]]
+    fails_of [concat [base_records] [list $extra]]
+} -result {{plan pex: pex ff 27.0C 1.5V is not a point of corner set quick}}
+
+test check-13 {a figure its bench owes, missing at a point, fails} -body {
+    set recs [lmap r [base_records] {
+        if {[dict get $r view] eq "pex"} { dict unset r figures gain_error_pct }
+        set r
+    }]
+    llength [lsearch -all -glob [fails_of $recs] {plan pex: *gave no figure gain_error_pct}]
+} -result 4
+
+test check-14 {the unmet list: a listed row met is stale; a listed miss at another point is out of date; the right point passes} -body {
+    set d [runfolder check_unmet]
+    set l [spec::field gain_error_pct limit]
+    set recs [setfig [base_records] "sch sf -40 1.35 0" gain_error_pct [expr {3 * $l}]]
+    set out {}
+    foreach {name body} [list \
+        right  "unmet gain_error_pct -worst [expr {3 * $l}] -at {sch sf -40C 1.35V} -why x" \
+        point  "unmet gain_error_pct -worst [expr {3 * $l}] -at {sch ss -40C 1.35V} -why x" \
+        value  "unmet gain_error_pct -worst [expr {2 * $l}] -at {sch sf -40C 1.35V} -why x" \
+        none   "unmet gain_error_pct -worst none -at {} -why x" \
+        stale  "unmet settle_0p1pct_ns -worst 3000 -at {sch sf -40C 1.35V} -why x\nunmet gain_error_pct -worst [expr {3 * $l}] -at {sch sf -40C 1.35V} -why x"] {
+        spit $d/$name.tcl $body
+        lappend out $name [lmap f [fails_of $recs $d/$name.tcl] {lindex [split $f :] 1}]
+    }
+    set out
+} -result {right {} point {{ unmet list out of date}} value {{ unmet list out of date}} none {{ the unmet list says not measured; measured worst 3 % at sch sf -40C 1.35V}} stale {{ stale unmet list}}}
+
+test check-15 {tcl/check.tcl exits 1 on a miss not listed and 0 on the passing case} -body {
+    set good [write_case cli_good [base_records]]
+    # the CLI reads the committed unmet list: hold the passing case against
+    # an empty list by a scratch copy of the project
+    set d [runfolder check_cli]
+    file mkdir $d/spec $d/tcl
+    file copy $ROOT/spec/spec.tcl $d/spec/
+    file copy $CASES/unmet_empty.tcl $d/spec/unmet.tcl
+    foreach f {spec.tcl check.tcl} { file copy $ROOT/tcl/$f $d/tcl/ }
+    lassign [run_script $d/tcl/check.tcl {*}$good] st1 out1
+    set bad [write_case cli_bad [setfig [base_records] "sch fs 125 1.65 0" settle_0p1pct_ns 2100]]
+    lassign [run_script $d/tcl/check.tcl {*}$bad] st2 out2
+    list $st1 [lindex [split $out1 \n] end] $st2 [lsearch -inline -glob [split $out2 \n] FAIL*]
+} -result {0 {check = pass} 1 {FAIL settle_0p1pct_ns: MISS 2100 ns (limit 2000 ns, at sch fs 125C 1.65V) and not in the unmet list}}
+
+cleanupTests
