@@ -3,7 +3,7 @@
 # one per step; every step fails on a miss.
 
 SHARED ?= ../shared
-RUNS   := runs
+RUNS   ?= runs
 TCLSH  := tclsh
 # Monte Carlo samples per point of the mc corner set (CI: MC_N=40)
 MC_N   ?= 500

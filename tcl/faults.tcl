@@ -96,11 +96,12 @@ proc faults::plant_size {run} {
     lassign [script $root/signoff/lvs.tcl $run/layout $run/ota.spice] st out
     set v [keyval $out lvs]
     set lvs_caught [expr {$st != 0 && $v eq "mismatch"}]
-    # spec: the bench on the mis-sized netlist, held against the table
-    lassign [bench::run -dut $run/ota.spice -run $run/sim -view sch] records
-    lassign [check::run [list $run/sim/results.tcl]] text fails
-    set flagged [expr {[lsearch -glob $fails "supply_current_ua: MISS*"] >= 0}]
-    set worst [dict get [dict get [spec::verdicts $records] supply_current_ua] worst]
+    # spec: the bench on the mis-sized netlist at the quick set: the current
+    # row must miss at a nominal point (the real cell meets it at every one)
+    lassign [bench::run -dut $run/ota.spice -run $run/sim -set quick -view sch] records
+    set v [dict get [spec::verdicts $records] supply_current_ua]
+    set worst [dict get $v worst]
+    set flagged [expr {[dict get $v status] eq "miss"}]
     return [dict create caught [expr {$lvs_caught && $flagged}] \
         detail "lvs exit $st, lvs = $v; check flags supply_current_ua: $flagged (worst [spec::fmt $worst] uA)"]
 }

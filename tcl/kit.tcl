@@ -9,7 +9,10 @@
 if {[info commands kit::missing] ne ""} return
 
 namespace eval kit {
-    variable tools {ngspice magic netgen klayout}
+    # every tool the flow and the tests run
+    variable tools {ngspice magic netgen klayout xschem make}
+    # every Tcl package they load (tcllib: json for the netgen report)
+    variable packages {tcltest json}
     # files the flow reads from the kit, relative to $PDK_ROOT/sky130A
     variable files {
         libs.tech/combined/sky130.lib.spice
@@ -28,7 +31,7 @@ proc kit::pdk {} {
 }
 
 proc kit::missing {} {
-    variable tools; variable files
+    variable tools; variable files; variable packages
     set miss {}
     set pdk [pdk]
     if {$pdk eq ""} {
@@ -42,6 +45,11 @@ proc kit::missing {} {
     }
     foreach t $tools {
         if {[auto_execok $t] eq ""} { lappend miss "tool $t not on PATH" }
+    }
+    foreach p $packages {
+        if {[catch {exec tclsh << "package require $p"} err]} {
+            lappend miss "Tcl package $p (tcllib) not found by tclsh"
+        }
     }
     return $miss
 }
@@ -60,5 +68,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach m $miss { puts "nokit: $m" }
         exit 1
     }
-    puts "kit ok: [kit::pdk]; tools $kit::tools; [kit::cores] cores"
+    puts "kit ok: [kit::pdk]; tools $kit::tools; packages $kit::packages; [kit::cores] cores"
 }

@@ -1,50 +1,179 @@
-# signoff.test - layout, DRC on both decks, LVS, RC extraction and the
-# bench re-run on the extracted netlist, held against the table.
+# signoff.test - the whole flow in one run folder laid out as `make
+# signoff` lays out runs/: layout, DRC on both decks, LVS, RC extraction,
+# the quick set on the extracted netlist, the 45-point sweep and the
+# 40-sample Monte Carlo on the schematic, each figure against an
+# independent measurement, the check and the report.
 source [file join [file dirname [info script]] common.tcl]
 
 set SO [file join $ROOT signoff]
+set D [file join $ROOT runs test_signoff]
+set OTA [file join $ROOT cells ota.spice]
+
+# figures of a CSV by point "corner temp vdd" (nominal) -> value of COL
+proc by_point {file col} {
+    set d [dict create]
+    foreach r [spec::figures_read $file] {
+        dict set d "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]" [dict get $r figures $col]
+    }
+    return $d
+}
 
 test signoff-1 {the layout script builds ota.mag and ota.gds in its run folder only} -body {
     kit_or_fail
-    set d [runfolder signoff]
-    lassign [run_script $SO/layout.tcl $d/layout] st out
-    list $st [file exists $d/layout/ota.mag] [file exists $d/layout/ota.gds] \
+    file delete -force $D; file mkdir $D
+    lassign [run_script $SO/layout.tcl $D/layout] st out
+    list $st [file exists $D/layout/ota.mag] [file exists $D/layout/ota.gds] \
         [llength [glob -nocomplain -directory [file join $ROOT layout] *.mag *.gds]]
 } -result {0 1 1 0}
 
 test signoff-2 {DRC: zero errors on Magic drc(full) and on KLayout sky130A_mr.drc} -body {
     kit_or_fail
-    set d [file join $ROOT runs test_signoff]
-    file mkdir $d/drc
-    foreach f [glob $d/layout/*.mag $d/layout/ota.gds] { file copy -force $f $d/drc }
-    lassign [run_script $SO/drc.tcl $d/drc] st out
+    file mkdir $D/drc
+    foreach f [glob $D/layout/*.mag $D/layout/ota.gds] { file copy -force $f $D/drc }
+    lassign [run_script $SO/drc.tcl $D/drc] st out
     list $st [regexp -all -line -inline {^drc_\w+ = \S+} $out]
 } -result {0 {{drc_magic_errors = 0} {drc_klayout_errors = 0}}}
 
 test signoff-3 {LVS: unique match against cells/ota.spice, pins and sizes} -body {
     kit_or_fail
-    set d [file join $ROOT runs test_signoff]
-    file mkdir $d/lvs
-    foreach f [glob $d/layout/*.mag] { file copy -force $f $d/lvs }
-    lassign [run_script $SO/lvs.tcl $d/lvs [file join $ROOT cells ota.spice]] st out
+    file mkdir $D/lvs
+    foreach f [glob $D/layout/*.mag] { file copy -force $f $D/lvs }
+    lassign [run_script $SO/lvs.tcl $D/lvs $OTA] st out
     list $st [regexp -inline -line {^lvs = \S+} $out]
 } -result {0 {{lvs = match}}}
 
 test signoff-4 {PEX: RC extraction gives subckt ota with the schematic's pins} -body {
     kit_or_fail
-    set d [file join $ROOT runs test_signoff]
-    lassign [run_script $SO/pex.tcl $d/layout $d/pex] st out
-    set fh [open $d/pex/ota_pex.spice]; set t [read $fh]; close $fh
-    list $st [regexp -inline -line {^pex = \S+} $out] [regexp -inline -line {^\.subckt ota .*$} $t]
+    lassign [run_script $SO/pex.tcl $D/layout $D/pex] st out
+    list $st [regexp -inline -line {^pex = \S+} $out] \
+        [regexp -inline -line {^\.subckt ota .*$} [spec::slurp $D/pex/ota_pex.spice]]
 } -result {0 {{pex = rc}} {{.subckt ota inp inn outp outn vcmfb ibias vdd vss}}}
 
-test signoff-5 {extracted figures at the three corners held against the table} -body {
+test signoff-5 {the extracted netlist at the quick set: one ngspice per corner, every figure} -body {
+    kit_or_fail
+    lassign [bench::run -dut $D/pex/ota_pex.spice -run $D/pex_sweep -set quick -view pex] recs secs njobs
+    list $njobs [llength $recs] [lindex [split [spec::slurp $D/pex_sweep/figures.csv] \n] 0]
+} -result {4 4 view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,gain,settled,settle_residual_pct,vdd_applied_v}
+
+test signoff-6 {the schematic at the 45 points: one ngspice per model corner, positive figures} -body {
+    kit_or_fail
+    lassign [bench::run -dut $OTA -run $D/sweep -set full -view sch] recs secs njobs
+    set neg 0
+    foreach r $recs {
+        foreach k {supply_current_ua gain_error_pct settle_0p1pct_ns gain} {
+            if {[dict get $r figures $k] <= 0} { incr neg }
+        }
+    }
+    list $njobs [llength $recs] $neg
+} -result {5 45 0}
+
+# the sweep deck with its control section replaced by an operating point
+proc op_deck {dir} {
+    set txt [spec::slurp [file join $::ROOT bench sc_gain.spice]]
+    set i [string first "\n.control" $txt]
+    if {$i < 0} { error "no .control in the bench" }
+    spit $dir/sc_gain_op.spice "[string range $txt 0 $i][spec::slurp $::CASES/op_control.spice]"
+    return $dir/sc_gain_op.spice
+}
+
+test signoff-7 {supply current of the sweep against an .op of the same point: within 3 % at all 45 points} -body {
+    kit_or_fail
+    file mkdir $D/opcheck
+    bench::run -benchfile [op_deck $D/opcheck] -bench sc_gain_op -dut $OTA -run $D/opcheck/run -set full -view sch
+    set op [by_point $D/opcheck/run/figures.csv supply_current_ua]
+    set tr [by_point $D/sweep/figures.csv supply_current_ua]
+    set bad {}; set worst 0
+    dict for {p i} $tr {
+        set e [expr {abs($i / [dict get $op $p] - 1)}]
+        if {$e > $worst} { set worst $e }
+        if {$e > 0.03 || [dict get $op $p] <= 0} { lappend bad "$p: tran $i uA, op [dict get $op $p] uA" }
+    }
+    puts "supply current: worst |tran/op - 1| = [format %.2f [expr {100 * $worst}]] % over [dict size $tr] points"
+    set bad
+} -result {}
+
+test signoff-8 {gain of the sweep against .ac of the amplify phase: within 0.3 % where the reset leaves no residue} -body {
+    kit_or_fail
+    bench::run -bench sc_gain_ac -dut $OTA -run $D/accheck -set full -view sch
+    set ac [by_point $D/accheck/figures.csv gain_ac]
+    set tr [by_point $D/sweep/figures.csv gain]
+    set out {}
+    # the points where periodic operation leaves under 0.1 % of the previous
+    # row: there the time-domain gain is the small-signal one
+    foreach p {{tt 27 1.65} {ff 125 1.65} {sf 27 1.65}} {
+        lappend out [expr {abs([dict get $tr $p] / [dict get $ac $p] - 1) < 0.003}]
+    }
+    # everywhere: the .ac gain is positive and near Cs/Cf, and the periodic
+    # gain never exceeds it by more than 0.3 % (a residue only lowers it)
+    set ok 1
+    dict for {p g} $ac {
+        if {$g < 3.9 || $g > 4.0 || [dict get $tr $p] > 1.003 * $g} { set ok 0; puts "ac $p: $g, tran [dict get $tr $p]" }
+    }
+    lappend out $ok
+} -result {1 1 1 1}
+
+test signoff-9 {Monte Carlo, 40 samples at the mc set: mismatch really on (samples differ)} -body {
+    kit_or_fail
+    set n [dict get [spec::plan mc] samples]
+    lassign [bench::run -dut $OTA -run $D/mc -set mc -view sch -samples $n] recs
+    set out [llength $recs]
+    foreach pt [spec::points mc] {
+        lassign $pt c t v
+        set offs {}; set cur {}
+        foreach r $recs {
+            if {[dict get $r corner] eq $c} {
+                lappend offs [dict get $r figures offset_mv]; lappend cur [dict get $r figures supply_current_ua]
+            }
+        }
+        lappend out [llength [lsort -unique -real $offs]] [llength [lsort -unique -real $cur]]
+    }
+    set out
+} -result {120 40 40 40 40 40 40}
+
+test signoff-10 {seed 7 run alone gives the figures of seed 7 inside the loop, byte for byte} -body {
+    kit_or_fail
+    bench::run -dut $OTA -run $D/seed7 -set mc -view sch -seeds 7 -only ss
+    set alone [lindex [split [spec::slurp $D/seed7/figures.csv] \n] 1]
+    set loop [lsearch -inline -glob [split [spec::slurp $D/mc/figures.csv] \n] "sch,sc_gain,ss,-40,1.35,7,*"]
+    list [expr {$alone eq $loop}] [string match "sch,sc_gain,ss,-40,1.35,7,*" $alone]
+} -result {1 1}
+
+test signoff-11 {the check on the three figures files passes with the committed unmet list} -body {
     kit_or_fail
     spec::load
-    set d [file join $ROOT runs test_signoff]
-    lassign [bench::run -dut $d/pex/ota_pex.spice -run $d/pexsim -view pex] records
-    lassign [check::run [list $d/pexsim/results.tcl]] text fails v
-    list [llength $records] $fails
-} -result {3 {}}
+    lassign [check::run [list $D/sweep/figures.csv $D/pex_sweep/figures.csv $D/mc/figures.csv]] text fails v
+    puts $text
+    list $fails [dict get $v gain_error_pct status] [dict get $v settle_0p1pct_ns status] \
+        [string match "* sf -40C 1.35V" [dict get $v gain_error_pct at]] \
+        [string match "* sf -40C 1.35V" [dict get $v settle_0p1pct_ns at]]
+} -result {{} miss miss 1 1}
+
+test signoff-12 {the report: every check passes, the unmet list holds rows: not released, exit 2} -body {
+    kit_or_fail
+    spit $D/signoff.txt "signoff = pass (an old report)\n"
+    lassign [run_script [file join $ROOT tcl report.tcl] $D] st out
+    set n [llength [spec::unmet_rows]]
+    list $st [lindex [split $out \n] end-1] [lindex [split [string trim [spec::slurp $D/signoff.txt]] \n] end]
+} -match glob -result {2 {signoff = not released: * rows unmet} {signoff = not released: * rows unmet}}
+
+test signoff-13 {a failed step leaves a FAIL report, never the old one} -body {
+    kit_or_fail
+    set d [runfolder signoff_fail]
+    foreach f {sweep pex_sweep mc layout drc lvs pex} { file copy $D/$f $d/$f }
+    spit $d/signoff.txt "signoff = pass (an old report)\n"
+    spit $d/lvs/lvs.txt "lvs = mismatch\nreason: planted in the test\n"
+    lassign [run_script [file join $ROOT tcl report.tcl] $d] st out
+    list $st [lindex [split [string trim [spec::slurp $d/signoff.txt]] \n] end]
+} -match glob -result {1 {signoff = FAIL (LVS mismatch*}}
+
+test signoff-14 {make signoff removes the old report first: a run that fails early leaves none} -body {
+    set d [runfolder signoff_make]
+    spit $d/signoff.txt "signoff = pass (an old report)\n"
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) /nonexistent/nokit
+    set st [catch {exec make -C $ROOT --no-print-directory signoff RUNS=$d 2>@1} out]
+    set ::env(PDK_ROOT) $saved
+    list $st [file exists $d/signoff.txt] [regexp {nokit: } $out]
+} -result {1 0 1}
 
 cleanupTests
