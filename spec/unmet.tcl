@@ -1,11 +1,12 @@
 # The ONE list of binding figures not yet met. CI prints it. A binding row
 # that misses and is not here fails CI; a row here that is now met fails CI
-# (stale list); a row here whose measured worst point is not the one named,
-# or whose worst value is off by more than 25 %, fails CI (out of date).
+# (stale list); a row here whose named point does not miss, or whose worst
+# value is off the measured worst by more than 25 %, fails CI (out of date).
 # No release while this list holds a row.
 #
 # unmet ROW -worst VALUE|none -at POINT -why TEXT
-#   VALUE and POINT as `make check` prints them (none: not measured)
+#   VALUE and POINT as `make check` prints them for the CI form (MC_N=40);
+#   none: not measured
 unmet supply_current_ua -worst 10.76 -at "sch fs 125C 1.65V mean+3sigma" -why {
     the nominal points meet it; under mismatch the bias and output mirrors
     spread the current, and mean + 3 sigma at the fast-n hot corner is over}

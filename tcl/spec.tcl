@@ -397,15 +397,15 @@ proc spec::verdicts {records} {
                 lappend cands [list $x "$base $lbl" "$base, $lbl of $n samples"]
             }
         }
-        set worst ""; set at ""; set where ""; set miss 0
+        set worst ""; set at ""; set where ""; set miss 0; set missat {}
         foreach c $cands {
             lassign $c v a w
-            if {![meets $row $v]} { incr miss }
+            if {![meets $row $v]} { incr miss; lappend missat $a }
             if {[worse $row $v $worst]} { set worst $v; set at $a; set where $w }
         }
         set st [expr {![llength $cands] ? "unmeasured" : ($miss ? "miss" : "met")}]
         dict set out $row [dict create status $st worst $worst at $at where $where \
-            n [llength $cands] misses $miss]
+            n [llength $cands] misses $miss missat $missat]
     }
     return $out
 }
@@ -495,8 +495,10 @@ proc spec::coverage {records {plans ""}} {
 
 # CI rules on the verdicts: a binding miss (or unmeasured row) not listed
 # fails; a listed row that is met fails (stale list); a listed miss whose
-# worst point is not the one the list names fails (the list is out of
-# date); stretch rows gate nothing.
+# named point does not miss, or whose named worst is off the measured worst
+# by more than 25 %, fails (the list is out of date: the worst sample of a
+# Monte Carlo run may move with the sample count, a missing point may not);
+# stretch rows gate nothing.
 proc spec::gate {verdicts} {
     set fail {}
     dict for {row v} $verdicts {
@@ -517,8 +519,8 @@ proc spec::gate {verdicts} {
             set w [dict get $v worst]
             if {$lw eq "none"} {
                 lappend fail "$row: the unmet list says not measured; measured worst [fmt $w] [field $row unit] at [dict get $v at]"
-            } elseif {$la ne [dict get $v at] || $w == 0 || abs($lw / $w - 1) > 0.25} {
-                lappend fail "$row: unmet list out of date: lists [fmt $lw] at '$la', measured worst [fmt $w] at '[dict get $v at]'"
+            } elseif {$la ni [dict get $v missat] || $w == 0 || abs($lw / $w - 1) > 0.25} {
+                lappend fail "$row: unmet list out of date: lists [fmt $lw] at '$la', measured worst [fmt $w] at '[dict get $v at]'[expr {$la in [dict get $v missat] ? "" : " ('$la' does not miss)"}]"
             }
         }
     }

@@ -25,6 +25,8 @@ proc runfolder {name} {
 proc run_script {args} {
     set st [catch {exec tclsh {*}$args 2>@1} out opts]
     if {$st && [lindex [dict get $opts -errorcode] 0] eq "CHILDSTATUS"} {
+        # exec adds this line of its own on a non-zero exit
+        regsub {\nchild process exited abnormally$} $out "" out
         return [list [lindex [dict get $opts -errorcode] 2] $out]
     } elseif {$st} { return [list 255 $out] }
     return [list 0 $out]
