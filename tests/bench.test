@@ -51,10 +51,10 @@ test bench-6 {chunks: contiguous, near-equal, never empty} -body {
 } -result {{{1 2 3} {4 5}} {1 2} 8}
 
 # the synthetic OTA (tests/cases/ota_synth.spice) with its parameters
-proc synth {dir gsyn tau isyn} {
+proc synth {dir gsyn tau isyn {osyn 0} {samples 0}} {
     file mkdir $dir
-    spit $dir/dut.spice ".param gsyn=$gsyn tau_syn=$tau isyn=$isyn\n[spec::slurp $::CASES/ota_synth.spice]"
-    lassign [bench::run -dut $dir/dut.spice -run $dir/run -set quick -only tt] recs
+    spit $dir/dut.spice ".param gsyn=$gsyn tau_syn=$tau isyn=$isyn osyn=$osyn\n[spec::slurp $::CASES/ota_synth.spice]"
+    lassign [bench::run -dut $dir/dut.spice -run $dir/run -set quick -only tt -samples $samples] recs
     return [dict get [lindex $recs 0] figures]
 }
 
@@ -99,10 +99,20 @@ test bench-10 {a waveform not settled in the flat window is a miss with its resi
         [spec::meets settle_0p1pct_ns [dict get $f settle_0p1pct_ns]] [expr {[dict get $f settle_residual_pct] > 0.1}]
 } -result {0 1 0 1}
 
+test bench-13 {the offset run: an output offset reads as offset / gain at the input, with its sign; the gain ignores it} -body {
+    kit_or_fail
+    set out {}
+    foreach o {8m -8m} want {2.0 -2.0} {
+        set f [synth [runfolder bench13] 4 200n 5u $o 1]
+        lappend out [expr {abs([dict get $f offset_mv] / $want - 1) < 0.01}] [expr {abs([dict get $f gain] / 4 - 1) < 1e-3}]
+    }
+    set out
+} -result {1 1 1 1}
+
 test bench-11 {one ngspice per model corner, one thread each (.spiceinit), nominal models} -body {
     kit_or_fail
     set d [runfolder bench11]
-    spit $d/dut.spice ".param gsyn=4 tau_syn=200n isyn=5u\n[spec::slurp $::CASES/ota_synth.spice]"
+    spit $d/dut.spice ".param gsyn=4 tau_syn=200n isyn=5u osyn=0\n[spec::slurp $::CASES/ota_synth.spice]"
     lassign [bench::run -dut $d/dut.spice -run $d/run -set quick] recs secs njobs
     set dirs [lsort [glob -tails -directory $d/run -type d *]]
     set thr [lmap x $dirs {regexp -line {^set num_threads=1$} [spec::slurp $d/run/$x/.spiceinit]}]
@@ -112,7 +122,7 @@ test bench-11 {one ngspice per model corner, one thread each (.spiceinit), nomin
 test bench-12 {Monte Carlo: one ngspice per corner per worker, the mismatch (_mm) models, seeds 1..N in order} -body {
     kit_or_fail
     set d [runfolder bench12]
-    spit $d/dut.spice ".param gsyn=4 tau_syn=200n isyn=5u\n[spec::slurp $::CASES/ota_synth.spice]"
+    spit $d/dut.spice ".param gsyn=4 tau_syn=200n isyn=5u osyn=0\n[spec::slurp $::CASES/ota_synth.spice]"
     lassign [bench::run -dut $d/dut.spice -run $d/run -set mc -samples 3 -cores 2] recs secs njobs
     list $njobs [lmap r $recs {dict get $r seed}] [string trim [spec::slurp $d/run/fs_1/corner.inc]] \
         [regexp -line {^compose seeds values 1 2$} [spec::slurp $d/run/fs_1/sc_gain.spice]]

@@ -4,6 +4,9 @@ namespace import ::tcltest::*
 configure -verbose {body error}
 set ::ROOT [file dirname [file dirname [file normalize [info script]]]]
 set ::CASES [file join $::ROOT tests cases]
+# run folders live under runs/ (made here, not by the first test: tcltest
+# would report it as a file left behind)
+file mkdir [file join $::ROOT runs]
 source [file join $::ROOT tcl spec.tcl]
 source [file join $::ROOT tcl kit.tcl]
 source [file join $::ROOT tcl check.tcl]

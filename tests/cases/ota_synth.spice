@@ -6,8 +6,10 @@
 * with s_k = +1 in even rows, -1 in odd rows (the bench's CDS input), so
 * the bench must read gain = gsyn * (1 - exp(-twin/tau)) (window mean) and
 * settling = tau * ln(1000 / ...) from the step (tests/bench.test). The
-* supply draws isyn (plus the bench's own reference current).
-* Parameters: gsyn tau_syn isyn (the test sets them with .param lines).
+* supply draws isyn (plus the bench's own reference current). osyn is a
+* differential output offset in every phase: the offset run of a Monte
+* Carlo sample must read osyn / gsyn at the input.
+* Parameters: gsyn tau_syn isyn osyn (the test sets them with .param lines).
 * row index, time in the row, sign of the row's step (bench parameters)
 .func krow(t) {floor(t / tcyc)}
 .func tin(t) {t - krow(t) * tcyc}
@@ -20,6 +22,6 @@
 rb ibias vss 2meg
 * the supply current
 isup vdd vss {isyn}
-bp outp vss v = {vco} + 0.5 * vsyn(time)
-bn outn vss v = {vco} - 0.5 * vsyn(time)
+bp outp vss v = {vco} + 0.5 * (vsyn(time) + osyn)
+bn outn vss v = {vco} - 0.5 * (vsyn(time) + osyn)
 .ends ota

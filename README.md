@@ -132,11 +132,17 @@ the step).
 
 ## Speed
 
-`make bench-speed` times the 45-point sweep with one ngspice per model
-corner against one per point on the same cores, and checks both give the
-same figures file. Measured here: 15.0 s against 29.3 s on 8 cores (ratio
-1.95); on 2 cores (`taskset -c 0,1`): see the line below, filled from the
-same target.
+`make bench-speed` (a benchmark, not a test) times the 45-point sweep with
+one ngspice per model corner against one per point on the same cores, and
+checks that both give the same figures file byte for byte. Measured here:
+
+| cores | per corner (5 ngspice) | per point (45 ngspice) | ratio |
+|---|---|---|---|
+| 8 | 15.0 s | 29.3 s | 1.95 |
+| 2 (`taskset -c 0,1`) | 25.1 s | 94.1 s | 3.75 |
+
+A model load takes about 3 s and a point's periodic transient about 1 s:
+one load per corner is what keeps the sweep short on 2 cores.
 
 ## Design notes (hand analysis of this first form)
 
