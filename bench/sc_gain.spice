@@ -38,8 +38,9 @@
 * settling limit (tests/bench.test holds it against spec/spec.tcl).
 .param tedge=2n tno=20n tearly=20n tres=1u tsig=0.3u twin=4u tflat=0.4u
 .param tcyc={tres+tsig+twin+0.1u}
-* rows per run: ncyc with steps, ncyc_off without (offset run)
-.param ncyc=4 ncyc_off=2
+* rows per run: ncyc with steps, ncyc_off without (offset run: as many
+* rows, so that a residue of the offset itself reaches the same state)
+.param ncyc=4 ncyc_off=4
 .param iref=0.25u cload=1p
 
 * ---------------- sources ----------------

@@ -17,7 +17,7 @@ unmet gain_error_pct -worst 47.47 -at "pex sf -40C 1.35V" -why {
 unmet settle_0p1pct_ns -worst 4000 -at "sch sf -40C 1.35V" -why {
     not settled in the flat window (make check prints how far it still moves):
     the level shifters starve and the CMFB recovers slowly at sf/ss -40 C 1.35 V}
-unmet offset_sigma_mv -worst 148.8 -at "sch ss -40C 1.35V sigma" -why {
+unmet offset_sigma_mv -worst 156.3 -at "sch ss -40C 1.35V sigma" -why {
     no offset storage: the OTA offset reaches the output times (1 + Cs/Cf); at
     ss -40 C 1.35 V the stage is out of its input window and the gain collapses}
 unmet noise_in_uvrms -worst none -at "" -why {not yet measured: no .noise bench and no trnoise yet}

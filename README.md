@@ -58,8 +58,11 @@ in the next. The last row is measured:
 - supply current: mean of the supply over the last row, the reference
   current included;
 - Monte Carlo samples run a second transient of the same sample (same seed)
-  with no step in any row: `offset_mv` = its output referred to the input by
-  the sample's gain; the offset row gates on its sigma.
+  with no step in any of its 4 rows: `offset_mv` = the last row's output
+  referred to the input by the sample's gain; the offset row gates on its
+  sigma. Where the reset leaves much of a row (ss -40 C 1.35 V) 4 rows are
+  not yet the periodic state (8 rows moved single samples by up to half);
+  at tt 27 C 1.5 V they are within 8 % of it.
 
 The bench's measurement code is checked on a synthetic OTA of known gain,
 time constant and current (`tests/cases/ota_synth.spice`, `tests/bench.test`):
