@@ -459,6 +459,7 @@ proc spec::coverage {records {plans ""}} {
         }
         dict for {key seeds} $seen {
             lassign $key c t v
+            set t [num $t]; set v [num $v]
             if {![dict exists $want $key]} {
                 lappend fail "plan $p: $view $c ${t}C ${v}V is not a point of corner set [dict get $pl set]"
                 continue
@@ -479,6 +480,7 @@ proc spec::coverage {records {plans ""}} {
         dict for {key -} $want {
             if {![dict exists $seen $key]} {
                 lassign $key c t v
+                set t [num $t]; set v [num $v]
                 lappend fail "plan $p: point $view $c ${t}C ${v}V missing from the figures"
             }
         }
@@ -525,6 +527,11 @@ proc spec::gate {verdicts} {
         }
     }
     return $fail
+}
+
+# a number as a designer types it: 125.0 -> 125, 1.50 -> 1.5
+proc spec::num {v} {
+    return [expr {$v == int($v) ? int($v) : $v}]
 }
 
 proc spec::fmt {v} {

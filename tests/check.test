@@ -143,7 +143,7 @@ test check-7 {the worst case is the max of a max row and the min of a min row, w
 test check-8 {a point of a set missing from the figures fails} -body {
     set recs [lsearch -all -inline -not -glob [base_records] {*corner sf temp_c 125 vdd_v 1.5 *}]
     fails_of $recs
-} -result {{plan sweep: point sch sf 125.0C 1.5V missing from the figures}}
+} -result {{plan sweep: point sch sf 125C 1.5V missing from the figures}}
 
 test check-9 {a view missing fails (no extracted figures)} -body {
     fails_of [lmap r [base_records] {expr {[dict get $r view] eq "pex" ? [continue] : $r}}]
@@ -166,13 +166,13 @@ test check-11 {Monte Carlo seeds must be 1..M with M >= the plan's samples; a po
     set gap [lsearch -all -inline -not -glob $recs {*corner tt temp_c 27 vdd_v 1.5 seed 3 *}]
     set twice [concat $recs [lsearch -all -inline -glob $recs {*view pex bench sc_gain corner tt *}]]
     list [fails_of $drop] [fails_of $gap] [fails_of $twice]
-} -result {{{plan mc: sch ss -40.0C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc: sch tt 27.0C 1.5V: seeds are not 1..39}} {{plan pex: pex tt 27.0C 1.5V: a point (or seed) twice}}}
+} -result {{{plan mc: sch ss -40C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc: sch tt 27C 1.5V: seeds are not 1..39}} {{plan pex: pex tt 27C 1.5V: a point (or seed) twice}}}
 
 test check-12 {figures of a point outside every plan fail} -body {
     set extra [dict create plan pex view pex bench sc_gain corner ff temp_c 27 vdd_v 1.5 seed 0 \
         figures [dict get [lindex [base_records] 0] figures]]
     fails_of [concat [base_records] [list $extra]]
-} -result {{plan pex: pex ff 27.0C 1.5V is not a point of corner set quick}}
+} -result {{plan pex: pex ff 27C 1.5V is not a point of corner set quick}}
 
 test check-13 {a figure its bench owes, missing at a point, fails} -body {
     set recs [lmap r [base_records] {
