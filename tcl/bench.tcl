@@ -16,6 +16,7 @@
 #   -benchfile  PATH: run this file as bench -bench (a scratch copy of one)
 #   -seeds    LIST: these Monte Carlo seeds only (a sample rerun alone)
 #   -split    point: one ngspice per point instead (bench-speed only)
+#   -cores    N: at most N ngspice at once (default: nproc)
 
 # sourced twice is sourced once
 if {[info commands bench::run] ne ""} return
@@ -118,20 +119,21 @@ proc bench::run {args} {
     }
     spec::load
     set cores [expr {$o(-cores) eq "" ? [kit::cores] : $o(-cores)}]
-    # the work: {corner temp vdd seed} in set order, seeds inner
-    set seeds 0
-    if {$o(-samples)} {
-        set seeds {}
-        for {set i 1} {$i <= $o(-samples)} {incr i} { lappend seeds $i }
-    }
-    # -seeds: these Monte Carlo samples only (to rerun one sample alone)
+    # the seeds: 0 (nominal), 1..N, or the ones -seeds names
     if {$o(-seeds) ne ""} {
+        if {$o(-samples)} { error "-samples N or -seeds LIST, not both" }
         foreach s $o(-seeds) {
             if {![string is integer -strict $s] || $s < 1} { error "-seeds wants integers >= 1, not '$s'" }
         }
         set seeds $o(-seeds)
         set o(-samples) [llength $seeds]
+    } elseif {$o(-samples)} {
+        set seeds {}
+        for {set i 1} {$i <= $o(-samples)} {incr i} { lappend seeds $i }
+    } else {
+        set seeds 0
     }
+    # the work: {corner temp vdd seed} in set order, seeds inner
     set work [dict create]
     foreach pt [spec::points $o(-set)] {
         lassign $pt corner t v
@@ -175,16 +177,7 @@ proc bench::run {args} {
     set t0 [clock milliseconds]
     set st [pool::run $pool $cores]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    # the figures owed at every point: the bench's rows, and in Monte Carlo
-    # the per-sample figures of its sigma rows
-    set rows [spec::bench_rows $o(-bench)]
-    if {$o(-samples)} {
-        foreach r [spec::rows] {
-            if {[spec::field $r bench] eq $o(-bench) && [spec::field $r stat] eq "sigma"} {
-                lappend rows [spec::field $r sample]
-            }
-        }
-    }
+    set rows [spec::owed $o(-bench) [expr {$o(-samples) > 0}]]
     set byjob {}; set errs {}
     foreach j $jobs {
         lassign $j name corner items

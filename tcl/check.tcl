@@ -35,14 +35,14 @@ proc check::unmet_text {} {
 
 # Returns {text failures verdicts}. A file that cannot be read (bad header,
 # a non-number) is a failure, never skipped.
-proc check::run {files {plans ""}} {
+proc check::run {files} {
     set records {}; set fails {}
     foreach f $files {
         if {![file readable $f]} { lappend fails "no figures file $f"; continue }
         if {[catch {spec::figures_read $f} recs]} { lappend fails $recs; continue }
         lappend records {*}$recs
     }
-    lappend fails {*}[spec::coverage $records $plans]
+    lappend fails {*}[spec::coverage $records]
     set v [spec::verdicts $records]
     set lines [list [format "%-18s %-8s %-12s %-14s %-14s %s" row kind status limit worst "where (worst)"]]
     foreach row [spec::rows] {

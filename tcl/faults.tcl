@@ -99,9 +99,9 @@ proc faults::plant_size {run} {
     # spec: the bench on the mis-sized netlist at the quick set: the current
     # row must miss at a nominal point (the real cell meets it at every one)
     lassign [bench::run -dut $run/ota.spice -run $run/sim -set quick -view sch] records
-    set v [dict get [spec::verdicts $records] supply_current_ua]
-    set worst [dict get $v worst]
-    set flagged [expr {[dict get $v status] eq "miss"}]
+    set cur [dict get [spec::verdicts $records] supply_current_ua]
+    set worst [dict get $cur worst]
+    set flagged [expr {[dict get $cur status] eq "miss"}]
     return [dict create caught [expr {$lvs_caught && $flagged}] \
         detail "lvs exit $st, lvs = $v; check flags supply_current_ua: $flagged (worst [spec::fmt $worst] uA)"]
 }

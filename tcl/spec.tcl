@@ -9,6 +9,7 @@
 #   spec::figures_read FILE                 records of a figures.csv
 #   spec::figures_write FILE RECORDS        the same, written
 #   spec::verdicts RECORDS                  per-row worst value and point
+#   spec::owed BENCH MC                     figures a bench owes at a point
 #   spec::coverage RECORDS                  CI failures of a figures set's
 #                                           coverage (plan, points, columns)
 #   spec::gate VERDICTS                     CI failures of the verdicts
@@ -232,13 +233,18 @@ proc spec::points {name} {
     }
     return $cornerset($name)
 }
-proc spec::cornersets {} { variable cornerset; return [lsort [array names cornerset]] }
 
-# the rows a bench measures at every point, in table order
-proc spec::bench_rows {bench} {
+# the figures a bench owes at every point, in table order: its rows, and
+# for a Monte Carlo sample (mc = 1) the per-sample figures of its sigma rows
+proc spec::owed {bench mc} {
     set out {}
     foreach r [rows] {
-        if {[field $r bench] eq $bench && [field $r stat] ne "sigma"} { lappend out $r }
+        if {[field $r bench] ne $bench} continue
+        if {[field $r stat] ne "sigma"} {
+            lappend out $r
+        } elseif {$mc} {
+            lappend out [field $r sample]
+        }
     }
     return $out
 }
@@ -414,11 +420,10 @@ proc spec::verdicts {records} {
 # every point of its corner set there once (every seed 1..M, M >= samples,
 # for Monte Carlo), every figure its bench owes at every point, nothing
 # outside the plans. Returns a list of CI failures.
-proc spec::coverage {records {plans ""}} {
-    if {$plans eq ""} { set plans [spec::plans] }
+proc spec::coverage {records} {
     set fail {}
     set claimed [dict create]
-    foreach p $plans {
+    foreach p [plans] {
         set pl [plan $p]
         set view [dict get $pl view]; set bench [dict get $pl bench]
         set samples [dict get $pl samples]
@@ -435,13 +440,7 @@ proc spec::coverage {records {plans ""}} {
             lappend fail "plan $p: view $view ([expr {$samples ? "Monte Carlo" : "nominal"}], bench $bench) missing from the figures"
             continue
         }
-        # figures owed at every point
-        set owed [bench_rows $bench]
-        if {$samples} {
-            foreach row [rows] {
-                if {[field $row bench] eq $bench && [field $row stat] eq "sigma"} { lappend owed [field $row sample] }
-            }
-        }
+        set owed [owed $bench [expr {$samples > 0}]]
         set seen [dict create]
         foreach r $mine {
             set key [list [dict get $r corner] [expr {double([dict get $r temp_c])}] [expr {double([dict get $r vdd_v])}]]

@@ -46,6 +46,11 @@ test bench-5 {an ngspice that fails prints its first error line (an unknown subc
     list [regexp {first error: [^\n]*nokit_amp} $err] [regexp {last lines:} $err]
 } -result {1 1}
 
+test bench-14 {-samples N and -seeds LIST together are refused} -body {
+    kit_or_fail
+    bench::run -dut [file join $ROOT cells ota.spice] -run [runfolder bench14] -set mc -samples 3 -seeds 7
+} -returnCodes error -result {-samples N or -seeds LIST, not both}
+
 test bench-6 {chunks: contiguous, near-equal, never empty} -body {
     list [bench::chunks {1 2 3 4 5} 2] [bench::chunks {1 2} 8] [llength [bench::chunks [lrepeat 40 x] 8]]
 } -result {{{1 2 3} {4 5}} {1 2} 8}

@@ -214,4 +214,16 @@ test check-15 {tcl/check.tcl exits 1 on a miss not listed and 0 on the passing c
     list $st1 [lindex [split $out1 \n] end] $st2 [lsearch -inline -glob [split $out2 \n] FAIL*]
 } -result {0 {check = pass} 1 {FAIL settle_0p1pct_ns: MISS 2100 ns (limit 2000 ns, at sch fs 125C 1.65V) and not in the unmet list}}
 
+test check-16 {the unmet list's worst value: 25 % off the measured worst is the gate, on each side} -body {
+    set d [runfolder check_unmet25]
+    set w [expr {3 * [spec::field gain_error_pct limit]}]
+    set recs [setfig [base_records] "sch sf -40 1.35 0" gain_error_pct $w]
+    set out {}
+    foreach k {1.26 1.24 0.76 0.74} {
+        spit $d/u.tcl "unmet gain_error_pct -worst [expr {$k * $w}] -at {sch sf -40C 1.35V} -why x"
+        lappend out $k [llength [fails_of $recs $d/u.tcl]]
+    }
+    set out
+} -result {1.26 1 1.24 0 0.76 0 0.74 1}
+
 cleanupTests

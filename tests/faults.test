@@ -27,8 +27,9 @@ test faults-2 {net gpa opened in layout/ota.tcl: LVS fails} -body {
 test faults-3 {reference diode XMB0 at quarter width in cells/ota.spice: LVS fails and the check flags supply current} -body {
     kit_or_fail
     spec::load
-    dict get [faults::plant_size $FR/size] caught
-} -result 1
+    set r [faults::plant_size $FR/size]
+    list [dict get $r caught] [dict get $r detail]
+} -match glob -result {1 {lvs exit 1, lvs = mismatch; check flags supply_current_ua: 1 (worst *)}}
 
 test faults-4 {a fault edit that matches nothing is an error, never a pass} -body {
     faults::edit_line "a\nb\n" {^no such line} ""

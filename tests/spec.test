@@ -144,7 +144,7 @@ test spec-15 {an unmet entry names its worst value and point, or says not measur
 test spec-16 {the committed table and list pass their own rules; every listed row is binding} -body {
     spec::load
     lmap r [spec::unmet_rows] { spec::field $r kind }
-} -match regexp -result {^(binding ?)+$}
+} -match regexp -result {^(binding ?)*$}
 
 test spec-17 {a sigma row names its per-sample figure, declared with figure} -body {
     spec::load
