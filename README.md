@@ -148,8 +148,8 @@ A model load takes about 3 s and a point's periodic transient about 1 s:
 one load per corner is what keeps the sweep short on 2 cores.
 
 Whole runs on a clean clone: `.ci/run` (45-point sweep, quick set after
-extraction, 40-sample Monte Carlo and every test) took 2 min 44 s on 8 cores
-and 4 min 48 s on 2 (`taskset -c 0,1`); `make signoff` (500 samples) 5 min
+extraction, 40-sample Monte Carlo and every test) took 2 min 22 s on 8 cores
+and 4 min 12 s on 2 (`taskset -c 0,1`); `make signoff` (500 samples) 5 min
 27 s on 8 cores, the Monte Carlo most of it.
 
 ## Design notes (hand analysis of this first form)
