@@ -7,8 +7,10 @@ RUNS   ?= runs
 TCLSH  := tclsh
 # Monte Carlo samples per point of the mc corner set (CI: MC_N=40)
 MC_N   ?= 500
-# figures files held against the table by `make check`
-FIGURES ?= $(RUNS)/sweep/figures.csv $(RUNS)/pex_sweep/figures.csv $(RUNS)/mc/figures.csv
+# figures held against the table by `make check`: every plan of
+# spec/spec.tcl in $(RUNS)/<plan>/figures.csv, or the files FIGURES names
+FIGURES ?=
+CHECK_IN = $(if $(FIGURES),$(FIGURES),-runs $(RUNS))
 
 .PHONY: help kit refs sweep mc layout drc lvs pex check signoff faults test unmet bench-speed clean
 
@@ -24,11 +26,11 @@ refs: ## copy ../shared/refs and its INDEX.md into docs/refs, unchanged
 	cp $(SHARED)/refs/* docs/refs/
 	@for f in $(SHARED)/refs/*; do cmp -s "$$f" "docs/refs/$${f##*/}" || { echo "docs/refs/$${f##*/} differs"; exit 1; }; done
 
-sweep: kit ## CDS bench on the schematic at the 45 points (corner set full) -> runs/sweep/figures.csv
-	$(TCLSH) tcl/bench.tcl -dut cells/ota.spice -run $(RUNS)/sweep -set full -view sch
+sweep: kit ## every bench on the schematic at the 45 points (plans @sch) -> runs/<plan>/figures.csv
+	$(TCLSH) tcl/bench.tcl -plans @sch -runs $(RUNS)
 
-mc: kit ## Monte Carlo, MC_N fixed-seed samples (default 500) at the mc set -> runs/mc/figures.csv
-	$(TCLSH) tcl/bench.tcl -dut cells/ota.spice -run $(RUNS)/mc -set mc -view sch -samples $(MC_N)
+mc: kit ## Monte Carlo, MC_N fixed-seed samples (default 500) at the mc set (plans @mc) -> runs/mc_<bench>/
+	$(TCLSH) tcl/bench.tcl -plans @mc -runs $(RUNS) -samples $(MC_N)
 
 layout: kit ## draw the OTA (layout/ota.tcl) into runs/layout
 	$(TCLSH) signoff/layout.tcl $(RUNS)/layout
@@ -41,12 +43,12 @@ lvs: layout ## Magic extraction + netgen against cells/ota.spice: unique match, 
 	rm -rf $(RUNS)/lvs && mkdir -p $(RUNS)/lvs && cp $(RUNS)/layout/*.mag $(RUNS)/lvs/
 	$(TCLSH) signoff/lvs.tcl $(RUNS)/lvs cells/ota.spice
 
-pex: layout ## flat RC extraction, then the CDS bench on it at the quick set -> runs/pex_sweep/figures.csv
+pex: layout ## flat RC extraction, then every bench on it at the quick set (plans @pex) -> runs/pex_<bench>/
 	$(TCLSH) signoff/pex.tcl $(RUNS)/layout $(RUNS)/pex
-	$(TCLSH) tcl/bench.tcl -dut $(RUNS)/pex/ota_pex.spice -run $(RUNS)/pex_sweep -set quick -view pex
+	$(TCLSH) tcl/bench.tcl -plans @pex -runs $(RUNS)
 
-check: ## hold FIGURES (default: sweep, pex, mc) against spec/spec.tcl; fails on a miss not listed
-	$(TCLSH) tcl/check.tcl $(FIGURES)
+check: ## hold every plan's figures (or FIGURES=...) against spec/spec.tcl; fails on a miss not listed
+	$(TCLSH) tcl/check.tcl $(CHECK_IN)
 
 signoff: ## the main job: sweep, drc, lvs, pex, mc, then the report; pass only with an empty unmet list
 	rm -f $(RUNS)/signoff.txt

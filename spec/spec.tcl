@@ -11,7 +11,8 @@
 #   limit   the limit in force; differs from brief only with a reason, once,
 #           by a factor of 2 at most (6 dB, 10 deg of phase margin)
 #   reason  the written engineering reason for a revised limit, else ""
-#   bench   bench that measures it (bench/NAME.spice), "" if none yet
+#   bench   bench(es) that measure it (bench/NAME.spice), "" if none yet;
+#           a row with two benches is held on the worst of both
 #   stat    how the row's figure is formed from the figures files:
 #             each        every point, and every Monte Carlo sample, is held
 #                         against the limit
@@ -29,10 +30,10 @@ row supply_current_ua {
     what "supply current per column, CMFB and bias reference included (mean over the last CDS row)"
 }
 row gain_error_pct {
-    unit % kind binding dir max brief 1 limit 1 reason "" bench sc_gain
+    unit % kind binding dir max brief 1 limit 1 reason "" bench {sc_gain startup}
     stat each sample ""
     brief_row "CDS gain 4, gain error"
-    what "CDS gain 4 (Cs/Cf): |gain/4 - 1|, gain from the last two rows (steps +-dvin) in periodic operation"
+    what "CDS gain 4 (Cs/Cf): |gain/4 - 1|; sc_gain: gain from the last two rows (steps +-dvin) in periodic operation; startup: the first CDS row after each supply ramp"
 }
 row settle_0p1pct_ns {
     unit ns kind binding dir max brief 2000 limit 2000 reason "" bench sc_gain
@@ -41,10 +42,10 @@ row settle_0p1pct_ns {
     what "settling of the last row to 0.1 % of its output step, from the step, 1 pF per output; not settled in the flat window = the window (a miss)"
 }
 row noise_in_uvrms {
-    unit uVrms kind binding dir max brief 300 limit 300 reason "" bench ""
+    unit uVrms kind binding dir max brief 300 limit 300 reason "" bench noise
     stat each sample ""
     brief_row "input-referred noise after CDS"
-    what "input-referred noise after CDS"
+    what "input-referred noise after CDS: one output sample of the amplify phase (.noise) plus the kT/C sampled when the reset opens, referred by the gain"
 }
 row offset_sigma_mv {
     unit mV kind binding dir max brief 2 limit 2 reason "" bench sc_gain
@@ -53,13 +54,13 @@ row offset_sigma_mv {
     what "column offset after CDS, Monte Carlo sigma per point: output with no input step, referred to the input by the sample's gain"
 }
 row psrr_100k_db {
-    unit dB kind binding dir min brief 40 limit 40 reason "" bench ""
+    unit dB kind binding dir min brief 40 limit 40 reason "" bench psrr
     stat each sample ""
     brief_row "PSRR at 100 kHz"
-    what "power-supply rejection at 100 kHz"
+    what "power-supply rejection at 100 kHz, input-referred through the closed CDS loop: the worse of the common-mode output figure (every point) and the differential one (Monte Carlo samples)"
 }
 row swing_vppd {
-    unit Vppd kind stretch dir min brief 1.2 limit 1.2 reason "" bench ""
+    unit Vppd kind stretch dir min brief 1.2 limit 1.2 reason "" bench swing
     stat each sample ""
     brief_row ""
     what "differential output swing at THD <= -60 dB"
@@ -71,7 +72,7 @@ row column_pitch_um {
     what "column pitch of the laid-out column"
 }
 row cmfb_recovery_ns {
-    unit ns kind stretch dir none brief "" limit "" reason "" bench ""
+    unit ns kind stretch dir none brief "" limit "" reason "" bench cmfb
     stat each sample ""
     brief_row ""
     what "CMFB recovery time after a common-mode step"
@@ -79,32 +80,131 @@ row cmfb_recovery_ns {
 
 # Figures a bench prints beside the rows (columns of figures.csv that are
 # not rows): per-sample figures of sigma rows, and the figures a designer
-# reads a miss by.
+# reads a miss by. A bench owes each of its figures at every point (when
+# each) or at every Monte Carlo sample only (when mc).
 #
-# figure NAME {unit U bench B what W}
+# figure NAME {unit U bench B when each|mc what W}
 figure offset_mv {
-    unit mV bench sc_gain
+    unit mV bench sc_gain when mc
     what "column offset after CDS of one Monte Carlo sample (offset_sigma_mv is its sigma)"
 }
 figure gain {
-    unit V/V bench sc_gain
+    unit V/V bench sc_gain when each
     what "CDS gain of the last two rows (ideal 4)"
 }
 figure settled {
-    unit 1/0 bench sc_gain
+    unit 1/0 bench sc_gain when each
     what "1 when the output moved by less than the 0.1 % band in the flat window"
 }
 figure settle_residual_pct {
-    unit % bench sc_gain
+    unit % bench sc_gain when each
     what "how far the output still moves in the flat window, in % of its step"
 }
 figure vdd_applied_v {
-    unit V bench *
+    unit V bench * when each
     what "the supply the deck really applied, read back"
 }
 figure gain_ac {
-    unit V/V bench sc_gain_ac
+    unit V/V bench sc_gain_ac when each
     what "CDS gain in the amplify phase by .ac at 10 Hz (independent check of gain)"
+}
+# loop gain of the closed CDS loop, amplify phase, Tian probe at the outputs
+figure lg_dm_dc_db {
+    unit dB bench loopgain when each
+    what "differential loop gain at 10 Hz"
+}
+figure lg_dm_ugf_khz {
+    unit kHz bench loopgain when each
+    what "differential loop: unity-gain frequency"
+}
+figure lg_dm_pm_deg {
+    unit deg bench loopgain when each
+    what "differential loop: phase margin (180 + phase at the unity-gain frequency)"
+}
+figure lg_dm_gm_db {
+    unit dB bench loopgain when each
+    what "differential loop: gain margin (-|T| in dB where the phase crosses -180; at the top of the sweep if it never does)"
+}
+figure lg_cm_dc_db {
+    unit dB bench loopgain when each
+    what "common-mode (CMFB) loop gain at 10 Hz"
+}
+figure lg_cm_ugf_khz {
+    unit kHz bench loopgain when each
+    what "common-mode (CMFB) loop: unity-gain frequency"
+}
+figure lg_cm_pm_deg {
+    unit deg bench loopgain when each
+    what "common-mode (CMFB) loop: phase margin"
+}
+figure lg_cm_gm_db {
+    unit dB bench loopgain when each
+    what "common-mode (CMFB) loop: gain margin"
+}
+# noise: the parts of the noise row, and the trnoise size
+figure noise_ota_in_uvrms {
+    unit uVrms bench noise when each
+    what "OTA noise of the amplify phase (.noise, one output sample), referred to the input by the gain"
+}
+figure noise_ktc_in_uvrms {
+    unit uVrms bench noise when each
+    what "reset noise sampled on the virtual grounds when the early reset opens (.noise of the reset phase x the node's capacitance), referred to the input"
+}
+figure noise_ktc_hand_uvrms {
+    unit uVrms bench noise when each
+    what "hand kT/C of the caps in use, sqrt(2 kT (Cs + Cf)) / Cs, printed beside the simulated one"
+}
+figure noise_ota_out_uvrms {
+    unit uVrms bench noise when each
+    what "differential output noise of the amplify phase held (.noise total): the static trnoise check holds a transient against it"
+}
+figure trn_en_nv {
+    unit nV/rtHz bench noise when each
+    what "white density at the OTA input that gives noise_ota_out_uvrms at the output: the size of the trnoise sources of the transient benches"
+}
+figure gain_noise {
+    unit V/V bench noise when each
+    what "differential gain of the amplify phase at 10 Hz, by which the noise is referred to the input"
+}
+# PSRR: the two figures the row is the worse of
+figure psrr_cm_db {
+    unit dB bench psrr when each
+    what "100 kHz supply ripple to the output common mode, referred to the input by the differential gain"
+}
+figure psrr_diff_db {
+    unit dB bench psrr when mc
+    what "100 kHz supply ripple to the differential output, referred to the input by the gain (Monte Carlo samples: a matched circuit rejects it by symmetry)"
+}
+figure psrr_gain_dm {
+    unit V/V bench psrr when each
+    what "differential signal gain from the pixel lines at 100 kHz, amplify phase held: the gain both PSRR figures are referred by (ideal Cs/Cf = 4)"
+}
+# CMFB step
+figure cmfb_error_mv {
+    unit mV bench cmfb when each
+    what "output common mode after the CMFB has settled from the step, minus the reference vco"
+}
+# swing
+figure swing_thd_1p2_db {
+    unit dB bench swing when each
+    what "THD of the differential output at 1.2 Vppd (the brief's swing)"
+}
+# start-up: the first CDS row after each ramp, and the current once up
+figure startup_gerr_100ns_pct {
+    unit % bench startup when each
+    what "gain error of the first CDS row after a 100 ns supply ramp"
+}
+figure startup_gerr_10us_pct {
+    unit % bench startup when each
+    what "gain error of the first CDS row after a 10 us supply ramp"
+}
+figure startup_gerr_1ms_pct {
+    unit % bench startup when each
+    what "gain error of the first CDS row after a 1 ms supply ramp"
+}
+figure startup_i_min_ua {
+    unit uA bench startup when each
+    what "the smallest supply current, over the three ramps, at the end of the first reset after the ramp (a stuck bias reads near 0)"
 }
 
 # Corner sets: points {model-corner temp_C vdd_V}. One ngspice process (one
@@ -115,12 +215,26 @@ figure gain_ac {
 # column. mc: the Monte Carlo points.
 corners full  -cross {{tt ss ff sf fs} {-40 27 125} {1.35 1.5 1.65}}
 corners quick -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
-corners mc    -points {{tt 27 1.5} {ss -40 1.35} {fs 125 1.65}}
+corners mc    -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
 
 # What a complete set of figures holds: every plan, each point of its
 # corner set, view and bench as named. samples 0 = the nominal circuit
 # (seed 0); samples N = Monte Carlo seeds 1..M with M >= N at every point.
 #   plan NAME {view V bench B set S samples N}
-plan sweep {view sch bench sc_gain set full  samples 0}
-plan pex   {view pex bench sc_gain set quick samples 0}
-plan mc    {view sch bench sc_gain set mc    samples 40}
+# A plan's figures live in RUNS/<plan>/figures.csv (tcl/bench.tcl -plans).
+plan sc_gain      {view sch bench sc_gain  set full  samples 0}
+plan loopgain     {view sch bench loopgain set full  samples 0}
+plan noise        {view sch bench noise    set full  samples 0}
+plan psrr         {view sch bench psrr     set full  samples 0}
+plan cmfb         {view sch bench cmfb     set full  samples 0}
+plan swing        {view sch bench swing    set full  samples 0}
+plan startup      {view sch bench startup  set full  samples 0}
+plan pex_sc_gain  {view pex bench sc_gain  set quick samples 0}
+plan pex_loopgain {view pex bench loopgain set quick samples 0}
+plan pex_noise    {view pex bench noise    set quick samples 0}
+plan pex_psrr     {view pex bench psrr     set quick samples 0}
+plan pex_cmfb     {view pex bench cmfb     set quick samples 0}
+plan pex_swing    {view pex bench swing    set quick samples 0}
+plan pex_startup  {view pex bench startup  set quick samples 0}
+plan mc_sc_gain   {view sch bench sc_gain  set mc    samples 40}
+plan mc_psrr      {view sch bench psrr     set mc    samples 40}

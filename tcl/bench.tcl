@@ -5,6 +5,9 @@
 # ngspice at once as nproc. Reads the `name = value` lines of the bench's
 # control section; writes RUN/figures.csv for tcl/check.tcl.
 #
+# tclsh tcl/bench.tcl -plans {PLAN ...} -runs DIR ?-samples N? ?-cores N?
+#   the plans of spec/spec.tcl in one pool: RUNS/PLAN/figures.csv each;
+#   @sch, @pex, @mc name every nominal schematic, extracted, Monte Carlo plan
 # tclsh tcl/bench.tcl -dut NETLIST -run DIR ?-bench sc_gain? ?-set full?
 #                     ?-view sch? ?-samples 0? ?-split corner|point? ?-only CORNER?
 #   -dut      netlist holding `.subckt ota` (schematic or extracted)
@@ -95,7 +98,8 @@ proc bench::chunks {list n} {
     return $out
 }
 
-proc bench::run {args} {
+# Options of bench::run and bench::prepare
+proc bench::_options {args} {
     array set o {-benchfile "" -bench sc_gain -set quick -view sch -samples 0 -seeds "" -split corner -only "" -dut "" -run "" -cores ""}
     foreach {k v} $args {
         if {![info exists o($k)]} { error "unknown option $k (have [lsort [array names o]])" }
@@ -106,6 +110,15 @@ proc bench::run {args} {
     if {![string is integer -strict $o(-samples)] || $o(-samples) < 0} {
         error "-samples wants an integer >= 0, not '$o(-samples)'"
     }
+    if {$o(-cores) eq ""} { set o(-cores) [kit::cores] }
+    return [array get o]
+}
+
+# Write the run folder of one bench over one corner set: one sub-folder per
+# ngspice (.spiceinit with one thread, corner.inc, dut.inc, the deck).
+# Returns a context dict for bench::collect, with its pool jobs.
+proc bench::prepare {args} {
+    array set o [_options {*}$args]
     set miss [kit::missing]
     if {[llength $miss]} { error "nokit: [join $miss {; }]" }
     set root $spec::root
@@ -118,7 +131,7 @@ proc bench::run {args} {
         error "DUT netlist $dut has no `.subckt ota`"
     }
     spec::load
-    set cores [expr {$o(-cores) eq "" ? [kit::cores] : $o(-cores)}]
+    set cores $o(-cores)
     # the seeds: 0 (nominal), 1..N, or the ones -seeds names
     if {$o(-seeds) ne ""} {
         if {$o(-samples)} { error "-samples N or -seeds LIST, not both" }
@@ -174,9 +187,16 @@ proc bench::run {args} {
             [lmap it $items {lindex $it 1}] [lmap it $items {lindex $it 2}] [lmap it $items {lindex $it 3}]]
         lappend pool [list $name $d "ngspice -b $o(-bench).spice"]
     }
-    set t0 [clock milliseconds]
-    set st [pool::run $pool $cores]
-    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [dict create opts [array get o] run $run jobs $jobs pool $pool]
+}
+
+# Read the ngspice outputs of a prepared run (ST: pool status by job
+# name), hold each against what was planned, write RUN/figures.csv.
+# Returns the records; an error lists every job that went wrong.
+proc bench::collect {ctx st} {
+    array set o [dict get $ctx opts]
+    set run [dict get $ctx run]
+    set jobs [dict get $ctx jobs]
     set rows [spec::owed $o(-bench) [expr {$o(-samples) > 0}]]
     set byjob {}; set errs {}
     foreach j $jobs {
@@ -213,10 +233,11 @@ proc bench::run {args} {
                     lappend errs "$name ${t}C ${v}V seed $s: no figure $row; [diagnose $out]"
                 }
             }
-            # keep what the table knows: rows and declared figures
+            # keep what the table knows of this bench: its rows and figures
             set keep [dict create]
             dict for {k val} $figs {
-                if {[spec::is_row $k] || ([spec::is_figure $k] && [spec::figure_field $k bench] in [list $o(-bench) *])} {
+                if {([spec::is_row $k] && $o(-bench) in [spec::field $k bench])
+                    || ([spec::is_figure $k] && [spec::figure_field $k bench] in [list $o(-bench) *])} {
                     dict set keep $k $val
                 }
             }
@@ -236,7 +257,66 @@ proc bench::run {args} {
         }
     }
     spec::figures_write [file join $run figures.csv] $records
-    return [list $records $secs [llength $jobs]]
+    return $records
+}
+
+# One bench over one corner set. Returns {records seconds njobs}.
+proc bench::run {args} {
+    set ctx [prepare {*}$args]
+    set t0 [clock milliseconds]
+    set st [pool::run [dict get $ctx pool] [dict get $ctx opts -cores]]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [list [collect $ctx $st] $secs [llength [dict get $ctx jobs]]]
+}
+
+# Several plans of spec/spec.tcl in one pool of ngspice (every core busy
+# across plans): plan P -> RUNS/P/figures.csv. The DUT by view: sch
+# cells/ota.spice, pex RUNS/pex/ota_pex.spice. -samples N overrides the
+# samples of Monte Carlo plans (make mc MC_N=500). Returns a dict
+# plan -> {records seconds}; an error names every plan that failed.
+proc bench::plans {plans runs args} {
+    array set o {-samples "" -cores ""}
+    foreach {k v} $args {
+        if {![info exists o($k)]} { error "unknown option $k (have [lsort [array names o]])" }
+        set o($k) $v
+    }
+    spec::load
+    set plans [spec::plan_select $plans]
+    if {![llength $plans]} { error "no plan given (have: [join [spec::plans] {, }])" }
+    set cores [expr {$o(-cores) eq "" ? [kit::cores] : $o(-cores)}]
+    set dut [dict create sch [file join $spec::root cells ota.spice] \
+        pex [file join [file normalize $runs] pex ota_pex.spice]]
+    set pool {}; set ctxs [dict create]
+    foreach p $plans {
+        set pl [spec::plan $p]
+        set view [dict get $pl view]
+        if {![dict exists $dut $view]} { error "plan $p: no DUT for view '$view' (have sch, pex)" }
+        set n [dict get $pl samples]
+        if {$n && $o(-samples) ne ""} { set n $o(-samples) }
+        set ctx [prepare -bench [dict get $pl bench] -set [dict get $pl set] -view $view \
+            -samples $n -dut [dict get $dut $view] -run [file join $runs $p] -cores $cores]
+        dict set ctxs $p $ctx
+        # job names unique across plans: plan/corner
+        foreach j [dict get $ctx pool] {
+            lassign $j name d cmd
+            lappend pool [list $p/$name $d $cmd]
+        }
+    }
+    set t0 [clock milliseconds]
+    set st [pool::run $pool $cores]
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set out [dict create]; set errs {}
+    dict for {p ctx} $ctxs {
+        set mine [dict create]
+        foreach j [dict get $ctx jobs] {
+            set name [lindex $j 0]
+            dict set mine $name [dict get $st $p/$name]
+        }
+        if {[catch {collect $ctx $mine} recs]} { lappend errs "plan $p: $recs"; continue }
+        dict set out $p [list $recs $secs]
+    }
+    if {[llength $errs]} { error [join $errs \n] }
+    return $out
 }
 
 # One line per record (nominal) or per Monte Carlo point (mean, sigma).
@@ -281,6 +361,24 @@ proc bench::table {records {cols ""}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 0] eq "-plans"} {
+        # tclsh tcl/bench.tcl -plans {P ...} -runs DIR ?-samples N? ?-cores N?
+        set rest [lassign $argv - plans]
+        set runs [dict get $rest -runs]
+        dict unset rest -runs
+        if {[catch {bench::plans $plans $runs {*}$rest} res]} {
+            puts stderr $res
+            exit 1
+        }
+        dict for {p r} $res {
+            lassign $r records secs
+            puts "plan $p ([llength $records] figures lines -> [file join $runs $p figures.csv]):"
+            puts [bench::table $records]
+            puts ""
+        }
+        puts [format "plans: %s in %.1f s on %d cores" [join [dict keys $res] {, }] $secs [kit::cores]]
+        exit 0
+    }
     if {[catch {bench::run {*}$argv} res]} {
         puts stderr $res
         exit 1

@@ -2,7 +2,9 @@
 # 45-point sweep on the schematic, one ngspice per model corner (one model
 # load each, the way the flow runs) against one ngspice per point, on the
 # same cores. Prints both wall times and their ratio, and whether the two
-# figures files are the same byte for byte.
+# figures files are the same byte for byte. Then the time each plan of
+# spec/spec.tcl (every bench, each view) takes alone on the same cores:
+# what each bench adds to CI.
 #
 #   tclsh tcl/bench_speed.tcl RUN_DIR ?SET?
 set here [file dirname [file normalize [info script]]]
@@ -25,4 +27,20 @@ foreach split {corner point} {
 set same [expr {[spec::slurp $run/corner/figures.csv] eq [spec::slurp $run/point/figures.csv]}]
 puts [format "speed ratio (per point / per corner) = %.2f" [expr {[dict get $t point] / [dict get $t corner]}]]
 puts "figures identical = $same"
+set tot 0.0
+set pexnet [file join $spec::root runs pex ota_pex.spice]
+if {[file exists $pexnet]} { file mkdir $run/plans/pex; file copy -force $pexnet $run/plans/pex/ }
+foreach p [spec::plan_select {@sch @pex @mc}] {
+    set pl [spec::plan $p]
+    if {[dict get $pl view] eq "pex" && ![file exists $pexnet]} {
+        puts "plan $p: skipped (no runs/pex/ota_pex.spice: make pex first)"; continue
+    }
+    set t0 [clock milliseconds]
+    if {[catch {bench::plans [list $p] $run/plans -cores [kit::cores]} res]} { puts stderr $res; exit 1 }
+    set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set tot [expr {$tot + $secs}]
+    puts [format "plan %-13s bench %-8s %-3s %-5s %3s samples: %6.1f s wall on %d cores" $p \
+        [dict get $pl bench] [dict get $pl view] [dict get $pl set] [dict get $pl samples] $secs [kit::cores]]
+}
+puts [format "every plan, one after the other: %.1f s" $tot]
 exit [expr {!$same}]

@@ -2,6 +2,8 @@
 #
 #   tclsh tcl/check.tcl FIGURES.csv ?FIGURES.csv ...?   verdict per row; exit 1
 #                                                        on any CI failure
+#   tclsh tcl/check.tcl -runs DIR                        the same on every plan's
+#                                                        DIR/<plan>/figures.csv
 #   tclsh tcl/check.tcl -unmet                           print the unmet list
 #
 # Rules: the files together must cover every plan of spec/spec.tcl (each
@@ -74,6 +76,7 @@ proc check::run {files} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {spec::load} err]} { puts "spec table error: $err"; exit 1 }
     if {$argv eq "-unmet"} { puts [check::unmet_text]; exit 0 }
+    if {[lindex $argv 0] eq "-runs" && [llength $argv] == 2} { set argv [spec::plan_files [lindex $argv 1]] }
     if {![llength $argv]} { puts stderr "usage: tclsh tcl/check.tcl FIGURES.csv ... | -unmet"; exit 2 }
     lassign [check::run $argv] text fails
     puts $text

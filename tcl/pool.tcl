@@ -1,7 +1,8 @@
 # pool.tcl - run shell commands in parallel, at most N at a time.
 #
 #   pool::run JOBS N  ; JOBS = list of {name dir command}; each command runs
-#                       under sh in its dir with stdout+stderr to dir/NAME.out.
+#                       under sh in its dir with stdout+stderr to dir/TAIL.out
+#                       (TAIL: the last part of a NAME like plan/corner).
 #                       Returns dict name -> exit status.
 
 # sourced twice is sourced once
@@ -21,7 +22,7 @@ proc pool::run {jobs n} {
         while {$live < $n && [llength $queue]} {
             set queue [lassign $queue job]
             lassign $job name dir cmd
-            set out [file join $dir $name.out]
+            set out [file join $dir [file tail $name].out]
             set sh "cd [_q $dir] && { $cmd ; } > [_q $out] 2>&1"
             set fh [open |[list sh -c $sh] r]
             fconfigure $fh -blocking 0

@@ -2,10 +2,12 @@
 #
 #   tclsh tcl/report.tcl RUNS_DIR
 # Reads RUNS/drc/drc.txt, RUNS/lvs/lvs.txt, RUNS/pex/pex.txt, the figures
-# RUNS/sweep (schematic, 45 points), RUNS/pex_sweep (extracted, quick set)
-# and RUNS/mc (Monte Carlo), and the layout size; prints DRC counts, the
-# LVS verdict, every point beside the limits, the check and the unmet list;
-# writes RUNS/signoff.txt. The last line is
+# of every plan of spec/spec.tcl (RUNS/<plan>/figures.csv: each bench on the
+# schematic at 45 points, extracted at the quick set, Monte Carlo), and the
+# layout size; prints DRC counts, the LVS verdict, every row's worst value
+# and point per view, the 45-point table of every row, the loop gain per
+# point, the extracted and Monte Carlo tables, the check and the unmet
+# list; writes RUNS/signoff.txt. The last line is
 #   signoff = pass                          every check passes, unmet list empty
 #   signoff = not released: N rows unmet    every check passes, N rows listed (exit 2)
 #   signoff = FAIL (...)                    a step or a check failed (exit 1)
@@ -14,6 +16,72 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here spec.tcl]
 source [file join $here check.tcl]
 source [file join $here bench.tcl]
+
+namespace eval report {}
+
+# records of one view and bench: nominal (seed 0) or mc (seed > 0)
+proc report::pick {records view bench which} {
+    lmap r $records {
+        expr {[dict get $r view] eq $view && [dict get $r bench] eq $bench
+              && (($which eq "mc") == ([dict get $r seed] > 0)) ? $r : [continue]}
+    }
+}
+
+# One row over a full corner set: a line per corner and temperature, a
+# column per supply; * marks a miss.
+proc report::grid {records row} {
+    set vdds [lsort -real -unique [lmap r $records {dict get $r vdd_v}]]
+    set hdr [format "%-6s %6s" corner temp_C]
+    foreach v $vdds { append hdr [format " %12s" "${v} V"] }
+    set lines [list $hdr]
+    set seen {}
+    foreach r $records {
+        set key [list [dict get $r corner] [dict get $r temp_c]]
+        if {$key in $seen} continue
+        lappend seen $key
+        set l [format "%-6s %6s" {*}$key]
+        foreach v $vdds {
+            set cell -
+            foreach q $records {
+                if {[dict get $q corner] eq [lindex $key 0] && [dict get $q temp_c] == [lindex $key 1]
+                    && [dict get $q vdd_v] == $v && [dict exists $q figures $row]} {
+                    set x [dict get $q figures $row]
+                    set cell "[spec::fmt $x][expr {[spec::meets $row $x] ? "" : "*"}]"
+                }
+            }
+            append l [format " %12s" $cell]
+        }
+        lappend lines $l
+    }
+    return [join $lines \n]
+}
+
+# Every row: its worst value and point on the schematic (nominal points),
+# the extracted view and the Monte Carlo statistics, each taken alone.
+proc report::rows {records} {
+    set parts [dict create sch [pick_view $records sch 0] pex [pick_view $records pex 0] mc [pick_view $records sch 1]]
+    set v [dict create]
+    dict for {k recs} $parts { dict set v $k [spec::verdicts $recs] }
+    set lines [list "every row, worst value and point: schematic 45 points | extracted, quick set | Monte Carlo"]
+    lappend lines [format "%-18s %-8s %-16s %-34s %-34s %s" row kind limit schematic extracted "Monte Carlo"]
+    foreach row [spec::rows] {
+        set cells {}
+        foreach k {sch pex mc} {
+            set d [dict get $v $k $row]
+            if {[dict get $d status] eq "unmeasured"} { lappend cells -; continue }
+            set w [dict get $d worst]
+            set mark [expr {[dict get $d status] eq "miss" && [spec::field $row dir] ne "none" ? " MISS" : ""}]
+            lappend cells "[spec::fmt $w] [spec::field $row unit]$mark @ [dict get $d at]"
+        }
+        lappend lines [format "%-18s %-8s %-16s %-34s %-34s %s" $row [spec::field $row kind]             [spec::limit_text $row] {*}$cells]
+    }
+    return [join $lines \n]
+}
+proc report::pick_view {records view mc} {
+    lmap r $records {
+        expr {[dict get $r view] eq $view && (([dict get $r seed] > 0) == $mc) ? $r : [continue]}
+    }
+}
 
 proc keyval {f} {
     set d [dict create]
@@ -62,14 +130,45 @@ if {[file exists $runs/layout/ota_size.txt]} {
     lappend out "LAYOUT cell [dict get $sz cell_width_um] um x [dict get $sz cell_height_um] um; column_pitch_um (stretch) = [dict get $sz cell_width_um]"
 }
 lappend out ""
-set files {}
-foreach {f what} {sweep/figures.csv "schematic, corner set full"
-                  pex_sweep/figures.csv "extracted (RC), corner set quick"
-                  mc/figures.csv "Monte Carlo (mean and sigma per point)"} {
-    lappend files $runs/$f
-    if {![file exists $runs/$f]} { lappend out "$what: missing $f"; continue }
-    if {[catch {spec::figures_read $runs/$f} recs]} { lappend out "$what: $recs"; continue }
-    lappend out "$what ($f):"
+# every plan's figures; a plan missing is said here and fails in the check
+set files [spec::plan_files $runs]
+set all {}
+foreach p [spec::plans] {
+    set f [file join $runs $p figures.csv]
+    if {![file exists $f]} { lappend out "plan $p: missing $p/figures.csv"; continue }
+    if {[catch {spec::figures_read $f} recs]} { lappend out "plan $p: $recs"; continue }
+    lappend all {*}$recs
+}
+lappend out [report::rows $all]
+lappend out ""
+foreach row [spec::rows] {
+    foreach b [spec::field $row bench] {
+        set recs [report::pick $all sch $b 0]
+        if {![llength $recs] || ![dict exists [lindex $recs 0] figures $row]} continue
+        lappend out "$row, bench $b, schematic, 45 points ([spec::limit_text $row]; * = miss):"
+        lappend out [report::grid $recs $row]
+        lappend out ""
+    }
+}
+set lg [report::pick $all sch loopgain 0]
+if {[llength $lg]} {
+    lappend out "loop gain of the closed CDS loop, amplify phase (bench loopgain, schematic):"
+    lappend out [bench::table $lg {lg_dm_dc_db lg_dm_ugf_khz lg_dm_pm_deg lg_dm_gm_db lg_cm_dc_db lg_cm_ugf_khz lg_cm_pm_deg lg_cm_gm_db}]
+    lappend out ""
+}
+foreach p [spec::plan_select @pex] {
+    set pl [spec::plan $p]
+    set recs [report::pick $all pex [dict get $pl bench] 0]
+    if {![llength $recs]} continue
+    lappend out "extracted (RC), bench [dict get $pl bench], corner set [dict get $pl set]:"
+    lappend out [bench::table $recs]
+    lappend out ""
+}
+foreach p [spec::plan_select @mc] {
+    set pl [spec::plan $p]
+    set recs [report::pick $all sch [dict get $pl bench] mc]
+    if {![llength $recs]} continue
+    lappend out "Monte Carlo, bench [dict get $pl bench] (mean and sigma per point):"
     lappend out [bench::table $recs]
     lappend out ""
 }

@@ -140,8 +140,11 @@ proc spec::_figure {name body} {
     if {[info exists aux($name)] || [info exists table($name)]} {
         error "figure '$name' typed twice (or named as a row)"
     }
-    foreach f {unit bench what} {
+    foreach f {unit bench when what} {
         if {![dict exists $body $f]} { error "figure '$name': missing field '$f'" }
+    }
+    if {[dict get $body when] ni {each mc}} {
+        error "figure '$name': when '[dict get $body when]' (want each or mc)"
     }
     set aux($name) $body
     lappend auxorder $name
@@ -226,6 +229,33 @@ proc spec::plan {name} {
     if {![info exists plans($name)]} { error "no plan '$name' (have: [join [plans] {, }])" }
     return $plans($name)
 }
+# plan names, with the groups @sch (nominal schematic), @pex (extracted)
+# and @mc (Monte Carlo) expanded; an unknown name is an error
+proc spec::plan_select {names} {
+    set out {}
+    foreach n $names {
+        if {[string index $n 0] ne "@"} { plan $n; lappend out $n; continue }
+        set hit 0
+        foreach p [plans] {
+            set pl [plan $p]
+            set mc [expr {[dict get $pl samples] > 0}]
+            set ok [switch -- $n {
+                @sch { expr {[dict get $pl view] eq "sch" && !$mc} }
+                @pex { expr {[dict get $pl view] eq "pex" && !$mc} }
+                @mc  { expr {$mc} }
+                default { error "no plan group '$n' (have @sch, @pex, @mc)" }
+            }]
+            if {$ok} { lappend out $p; set hit 1 }
+        }
+    }
+    return $out
+}
+
+# the figures files of every plan under a runs folder
+proc spec::plan_files {runs} {
+    return [lmap p [plans] { file join $runs $p figures.csv }]
+}
+
 proc spec::points {name} {
     variable cornerset
     if {![info exists cornerset($name)]} {
@@ -234,17 +264,20 @@ proc spec::points {name} {
     return $cornerset($name)
 }
 
-# the figures a bench owes at every point, in table order: its rows, and
-# for a Monte Carlo sample (mc = 1) the per-sample figures of its sigma rows
+# the figures a bench owes at every point, in table order: its rows (a
+# row may name several benches), then its declared figures (`bench *`:
+# every bench's), those `when mc` for a Monte Carlo sample (mc = 1) only;
+# the per-sample figure of a sigma row is one of those
 proc spec::owed {bench mc} {
     set out {}
     foreach r [rows] {
-        if {[field $r bench] ne $bench} continue
-        if {[field $r stat] ne "sigma"} {
-            lappend out $r
-        } elseif {$mc} {
-            lappend out [field $r sample]
-        }
+        if {$bench ni [field $r bench] || [field $r stat] eq "sigma"} continue
+        lappend out $r
+    }
+    foreach f [figures] {
+        if {[figure_field $f bench] ni [list $bench *]} continue
+        if {[figure_field $f when] eq "mc" && !$mc} continue
+        lappend out $f
     }
     return $out
 }

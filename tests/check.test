@@ -7,11 +7,16 @@ set SPEC [file join $ROOT spec spec.tcl]
 spec::load
 
 # A figures set that meets every binding row with margin, covering every
-# plan: nominal points at half of each max limit (min rows 20 dB over),
-# Monte Carlo samples with offsets +-a (sample sigma 0.5 mV).
+# plan: each bench's owed figures, rows at half of each max limit (min rows
+# 20 dB over, print-only rows 1), other figures 1, Monte Carlo samples with
+# offsets +-a (sample sigma 0.5 mV).
 proc passing {row} {
     set l [spec::field $row limit]
-    return [expr {[spec::field $row dir] eq "min" ? $l + 20.0 : 0.5 * $l}]
+    switch [spec::field $row dir] {
+        min { return [expr {$l + 20.0}] }
+        max { return [expr {0.5 * $l}] }
+        default { return 1.0 }
+    }
 }
 proc base_records {} {
     set out {}
@@ -24,10 +29,11 @@ proc base_records {} {
             lassign $pt c t v
             foreach s $seeds {
                 set f [dict create]
-                foreach r {supply_current_ua gain_error_pct settle_0p1pct_ns noise_in_uvrms psrr_100k_db} {
-                    dict set f $r [passing $r]
+                foreach r [spec::owed [dict get $pl bench] [expr {$n > 0}]] {
+                    dict set f $r [expr {[spec::is_row $r] ? [passing $r] : 1.0}]
                 }
-                if {$s} { dict set f offset_mv [expr {($s % 2 ? 1 : -1) * 0.5 * sqrt(($n - 1.0) / $n)}] }
+                if {$s && [dict exists $f offset_mv]} { dict set f offset_mv [expr {($s % 2 ? 1 : -1) * 0.5 * sqrt(($n - 1.0) / $n)}] }
+                if {[dict exists $f vdd_applied_v]} { dict set f vdd_applied_v $v }
                 lappend out [dict create plan $p view [dict get $pl view] bench [dict get $pl bench] \
                     corner $c temp_c $t vdd_v $v seed $s figures $f]
             }
@@ -47,10 +53,11 @@ proc write_case {name records} {
     }
     return $files
 }
-# set ROW to VALUE in the records that match the glob on "view corner temp vdd seed"
+# set ROW to VALUE in the records that match the glob on "view corner temp
+# vdd seed" and whose bench gives ROW
 proc setfig {records match row value} {
     lmap r $records {
-        if {[string match $match "[dict get $r view] [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v] [dict get $r seed]"]} {
+        if {[dict exists $r figures $row] && [string match $match "[dict get $r view] [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v] [dict get $r seed]"]} {
             dict set r figures $row $value
         }
         set r
@@ -89,10 +96,10 @@ test check-3 {a Monte Carlo sample over the limit fails a row of stat each (gain
 
 # Monte Carlo samples of ROW at a point with mean M and sample sigma S (n even)
 proc mc_set {records point row m s} {
-    set n [dict get [spec::plan mc] samples]
+    set n [dict get [spec::plan mc_sc_gain] samples]
     set a [expr {$s * sqrt(($n - 1.0) / $n)}]
     lmap r $records {
-        if {[dict get $r seed] > 0 && [string match $point "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]"]} {
+        if {[dict get $r seed] > 0 && [dict exists $r figures $row] && [string match $point "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]"]} {
             dict set r figures $row [expr {$m + ([dict get $r seed] % 2 ? $a : -$a)}]
         }
         set r
@@ -112,7 +119,7 @@ test check-5 {supply current: mean + 3 sigma 1.01x the limit fails with every sa
     # mean 0.7 L, sigma so that mean + 3 sigma = 1.01 L: every sample is under L
     set s [expr {(1.01 - 0.7) * $l / 3}]
     set recs [mc_set [base_records] "tt 27 1.5" supply_current_ua [expr {0.7 * $l}] $s]
-    set maxs [tcl::mathfunc::max {*}[lmap r $recs {dict get $r figures supply_current_ua}]]
+    set maxs [tcl::mathfunc::max {*}[lmap r $recs {expr {[dict exists $r figures supply_current_ua] ? [dict get $r figures supply_current_ua] : [continue]}}]]
     set a [failrows [fails_of $recs]]
     set at [dict get $::V supply_current_ua at]
     set s2 [expr {(0.99 - 0.7) * $l / 3}]
@@ -141,13 +148,14 @@ test check-7 {the worst case is the max of a max row and the min of a min row, w
 } -result {{} 0.9 {sch ff -40C 1.65V} 45 {pex sf -40C 1.35V}}
 
 test check-8 {a point of a set missing from the figures fails} -body {
-    set recs [lsearch -all -inline -not -glob [base_records] {*corner sf temp_c 125 vdd_v 1.5 *}]
+    set recs [lsearch -all -inline -not -glob [base_records] {*bench sc_gain corner sf temp_c 125 vdd_v 1.5 *}]
     fails_of $recs
-} -result {{plan sweep: point sch sf 125C 1.5V missing from the figures}}
+} -result {{plan sc_gain: point sch sf 125C 1.5V missing from the figures}}
 
-test check-9 {a view missing fails (no extracted figures)} -body {
-    fails_of [lmap r [base_records] {expr {[dict get $r view] eq "pex" ? [continue] : $r}}]
-} -match glob -result {{plan pex: view pex *missing from the figures}}
+test check-9 {a view missing fails (no extracted figures): once per extracted plan} -body {
+    set f [fails_of [lmap r [base_records] {expr {[dict get $r view] eq "pex" ? [continue] : $r}}]]
+    list [llength $f] [llength [spec::plan_select @pex]] [lsearch -inline -glob $f {plan pex_sc_gain:*}]
+} -result {7 7 {plan pex_sc_gain: view pex (nominal, bench sc_gain) missing from the figures}}
 
 test check-10 {a non-number in a figures file fails, with its place} -body {
     set files [write_case nan [base_records]]
@@ -162,25 +170,28 @@ test check-10 {a non-number in a figures file fails, with its place} -body {
 
 test check-11 {Monte Carlo seeds must be 1..M with M >= the plan's samples; a point twice fails} -body {
     set recs [base_records]
-    set drop [lsearch -all -inline -not -glob $recs {*corner ss temp_c -40 vdd_v 1.35 seed 40 *}]
-    set gap [lsearch -all -inline -not -glob $recs {*corner tt temp_c 27 vdd_v 1.5 seed 3 *}]
+    set drop [lsearch -all -inline -not -glob $recs {*bench sc_gain corner ss temp_c -40 vdd_v 1.35 seed 40 *}]
+    set gap [lsearch -all -inline -not -glob $recs {*bench psrr corner tt temp_c 27 vdd_v 1.5 seed 3 *}]
     set twice [concat $recs [lsearch -all -inline -glob $recs {*view pex bench sc_gain corner tt *}]]
     list [fails_of $drop] [fails_of $gap] [fails_of $twice]
-} -result {{{plan mc: sch ss -40C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc: sch tt 27C 1.5V: seeds are not 1..39}} {{plan pex: pex tt 27C 1.5V: a point (or seed) twice}}}
+} -result {{{plan mc_sc_gain: sch ss -40C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc_psrr: sch tt 27C 1.5V: seeds are not 1..39}} {{plan pex_sc_gain: pex tt 27C 1.5V: a point (or seed) twice}}}
 
 test check-12 {figures of a point outside every plan fail} -body {
-    set extra [dict create plan pex view pex bench sc_gain corner ff temp_c 27 vdd_v 1.5 seed 0 \
+    set extra [dict create plan pex_sc_gain view pex bench sc_gain corner ff temp_c 27 vdd_v 1.5 seed 0 \
         figures [dict get [lindex [base_records] 0] figures]]
     fails_of [concat [base_records] [list $extra]]
-} -result {{plan pex: pex ff 27C 1.5V is not a point of corner set quick}}
+} -result {{plan pex_sc_gain: pex ff 27C 1.5V is not a point of corner set quick}}
 
 test check-13 {a figure its bench owes, missing at a point, fails} -body {
     set recs [lmap r [base_records] {
-        if {[dict get $r view] eq "pex"} { dict unset r figures gain_error_pct }
+        if {[dict get $r view] eq "pex" && [dict get $r bench] eq "sc_gain"} { dict unset r figures gain_error_pct }
+        if {[dict get $r view] eq "pex" && [dict get $r bench] eq "loopgain"} { dict unset r figures lg_cm_pm_deg }
         set r
     }]
-    llength [lsearch -all -glob [fails_of $recs] {plan pex: *gave no figure gain_error_pct}]
-} -result 4
+    set f [fails_of $recs]
+    list [llength [lsearch -all -glob $f {plan pex_sc_gain: *gave no figure gain_error_pct}]] \
+        [llength [lsearch -all -glob $f {plan pex_loopgain: *gave no figure lg_cm_pm_deg}]] [llength $f]
+} -result {4 4 8}
 
 test check-14 {the unmet list: a listed row met is stale; a listed miss at another point is out of date; the right point passes} -body {
     set d [runfolder check_unmet]
@@ -225,5 +236,23 @@ test check-16 {the unmet list's worst value: 25 % off the measured worst is the 
     }
     set out
 } -result {1.26 1 1.24 0 0.76 0 0.74 1}
+
+test check-17 {stretch rows are printed and gate nothing: swing 0.99x its limit is printed MISS, CMFB recovery printed} -body {
+    set l [spec::field swing_vppd limit]
+    set recs [setfig [base_records] "sch ss -40 1.35 0" swing_vppd [expr {0.99 * $l}]]
+    set recs [setfig $recs "sch ff 125 1.65 0" cmfb_recovery_ns 777]
+    spec::load $::SPEC $::CASES/unmet_empty.tcl
+    lassign [check::run [write_case stretch $recs]] text fails v
+    list $fails [regexp {swing_vppd\s+stretch\s+MISS 1/\d+} $text] \
+        [dict get $v swing_vppd at] [dict get $v cmfb_recovery_ns worst] [dict get $v cmfb_recovery_ns at]
+} -result {{} 1 {sch ss -40C 1.35V} 777 {sch ff 125C 1.65V}}
+
+test check-18 {PSRR on a Monte Carlo sample (the differential figure): 0.1 dB under fails at that sample, 0.1 dB over passes} -body {
+    set l [spec::field psrr_100k_db limit]
+    set a [fails_of [setfig [base_records] "sch sf -40 1.35 9" psrr_100k_db [expr {$l - 0.1}]]]
+    set at [dict get $::V psrr_100k_db at]
+    set b [fails_of [setfig [base_records] "sch sf -40 1.35 9" psrr_100k_db [expr {$l + 0.1}]]]
+    list [failrows $a] $at $b
+} -result {psrr_100k_db {sch sf -40C 1.35V seed 9} {}}
 
 cleanupTests

@@ -1,8 +1,9 @@
 # signoff.test - the whole flow in one run folder laid out as `make
 # signoff` lays out runs/: layout, DRC on both decks, LVS, RC extraction,
-# the quick set on the extracted netlist, the 45-point sweep and the
-# 40-sample Monte Carlo on the schematic, each figure against an
-# independent measurement, the check and the report.
+# every bench at the quick set on the extracted netlist, every bench at the
+# 45 points and the 40-sample Monte Carlo (offset, differential PSRR) on
+# the schematic, figures against independent measurements, the check and
+# the report.
 source [file join [file dirname [info script]] common.tcl]
 
 set SO [file join $ROOT signoff]
@@ -49,23 +50,31 @@ test signoff-4 {PEX: RC extraction gives subckt ota with the schematic's pins} -
         [regexp -inline -line {^\.subckt ota .*$} [spec::slurp $D/pex/ota_pex.spice]]
 } -result {0 {{pex = rc}} {{.subckt ota inp inn outp outn vcmfb ibias vdd vss}}}
 
-test signoff-5 {the extracted netlist at the quick set: one ngspice per corner, every figure} -body {
-    kit_or_fail
-    lassign [bench::run -dut $D/pex/ota_pex.spice -run $D/pex_sweep -set quick -view pex] recs secs njobs
-    list $njobs [llength $recs] [lindex [split [spec::slurp $D/pex_sweep/figures.csv] \n] 0]
-} -result {4 4 view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,gain,settled,settle_residual_pct,vdd_applied_v}
+# plan -> number of figures lines, and the header of one plan's file
+proc plan_lines {res} {
+    set out {}
+    dict for {p r} $res { lappend out $p [llength [lindex $r 0]] }
+    return $out
+}
 
-test signoff-6 {the schematic at the 45 points: one ngspice per model corner, positive figures} -body {
+test signoff-5 {every bench on the extracted netlist at the quick set, in one pool: 4 points each} -body {
     kit_or_fail
-    lassign [bench::run -dut $OTA -run $D/sweep -set full -view sch] recs secs njobs
+    set res [bench::plans @pex $D]
+    list [plan_lines $res] [lindex [split [spec::slurp $D/pex_sc_gain/figures.csv] \n] 0]
+} -result {{pex_sc_gain 4 pex_loopgain 4 pex_noise 4 pex_psrr 4 pex_cmfb 4 pex_swing 4 pex_startup 4} view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,gain,settled,settle_residual_pct,vdd_applied_v}
+
+test signoff-6 {every bench on the schematic at the 45 points: one ngspice per model corner and bench; CDS figures positive} -body {
+    kit_or_fail
+    set res [bench::plans @sch $D]
+    set njobs [llength [glob -directory $D/sc_gain -type d *]]
     set neg 0
-    foreach r $recs {
+    foreach r [lindex [dict get $res sc_gain] 0] {
         foreach k {supply_current_ua gain_error_pct settle_0p1pct_ns gain} {
             if {[dict get $r figures $k] <= 0} { incr neg }
         }
     }
-    list $njobs [llength $recs] $neg
-} -result {5 45 0}
+    list [plan_lines $res] $njobs $neg
+} -result {{sc_gain 45 loopgain 45 noise 45 psrr 45 cmfb 45 swing 45 startup 45} 5 0}
 
 # the sweep deck with its control section replaced by an operating point
 proc op_deck {dir} {
@@ -81,7 +90,7 @@ test signoff-7 {supply current of the sweep against an .op of the same point: wi
     file mkdir $D/opcheck
     bench::run -benchfile [op_deck $D/opcheck] -bench sc_gain_op -dut $OTA -run $D/opcheck/run -set full -view sch
     set op [by_point $D/opcheck/run/figures.csv supply_current_ua]
-    set tr [by_point $D/sweep/figures.csv supply_current_ua]
+    set tr [by_point $D/sc_gain/figures.csv supply_current_ua]
     set bad {}; set worst 0
     dict for {p i} $tr {
         set e [expr {abs($i / [dict get $op $p] - 1)}]
@@ -96,7 +105,7 @@ test signoff-8 {gain of the sweep against .ac of the amplify phase: within 0.3 %
     kit_or_fail
     bench::run -bench sc_gain_ac -dut $OTA -run $D/accheck -set full -view sch
     set ac [by_point $D/accheck/figures.csv gain_ac]
-    set tr [by_point $D/sweep/figures.csv gain]
+    set tr [by_point $D/sc_gain/figures.csv gain]
     set out {}
     # the points where periodic operation leaves under 0.1 % of the previous
     # row: there the time-domain gain is the small-signal one
@@ -112,38 +121,43 @@ test signoff-8 {gain of the sweep against .ac of the amplify phase: within 0.3 %
     lappend out $ok
 } -result {1 1 1 1}
 
-test signoff-9 {Monte Carlo, 40 samples at the mc set: mismatch really on (samples differ)} -body {
+test signoff-9 {Monte Carlo, 40 samples at the mc set, offset and PSRR: mismatch really on (samples differ)} -body {
     kit_or_fail
-    set n [dict get [spec::plan mc] samples]
-    lassign [bench::run -dut $OTA -run $D/mc -set mc -view sch -samples $n] recs
-    set out [llength $recs]
+    set n [dict get [spec::plan mc_sc_gain] samples]
+    set res [bench::plans @mc $D]
+    set recs [lindex [dict get $res mc_sc_gain] 0]
+    set precs [lindex [dict get $res mc_psrr] 0]
+    set out [list [llength $recs] [llength $precs]]
     foreach pt [spec::points mc] {
         lassign $pt c t v
-        set offs {}; set cur {}
+        set offs {}; set cur {}; set ps {}
         foreach r $recs {
             if {[dict get $r corner] eq $c} {
                 lappend offs [dict get $r figures offset_mv]; lappend cur [dict get $r figures supply_current_ua]
             }
         }
-        lappend out [llength [lsort -unique -real $offs]] [llength [lsort -unique -real $cur]]
+        foreach r $precs {
+            if {[dict get $r corner] eq $c} { lappend ps [dict get $r figures psrr_diff_db] }
+        }
+        lappend out [llength [lsort -unique -real $offs]] [llength [lsort -unique -real $cur]] [llength [lsort -unique -real $ps]]
     }
     set out
-} -result {120 40 40 40 40 40 40}
+} -result {160 160 40 40 40 40 40 40 40 40 40 40 40 40}
 
 test signoff-10 {seed 7 run alone gives the figures of seed 7 inside the loop, byte for byte} -body {
     kit_or_fail
     bench::run -dut $OTA -run $D/seed7 -set mc -view sch -seeds 7 -only ss
     set alone [lindex [split [spec::slurp $D/seed7/figures.csv] \n] 1]
-    set loop [lsearch -inline -glob [split [spec::slurp $D/mc/figures.csv] \n] "sch,sc_gain,ss,-40,1.35,7,*"]
+    set loop [lsearch -inline -glob [split [spec::slurp $D/mc_sc_gain/figures.csv] \n] "sch,sc_gain,ss,-40,1.35,7,*"]
     list [expr {$alone eq $loop}] [string match "sch,sc_gain,ss,-40,1.35,7,*" $alone]
 } -result {1 1}
 
 # the list is true: every miss listed at a point that misses, its worst
 # within 25 %, nothing listed that is met (spec::gate)
-test signoff-11 {the check on the three figures files passes with the committed unmet list} -body {
+test signoff-11 {the check on every plan's figures passes with the committed unmet list} -body {
     kit_or_fail
     spec::load
-    lassign [check::run [list $D/sweep/figures.csv $D/pex_sweep/figures.csv $D/mc/figures.csv]] text fails v
+    lassign [check::run [spec::plan_files $D]] text fails v
     puts $text
     set fails
 } -result {}
@@ -159,7 +173,7 @@ test signoff-12 {the report: every check passes, the unmet list holds rows: not 
 test signoff-13 {a failed step leaves a FAIL report, never the old one} -body {
     kit_or_fail
     set d [runfolder signoff_fail]
-    foreach f {sweep pex_sweep mc layout drc lvs pex} { file copy $D/$f $d/$f }
+    foreach f [concat [spec::plans] {layout drc lvs pex}] { file copy $D/$f $d/$f }
     spit $d/signoff.txt "signoff = pass (an old report)\n"
     spit $d/lvs/lvs.txt "lvs = mismatch\nreason: planted in the test\n"
     lassign [run_script [file join $ROOT tcl report.tcl] $d] st out

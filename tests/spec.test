@@ -66,15 +66,47 @@ test spec-4 {corner set full is the brief's 45 points; Monte Carlo 40 in CI, 500
     regexp {Monte Carlo: (\d+) fixed-seed samples in CI, (\d+) by `make mc`} $txt -> nci nmc
     regexp -line {^MC_N\s*\?=\s*(\d+)} [spec::slurp [file join $::ROOT Makefile]] -> mcn
     list [llength $want] [expr {[lsort $want] eq [lsort [spec::points full]]}] \
-        [expr {[dict get [spec::plan mc] samples] == $nci}] [expr {$mcn == $nmc}] \
-        [dict get [spec::plan sweep] set] [dict get [spec::plan sweep] view]
-} -result {45 1 1 1 full sch}
+        [lsort -unique [lmap p [spec::plan_select @mc] {expr {[dict get [spec::plan $p] samples] == $nci}}]] \
+        [expr {$mcn == $nmc}] \
+        [lsort -unique [lmap p [spec::plan_select @sch] {dict get [spec::plan $p] set}]]
+} -result {45 1 1 1 full}
 
-test spec-5 {the quick and Monte Carlo sets, and the plans, as the issue names them} -body {
+test spec-5 {the quick and Monte Carlo sets; every bench at 45 points on the schematic and at the quick set extracted; Monte Carlo for offset and differential PSRR} -body {
     spec::load
-    list [spec::points quick] [spec::points mc] [spec::plans] \
-        [dict get [spec::plan pex] view] [dict get [spec::plan pex] set]
-} -result {{{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} {{tt 27 1.5} {ss -40 1.35} {fs 125 1.65}} {sweep pex mc} pex quick}
+    set benches {sc_gain loopgain noise psrr cmfb swing startup}
+    set out [list [spec::points quick] [spec::points mc]]
+    foreach {grp view set} {@sch sch full @pex pex quick} {
+        set got [lmap p [spec::plan_select $grp] {
+            set pl [spec::plan $p]
+            expr {[dict get $pl view] eq $view && [dict get $pl set] eq $set ? [dict get $pl bench] : "$p?"}
+        }]
+        lappend out [expr {[lsort $got] eq [lsort $benches]}]
+    }
+    lappend out [lmap p [spec::plan_select @mc] {list [dict get [spec::plan $p] bench] [dict get [spec::plan $p] set]}]
+} -result {{{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} 1 1 {{sc_gain mc} {psrr mc}}}
+
+test spec-18 {every row of the table is measured by a bench that exists; every bench a plan names exists} -body {
+    spec::load
+    set out {}
+    foreach r [spec::rows] {
+        if {[spec::field $r dir] eq "none" && $r eq "column_pitch_um"} continue
+        foreach b [spec::field $r bench] {
+            if {![file exists [file join $::ROOT bench $b.spice]]} { lappend out "$r: no bench/$b.spice" }
+        }
+        if {[spec::field $r bench] eq ""} { lappend out "$r: no bench" }
+    }
+    foreach p [spec::plans] {
+        set b [dict get [spec::plan $p] bench]
+        if {![file exists [file join $::ROOT bench $b.spice]]} { lappend out "plan $p: no bench/$b.spice" }
+    }
+    set out
+} -result {}
+
+test spec-19 {plan groups: @sch, @pex, @mc cover every plan once; an unknown group is refused} -body {
+    spec::load
+    set all [concat [spec::plan_select @sch] [spec::plan_select @pex] [spec::plan_select @mc]]
+    list [expr {[lsort $all] eq [lsort [spec::plans]]}] [catch {spec::plan_select @nokit} e] $e
+} -result {1 1 {no plan group '@nokit' (have @sch, @pex, @mc)}}
 
 # load a one-row table written here; returns "ok" or the error
 proc load_row {body} {
