@@ -1,0 +1,176 @@
+* noise_tran: the static transient-noise check. The amplify phase of
+* bench/noise.spice held (phi2 on, phi1 phi1e off, no step; floating nodes
+* at their reset DC level through 1e15 H inductors), with the series source
+* vtrn at the OTA's inp pin driven by white Gaussian noise of density
+* trn_en (V/sqrt(Hz)); a transient of trn_nsamp noise samples after a
+* settling time; the rms of v(outp,outn), its mean removed.
+* Measures: noise_tran_out_uvrms. tests/noise.test sets trn_en to the
+* point's trn_en_nv of bench/noise.spice and holds this figure against
+* noise_ota_out_uvrms (same output, by .noise).
+*
+* The source: trrandom type 2 (Gaussian, sigma trn_na, a new value every
+* trn_dt, held). Its one-sided density below 1/trn_dt is 2 trn_na^2 trn_dt
+* (the same as trnoise's: measured on an RC of 1 us, 1.1 % statistics:
+* 2 NA^2 NT for trnoise, 2 sigma^2 TS for trrandom, not NA^2 NT), so
+* trn_na = trn_en / sqrt(2 trn_dt). Not trnoise: ngspice 45 draws trnoise's
+* white noise from a Gaussian pool seeded by the process id at start-up,
+* which setseed does not reach (two runs with setseed 1 draw differently:
+* 15 % apart in the rms of a 100 us record of an RC);
+* trrandom's draws follow setseed, so a seed gives the same figure.
+* trn_dt = 20 ns: the hold shapes the density by sinc^2(f trn_dt), -0.13 %
+* at 1 MHz where the closed loop rolls off (time constant about 0.2 us at
+* tt 27 C 1.5 V); the transient's largest step is trn_dt (10 ns gave the
+* same figure within its statistics, at 3x the time).
+* Statistics: the rms of T seconds of a Gaussian process of output density
+* S(f) has a relative sigma of 1 / (2 sqrt(T Beq)), Beq = (int S)^2 / int S^2
+* = 2.6 MHz at tt 27 C 1.5 V (from the .noise spectrum): 10000 samples of
+* 20 ns (T = 200 us) give 2.2 %.
+* Seed: setseed trn_seed (1) before the run at seed 0; a Monte Carlo seed
+* N > 0 seeds the noise with N.
+* Time: about 22 s of ngspice at tt 27 C 1.5 V (10000 samples, about 5
+* time points each), after a 3 s model load: a check, not a sweep bench (no
+* plan runs it).
+*
+* Run from a folder holding corner.inc and dut.inc (tcl/bench.tcl writes
+* them); the control section takes its set points from the compose lines.
+
+* ---------------- includes ----------------
+.include corner.inc
+.include dut.inc
+
+* ---------------- options ----------------
+* KLU: with the 1e15 H inductors, Sparse 1.3 fails the first time step
+.option klu method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+* ---------------- parameters ----------------
+.param vddv=1.5
+.param vic={vddv-0.05}
+.param vco={vddv/2}
+.param vpix=0.8
+.param wu=7 wc=5
+.param iref=0.25u cload=1p lbig=1e15
+* white density at the OTA input (V/sqrt(Hz)): the tt 27 C 1.5 V trn_en_nv
+* of bench/noise.spice; tests/noise.test writes the point's own
+.param trn_en=129n
+.param trn_dt=20n trn_seed=1
+.param trn_na={trn_en/sqrt(2*trn_dt)}
+* samples measured, and the settling time before them (50 loop time constants)
+.param trn_nsamp=10000 tsettle=10u
+
+* ---------------- sources ----------------
+vdd  vdd 0 {vddv}
+vss  vss 0 0
+ib   vdd ibias {iref}
+vicm vic 0 {vic}
+vcom vco 0 {vco}
+vina vina 0 {vpix}
+vinb vinb 0 {vpix}
+* the amplify phase held
+vp0   phi0   0 0
+vp0b  phi0b  0 {vddv}
+vp1e  phi1e  0 0
+vp1eb phi1eb 0 {vddv}
+vp1   phi1   0 0
+vp1b  phi1b  0 {vddv}
+vp2   phi2   0 {vddv}
+vp2b  phi2b  0 0
+
+.subckt tg a b ph phb vdd vss
+xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
+xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+.ends tg
+
+* ---------------- DUT and its SC network ----------------
+* the noise source in series with the OTA's inp pin
+vtrn gpo gp dc 0 trrandom(2 {trn_dt} 0 {trn_na} 0)
+xota gpo gn outp outn vcmfb ibias vdd vss ota
+xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xsga gn  vic phi1e phi1eb vdd vss tg
+xsgb gp  vic phi1e phi1eb vdd vss tg
+xsoa outp vco phi1 phi1b vdd vss tg
+xsob outn vco phi1 phi1b vdd vss tg
+xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
+xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
+xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
+xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
+xs1a c1at vco   phi1 phi1b vdd vss tg
+xs1b c1ab ibias phi1 phi1b vdd vss tg
+xs1c c1at outp  phi2 phi2b vdd vss tg
+xs1d c1ab vcmfb phi2 phi2b vdd vss tg
+xs2a c2at vco   phi1 phi1b vdd vss tg
+xs2b c2ab ibias phi1 phi1b vdd vss tg
+xs2c c2at outn  phi2 phi2b vdd vss tg
+xs2d c2ab vcmfb phi2 phi2b vdd vss tg
+xs0  vcmfb ibias phi0 phi0b vdd vss tg
+cla outp 0 {cload}
+clb outn 0 {cload}
+* DC levels of the reset phase; open (no current change) in the transient
+lgn gn  vic   {lbig}
+lgp gp  vic   {lbig}
+lop outp vco  {lbig}
+lon outn vco  {lbig}
+lcm vcmfb ibias {lbig}
+
+* ---------------- probes ----------------
+.save v(outp) v(outn) v(vdd)
+.csparam trn_dt={trn_dt} trn_nsamp={trn_nsamp} tsettle={tsettle} trn_seed={trn_seed}
+.control
+* set points: tcl/bench.tcl rewrites these three lines per corner
+compose temps_c values 27
+compose vdds_v values 1.5
+compose seeds values 0
+let npt = length(temps_c)
+let t_stop = tsettle + trn_nsamp * trn_dt
+let k = 0
+while k < npt
+  setplot const
+  if npt = 1
+    let t_now = temps_c
+    let v_now = vdds_v
+    let s_now = seeds
+  else
+    let t_now = temps_c[k]
+    let v_now = vdds_v[k]
+    let s_now = seeds[k]
+  end
+  set tnow = "$&t_now"
+  set vnow = "$&v_now"
+  set snow = "$&s_now"
+  * the noise seed: trn_seed at the nominal point, the sample's seed else;
+  * before reset, which draws the source's state
+  if s_now > 0
+    let nseed = s_now
+  else
+    let nseed = trn_seed
+  end
+  set nseed_s = "$&nseed"
+  alterparam vddv = $vnow
+  setseed $nseed_s
+  reset
+  option temp = $tnow
+  tran $&trn_dt $&t_stop 0 $&trn_dt
+  let vod = v(outp) - v(outn)
+  meas tran vdd_applied_v find v(vdd) at=$&tsettle
+  meas tran vod_mean avg vod from=$&tsettle to=$&t_stop
+  let vod_ac = vod - vod_mean
+  meas tran vod_rms rms vod_ac from=$&tsettle to=$&t_stop
+  let noise_tran_out_uvrms = vod_rms * 1e6
+  echo "point temp_c = $tnow vdd_v = $vnow seed = $snow"
+  echo "vdd_applied_v = $&vdd_applied_v"
+  echo "noise_tran_out_uvrms = $&noise_tran_out_uvrms"
+  echo "end point"
+  setplot const
+  let k = k + 1
+end
+quit
+.endc
+.end

@@ -1,0 +1,201 @@
+# startup.test - the start-up bench (bench/startup.spice): the CDS stage
+# powered up by supply ramps of 100 ns, 10 us and 1 ms, its first CDS row
+# and its current at the end of the first reset, each figure held against
+# an independent one: the bench's measurement code on a synthetic OTA of
+# known gain and current, the first-row gain against .ac of the amplify
+# phase (bench/sc_gain_ac.spice), the current against an .op of the powered
+# circuit, a bias with no start-up path planted in a copy of the OTA, and
+# the ramps read back from the deck's own supply waveform.
+source [file join [file dirname [info script]] common.tcl]
+
+set BENCH [file join $ROOT bench startup.spice]
+set OTA [file join $ROOT cells ota.spice]
+set RAMPS {100ns 10us 1ms}
+spec::load
+
+# figures of a figures.csv by point "corner temp vdd" -> dict of figures
+proc by_point {file} {
+    set d [dict create]
+    foreach r [spec::figures_read $file] {
+        dict set d "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]" [dict get $r figures]
+    }
+    return $d
+}
+
+# "name = value" lines of every ngspice output under DIR (any name, also
+# those the driver does not keep), in order: {point {name value ...} ...}
+proc out_points {dir} {
+    set recs {}
+    foreach f [lsort [glob -directory $dir */*.out]] {
+        foreach r [bench::parse $f] {
+            lappend recs "[file rootname [file tail $f]] [dict get $r temp_c] [dict get $r vdd_v]" [dict get $r figures]
+        }
+    }
+    return $recs
+}
+
+proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
+
+test startup-1 {the deck: three set-point lines, the three ramps in figure order, vtrn in series with inp} -body {
+    set txt [spec::slurp $BENCH]
+    set d [bench::deck $BENCH {27 -40} {1.5 1.35} {0 0}]
+    list [regexp -all -line {^compose (temps_c|vdds_v|seeds) } $d] \
+        [regexp -line {^compose tramps values 100n 10u 1m$} $txt] \
+        [regexp -line {^xota gpo gn outp outn vcmfb ibias vdd vss ota$} $txt] \
+        [regexp -line {^vtrn gpo gp dc 0$} $txt] \
+        [lsort [spec::owed startup 0]]
+} -result {3 1 1 1 {gain_error_pct startup_gerr_100ns_pct startup_gerr_10us_pct startup_gerr_1ms_pct startup_i_min_ua vdd_applied_v}}
+
+# The bench's measurement code on a waveform of known gain and current
+# (tests/cases/ota_synth_startup.spice): each ramp its own gain and current,
+# one of them inverted, so that a factor of 2, a lost sign, swapped ramp
+# labels and min taken for max each show.
+test startup-2 {measurement code on a synthetic OTA: each ramp's gain error, the worst of three, the smallest current} -body {
+    kit_or_fail
+    set d [runfolder startup_synth]
+    spit $d/dut.spice ".param gsyn_a=3.99 gsyn_b=-3.96 gsyn_c=3.92 isyn_a=5u isyn_b=4u isyn_c=6u tau_syn=200n\n[spec::slurp $::CASES/ota_synth_startup.spice]"
+    lassign [bench::run -bench startup -dut $d/dut.spice -run $d/run -set quick -only tt -cores 2] recs
+    set f [dict get [lindex $recs 0] figures]
+    puts "synthetic: [dict filter $f key startup_* gain_error_pct]"
+    # |g/4 - 1|: 0.25 %, 199 %, 2 %; current 4 uA + the 0.25 uA reference
+    set iref 0.25
+    list [near [dict get $f startup_gerr_100ns_pct] 0.25 1e-3] \
+         [near [dict get $f startup_gerr_10us_pct] 199.0 1e-3] \
+         [near [dict get $f startup_gerr_1ms_pct] 2.0 1e-3] \
+         [near [dict get $f gain_error_pct] 199.0 1e-3] \
+         [near [dict get $f startup_i_min_ua] [expr {4 + $iref}] 1e-3] \
+         [near [dict get $f vdd_applied_v] 1.5 1e-4]
+} -result {1 1 1 1 1 1}
+
+# the 45 points of the real column, used by the tests below
+set FULL [file join [runfolder startup] full]
+test startup-3 {45 points: every figure a number; the row is the worst ramp; gain_ac check where the reset leaves no residue} -body {
+    kit_or_fail
+    lassign [bench::run -bench startup -dut $OTA -run $FULL -set full -cores 2] recs secs
+    puts [format "startup: 45 points in %.1f s" $secs]
+    set st [by_point $FULL/figures.csv]
+    set worst_ok 1
+    dict for {p f} $st {
+        set g [lmap r $::RAMPS {dict get $f startup_gerr_${r}_pct}]
+        if {[dict get $f gain_error_pct] != [tcl::mathfunc::max {*}$g]} { set worst_ok 0; puts "$p: row [dict get $f gain_error_pct], ramps $g" }
+    }
+    # (a) .ac of the amplify phase at the points where the reset leaves no
+    # residue (tests/signoff.test signoff-8): each ramp's first-row gain
+    # within 0.3 % of it, |gain/4 - 1| compared in points of %
+    set out [list [llength $recs] $worst_ok]
+    foreach c {tt ff} p {{tt 27 1.65} {ff 125 1.65}} {
+        set d [file dirname $FULL]/ac_$c
+        bench::run -bench sc_gain_ac -dut $OTA -run $d -set full -only $c -cores 2
+        set gac [dict get [dict get [by_point $d/figures.csv] $p] gain_ac]
+        set eac [expr {abs($gac / 4 - 1) * 100}]
+        set f [dict get $st $p]
+        set ok [expr {$gac > 3.9 && $gac < 4.0}]
+        foreach r $::RAMPS {
+            set e [dict get $f startup_gerr_${r}_pct]
+            puts [format "%s ramp %s: first-row gain error %.4f %%, .ac %.4f %% (gain_ac %.5f)" $p $r $e $eac $gac]
+            if {abs($e - $eac) > 0.3} { set ok 0 }
+        }
+        lappend out $ok
+    }
+    set out
+} -result {45 1 1 1}
+
+# (b) the current at the end of the first reset against an .op of the
+# powered circuit in reset: the same deck, its control section replaced
+# (tests/cases/startup_op_control.spice); op takes the sources' dc values
+test startup-4 {startup_i_min_ua against an .op of the powered circuit in reset: within 1 % at all 45 points} -body {
+    kit_or_fail
+    set d [file dirname $FULL]/op
+    file mkdir $d
+    set txt [spec::slurp $BENCH]
+    set i [string first "\n.control" $txt]
+    if {$i < 0} { error "no .control in the bench" }
+    spit $d/startup_op.spice "[string range $txt 0 $i][spec::slurp $::CASES/startup_op_control.spice]"
+    bench::run -benchfile $d/startup_op.spice -bench startup_op -dut $OTA -run $d/run -set full -cores 2
+    set st [by_point $FULL/figures.csv]
+    set bad {}; set worst 0; set n 0
+    foreach {p f} [out_points $d/run] {
+        set iop [dict get $f startup_op_i_ua]
+        set itr [dict get [dict get $st $p] startup_i_min_ua]
+        set e [expr {abs($itr / $iop - 1)}]
+        if {$e > $worst} { set worst $e }
+        if {$e > 0.01 || $iop <= 1} { lappend bad "$p: startup $itr uA, op $iop uA" }
+        incr n
+    }
+    puts [format "startup_i_min_ua against .op: worst |tran/op - 1| = %.3f %% over %d points" [expr {100 * $worst}] $n]
+    list $n $bad
+} -result {45 {}}
+
+# (c) a bias with no start-up path: the reference diode XMB0 fed through
+# an nfet gated by vbnc, which only rises once the reference runs (the
+# vbp chain XMB1 -> XMB2 -> XMB3 -> XMB4 hangs on the same diode)
+proc plant_no_startup {src dst} {
+    set t [spec::slurp $src]
+    set n [regsub -line {^XMB0\s+ibias\s+ibias\s+vss\s+vss\s+(\S+)\s+(.*)$} $t \
+        "XMST  ibias vbnc  ibi  vss  \\1 W=2 L=0.5\nXMB0  ibi   ibi   vss  vss  \\1 \\2" t]
+    foreach m {XMB1 XMB5 XMB7 XMB8} {
+        incr n [regsub -line "^($m\\s+\\S+\\s+)ibias\\M" $t {\1ibi} t]
+    }
+    if {$n != 5} { error "fault not planted: $n of 5 edits" }
+    spit $dst $t
+}
+
+test startup-5 {planted fault, a bias with no start-up path: current near 0, gain error far over the row's limit} -body {
+    kit_or_fail
+    set d [runfolder startup_fault]
+    plant_no_startup $OTA $d/ota_nostart.spice
+    lassign [bench::run -bench startup -dut $d/ota_nostart.spice -run $d/run -set quick -cores 2] recs
+    set st [by_point $FULL/figures.csv]
+    set lim [spec::field gain_error_pct limit]
+    set out {}
+    foreach r $recs {
+        set p "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]"
+        set f [dict get $r figures]
+        set inom [dict get [dict get $st $p] startup_i_min_ua]
+        puts "fault $p: startup_i_min_ua [dict get $f startup_i_min_ua] (nominal $inom), gain_error_pct [dict get $f gain_error_pct]"
+        lappend out [expr {abs([dict get $f startup_i_min_ua]) < 0.1 * $inom && [dict get $f gain_error_pct] > 10 * $lim}]
+    }
+    set out
+} -result {1 1 1 1}
+
+# (d) the ramps read back from the deck: a scratch copy that measures, in
+# each ramp's transient, the 10-90 % rise of v(vdd) (0.8 tramp for a
+# linear ramp), phi1 halfway up the ramp (the clock drivers follow the
+# supply) and the time phi1 falls (the reset is held through the ramp)
+test startup-6 {the ramps really are 100 ns, 10 us and 1 ms; reset held through each ramp, clocks follow the supply} -body {
+    kit_or_fail
+    set d [runfolder startup_ramps]
+    set txt [spec::slurp $BENCH]
+    set n [regsub -line {^\.save (.*)$} $txt {.save \1 v(phi1)} txt]
+    # after each ramp's transient (tr_now: the ramp the control section set)
+    set probe {    let vod = v(outp) - v(outn)
+    let v_10 = 0.1 * $vnow
+    let v_50 = 0.5 * $vnow
+    let v_90 = 0.9 * $vnow
+    let t_half = tr_now / 2
+    meas tran t_10 when v(vdd)=$&v_10 rise=1
+    meas tran t_90 when v(vdd)=$&v_90 rise=1
+    meas tran t_open when v(phi1)=$&v_50 fall=1
+    meas tran phi1_half find v(phi1) at=$&t_half
+    meas tran vdd_half find v(vdd) at=$&t_half
+    let rise_s = t_90 - t_10
+    let phi1_ratio = phi1_half / vdd_half
+    echo "ramp_probe j $&j rise_s $&rise_s phi1_ratio $&phi1_ratio t_open $&t_open"}
+    # regsub: & and \ in the replacement are literal here
+    incr n [regsub -line {^    let vod = v\(outp\) - v\(outn\)$} $txt [string map {& \\& \\ \\\\} $probe] txt]
+    if {$n != 2} { error "probe not inserted: $n of 2 edits" }
+    spit $d/startup_ramps.spice $txt
+    bench::run -benchfile $d/startup_ramps.spice -bench startup -dut $OTA -run $d/run -set quick -only tt -cores 2
+    set lines [regexp -all -line -inline {^ramp_probe .*$} [spec::slurp $d/run/tt/tt.out]]
+    set out [llength $lines]
+    foreach l $lines want {100e-9 10e-6 1e-3} {
+        lassign $l - - j - rise - ratio - topen
+        set thold [expr {$topen - $want}]
+        puts [format "ramp %g s: 10-90 %% rise %.5g s (0.8 tramp = %.5g s), phi1/vdd halfway up %.4f, reset opens %.4g s after the ramp" \
+            $want $rise [expr {0.8 * $want}] $ratio $thold]
+        lappend out [near $rise [expr {0.8 * $want}] 0.01] [near $ratio 1.0 0.01] [expr {$thold > 0 && $thold < 2e-6}]
+    }
+    set out
+} -result {3 1 1 1 1 1 1 1 1 1}
+
+cleanupTests
