@@ -45,7 +45,7 @@ row noise_in_uvrms {
     unit uVrms kind binding dir max brief 300 limit 300 reason "" bench noise
     stat each sample ""
     brief_row "input-referred noise after CDS"
-    what "input-referred noise after CDS: one output sample of the amplify phase (.noise) plus the kT/C sampled when the reset opens, referred by the gain"
+    what "input-referred noise after CDS, one output sample: the amplify phase's noise (.noise) plus the charge the reset phase leaves on the virtual grounds when the early reset opens (switch kT/C and the OTA noise held on Cf), referred by the gain"
 }
 row offset_sigma_mv {
     unit mV kind binding dir max brief 2 limit 2 reason "" bench sc_gain
@@ -141,6 +141,22 @@ figure lg_cm_gm_db {
     unit dB bench loopgain when each
     what "common-mode (CMFB) loop: gain margin"
 }
+figure lg_dm_ugf_found {
+    unit 1/0 bench loopgain when each
+    what "1 when |T| of the differential loop falls through 1 inside the sweep; 0: lg_dm_ugf_khz is an end of the sweep"
+}
+figure lg_dm_gm_found {
+    unit 1/0 bench loopgain when each
+    what "1 when the phase of the differential loop falls through -180 deg inside the sweep; 0: lg_dm_gm_db is read at the top of the sweep"
+}
+figure lg_cm_ugf_found {
+    unit 1/0 bench loopgain when each
+    what "1 when |T| of the CMFB loop falls through 1 inside the sweep; 0: lg_cm_ugf_khz is an end of the sweep"
+}
+figure lg_cm_gm_found {
+    unit 1/0 bench loopgain when each
+    what "1 when the phase of the CMFB loop falls through -180 deg inside the sweep; 0: lg_cm_gm_db is read at the top of the sweep"
+}
 # noise: the parts of the noise row, and the trnoise size
 figure noise_ota_in_uvrms {
     unit uVrms bench noise when each
@@ -148,7 +164,15 @@ figure noise_ota_in_uvrms {
 }
 figure noise_ktc_in_uvrms {
     unit uVrms bench noise when each
-    what "reset noise sampled on the virtual grounds when the early reset opens (.noise of the reset phase x the node's capacitance), referred to the input"
+    what "kT/C of the virtual-ground reset switches: their part of the charge frozen on gn/gp when the early reset opens (.noise of the reset phase, charge probe), referred to the input"
+}
+figure noise_rst_in_uvrms {
+    unit uVrms bench noise when each
+    what "all the reset phase leaves in the charge frozen on gn/gp when the early reset opens: switch kT/C plus the OTA and output-switch noise on the held outputs, coupled by Cf; referred to the input (noise_in_uvrms adds it to noise_ota_in_uvrms)"
+}
+figure noise_tran_out_uvrms {
+    unit uVrms bench noise_tran when each
+    what "static transient-noise check: rms of v(outp,outn) (mean removed) of a transient of the held amplify phase with vtrn (white, trrandom) sized from trn_en_nv; tests/noise.test holds it against noise_ota_out_uvrms"
 }
 figure noise_ktc_hand_uvrms {
     unit uVrms bench noise when each
@@ -184,10 +208,34 @@ figure cmfb_error_mv {
     unit mV bench cmfb when each
     what "output common mode after the CMFB has settled from the step, minus the reference vco"
 }
+figure cmfb_recovered {
+    unit 1/0 bench cmfb when each
+    what "1 when both step responses moved by less than the 1 % band in the flat window (else cmfb_recovery_ns is the window, a miss)"
+}
+figure cmfb_residual_pct {
+    unit % bench cmfb when each
+    what "how far the step response still moves in the flat window, in % of the step (the worse polarity)"
+}
+figure cmfb_recovery_up_ns {
+    unit ns bench cmfb when each
+    what "recovery after a CM step up (charge into both outputs; the CMFB sinks pull down)"
+}
+figure cmfb_recovery_dn_ns {
+    unit ns bench cmfb when each
+    what "recovery after a CM step down (charge out of both outputs; the fixed sources pull up)"
+}
+figure cmfb_step_mv {
+    unit mV bench cmfb when each
+    what "the output CM step the injected charge made (step up), against which the 1 % band is taken"
+}
 # swing
 figure swing_thd_1p2_db {
     unit dB bench swing when each
     what "THD of the differential output at 1.2 Vppd (the brief's swing)"
+}
+figure swing_capped {
+    unit 1/0 bench swing when each
+    what "1 when every amplitude of the grid meets -60 dB: swing_vppd is then the top of the grid, a lower bound"
 }
 # start-up: the first CDS row after each ramp, and the current once up
 figure startup_gerr_100ns_pct {

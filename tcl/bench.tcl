@@ -198,6 +198,7 @@ proc bench::collect {ctx st} {
     set run [dict get $ctx run]
     set jobs [dict get $ctx jobs]
     set rows [spec::owed $o(-bench) [expr {$o(-samples) > 0}]]
+    set known [spec::bench_named $o(-bench)]
     set byjob {}; set errs {}
     foreach j $jobs {
         lassign $j name corner items
@@ -233,10 +234,13 @@ proc bench::collect {ctx st} {
                     lappend errs "$name ${t}C ${v}V seed $s: no figure $row; [diagnose $out]"
                 }
             }
-            # keep what the table knows of this bench: its rows and figures
+            # keep what the table knows of this bench: its rows and figures;
+            # of a check bench the table does not name (a scratch .op deck),
+            # every row and figure it prints
             set keep [dict create]
             dict for {k val} $figs {
-                if {([spec::is_row $k] && $o(-bench) in [spec::field $k bench])
+                if {!$known && ([spec::is_row $k] || [spec::is_figure $k])
+                    || ([spec::is_row $k] && $o(-bench) in [spec::field $k bench])
                     || ([spec::is_figure $k] && [spec::figure_field $k bench] in [list $o(-bench) *])} {
                     dict set keep $k $val
                 }

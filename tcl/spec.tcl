@@ -229,6 +229,13 @@ proc spec::plan {name} {
     if {![info exists plans($name)]} { error "no plan '$name' (have: [join [plans] {, }])" }
     return $plans($name)
 }
+# does the table name this bench (a row or a figure of its own)?
+proc spec::bench_named {bench} {
+    foreach r [rows] { if {$bench in [field $r bench]} { return 1 } }
+    foreach f [figures] { if {[figure_field $f bench] eq $bench} { return 1 } }
+    return 0
+}
+
 # plan names, with the groups @sch (nominal schematic), @pex (extracted)
 # and @mc (Monte Carlo) expanded; an unknown name is an error
 proc spec::plan_select {names} {

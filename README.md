@@ -70,36 +70,81 @@ settling within 1 % of tau ln 1000, the gain, the current, an inverted stage
 (200 % gain error), settling 1 % over and under its limit, a waveform that
 never settles.
 
+## The other benches
+
+Each is one file under `bench/`, in the fixed sections, swept by the driver
+at the 45 points (schematic) and at the quick set (extracted); its header
+says what it measures and how. The amplify phase "held" is phi2 on, phi1
+and phi1e off, with 1e15 H inductors giving the floating nodes (virtual
+grounds, outputs, CMFB node) their reset DC level (a short at DC, open
+above 1 Hz): the way to run `.ac` and `.noise` on an SC stage.
+
+| bench | measures | independent check (tests/) |
+|---|---|---|
+| `loopgain` | loop gain of the closed CDS loop, held amplify phase, by Middlebrook's double injection in Tian's form at the two OTA outputs (a 0 V series source and a current source each, no loop broken): DC gain (10 Hz), UGF, phase and gain margin of the differential loop and of the CMFB loop | a three-pole gm-C stand-in for the OTA in the real bench (`cases/loopgain_gmc.spice`) against the hand answer from its elements and the measured MIM caps: within 0.1 dB and 1 deg (45.04 against 45.08 deg); probe polarity flipped gives the same; the real OTA against its open-loop `.ac` times 1/5 |
+| `noise` | `.noise` of the held amplify phase (one output sample) plus the charge the reset phase leaves on the virtual grounds when phi1e opens (a charge probe: `.noise` of the reset phase), referred by Cf and the gain: `noise_in_uvrms`; its parts, the hand kT/C of the caps in use, and `trn_en_nv`, the white density at the OTA input that gives the same output noise | `noise_tran`: the held amplify phase with that white source in a transient (10 000 samples) agrees with `.noise` within 10 % at tt 27 C 1.5 V; simulated kT/C against sqrt(2kT(Cs+Cf))/Cs; a periodic sc_gain transient with noise sampled once per row against the two-part prediction; Cs halved in a scratch copy |
+| `psrr` | 100 kHz supply ripple (OTA supply, wells, clock-driver high levels), `.ac` of the held amplify phase: common-mode output PSRR at every point, differential PSRR on Monte Carlo samples, both referred to the input by the differential gain; the row is the worse of the two measured | `psrr_tran`: a 1 mV 100 kHz ripple in a transient agrees with `.ac` within 1 dB (nominal and Monte Carlo samples); referral gain doubled moves it 6.02 dB; an output mirror 10 % wider gives a finite differential figure that both agree on |
+| `cmfb` | a common-mode charge step (about 100 mV) into both outputs in the amplify phase of the last of 6 rows, up and down, against an unstepped copy: recovery to 1 % (stretch row), settled CM error | synthetic CM time constants read tau ln 100 within 2 %, each polarity its own, the worse taken; a slow one reads not recovered |
+| `swing` | 10 amplitudes of a 10 kHz differential sine (0.2 .. 2.0 Vppd out), THD of harmonics 2..7 by DFT over a whole period: the largest amplitude at THD <= -60 dB (stretch row), THD at 1.2 Vppd | a known cubic: the -60 dB amplitude within 0.1 %, THD within 0.01 dB; second and third harmonics both counted; a linear stage reads -261 dB |
+| `startup` | supply ramps 0 -> VDD in 100 ns, 10 us and 1 ms (reference, references and clock levels with it), reset held 1 us, then the first CDS row: its gain error (held against the gain-error row, worst of the three), the supply current at the end of the first reset | first-row gain against `.ac` where the reset leaves no residue (0.3 %); current against `.op` at 45 points (1 %); a reference with no start-up path reads 0 uA and about 100 % gain error |
+
+Transient noise: the transient benches carry a source `vtrn` in series with
+the OTA's `inp` pin. In the sweep its density is 0: settling to 0.1 % of a
+0.6 V step is a 0.6 mV band, under the column's output noise of about 1.2
+mVrms, so a noisy settling figure would measure the noise the noise row
+already holds. `noise_tran` (and `tests/noise.test` in sc_gain itself)
+size it from `trn_en_nv`. It is `trrandom` (Gaussian), not `trnoise`:
+ngspice 45 seeds `trnoise` from the process id, whatever `setseed` says
+(two runs with `setseed 5` gave different values here); `trrandom` follows
+`setseed`. One-sided density of both: 2 sigma^2 dt (measured).
+
+ngspice traps met here: `>` and `>=` inside `let` are output redirection
+(use `gt`, `ge`); `meas` over a window past the end of the run returns 0
+with no error; `meas avg` fails when no time point lies in its window; a
+`pulse` with pw = 0 sets no breakpoints; the default gmin of 1e-12 S across
+every junction gives the floating nodes of the held phase a DC path of about
+1e11 ohm (the loop-gain bench sets gmin = 1e-15: 2.1 dB of CM loop gain at
+10 Hz); in a transient the 1e15 H inductors need `.option klu` or smaller
+inductors.
+
 ## Sweeps, Monte Carlo and the check
 
 Corner sets live in `spec/spec.tcl`: `full` = the brief's 45 points (tt ss
 ff sf fs x -40/27/125 C x 1.35/1.5/1.65 V), `quick` = tt 27 C 1.5 V, ss -40 C
-1.35 V, sf -40 C 1.35 V, fs 125 C 1.65 V, `mc` = tt 27 C 1.5 V, ss -40 C
-1.35 V, fs 125 C 1.65 V. `tcl/bench.tcl` runs one ngspice per model corner
-(one model load; the control section loops over the corner's points), in a
-run folder of its own with `set num_threads=1` in its `.spiceinit` (ngspice
-ignores `OMP_NUM_THREADS` and its own 2 threads spin against each other), as
-many at once as `nproc` says. Monte Carlo uses the `_mm` model sections;
-sample N is `setseed N; reset` (seeds from 1), each corner's seeds split
-over up to `nproc` ngspice (one per corner per worker); the same seed gives
-the same figures byte for byte, alone or in the loop (`tests/signoff.test`).
+1.35 V, sf -40 C 1.35 V, fs 125 C 1.65 V, `mc` = the same four points (sf -40 C
+1.35 V is where the differential PSRR is worst). A plan of `spec/spec.tcl`
+names a bench, a view and a corner set (and a sample count for Monte Carlo);
+its figures live in `runs/<plan>/figures.csv`: `sc_gain`, `loopgain`,
+`noise`, `psrr`, `cmfb`, `swing`, `startup` (schematic, 45 points),
+`pex_<bench>` (extracted, quick set), `mc_sc_gain` and `mc_psrr` (Monte
+Carlo at the mc set). `tcl/bench.tcl -plans` puts the ngspice of every plan
+it is given into one pool, as many at once as `nproc` says: one ngspice per
+bench and model corner (one model load; the control section loops over the
+corner's points), in a run folder of its own with `set num_threads=1` in its
+`.spiceinit` (ngspice ignores `OMP_NUM_THREADS` and its own 2 threads spin
+against each other). Monte Carlo uses the `_mm` model sections; sample N is
+`setseed N; reset` (seeds from 1), each corner's seeds split over up to
+`nproc` ngspice (one per corner per worker); the same seed gives the same
+figures byte for byte, alone or in the loop (`tests/signoff.test`).
 
-    make sweep             # schematic, 45 points   -> runs/sweep/figures.csv
-    make pex               # extracted, quick set   -> runs/pex_sweep/figures.csv
-    make mc                # 500 samples (MC_N=40 in CI) -> runs/mc/figures.csv
-    make check             # hold them against the table (FIGURES=... for others)
+    make sweep             # every bench, schematic, 45 points  (plans @sch)
+    make pex               # extraction, then every bench on it, quick set (@pex)
+    make mc                # 500 samples (MC_N=40 in CI), offset and PSRR (@mc)
+    make check             # hold every plan's figures against the table (FIGURES=... for others)
 
 `figures.csv`: header `view,bench,corner,temp_c,vdd_v,seed,` then one column
 per row the bench measures, named as the row (`supply_current_ua`, ...), in
 the row's unit, then the figures declared in `spec/spec.tcl` with `figure`
-(`offset_mv`, `gain`, `settled`, `settle_residual_pct`, `vdd_applied_v`).
+(`offset_mv`, `gain`, `lg_dm_pm_deg`, ...). A bench owes every row that names
+it and every figure declared for it (`when each`: every point; `when mc`:
+Monte Carlo samples only); the driver refuses a run that leaves one out.
 
 The check (`tcl/check.tcl`, rules in `tcl/spec.tcl`):
-- coverage: the files together hold every plan of `spec/spec.tcl` (`sweep`:
-  sch at `full`; `pex`: pex at `quick`; `mc`: sch at `mc`, seeds 1..M with
-  M >= 40); a view missing, a point missing or twice, a seed gap, a point
-  outside the plans, a figure the bench owes, a cell that is not a number
-  (NaN and Inf included): each fails;
+- coverage: the files together hold every plan of `spec/spec.tcl` (each
+  bench's view at its corner set; Monte Carlo seeds 1..M with M >= 40); a
+  view missing, a point missing or twice, a seed gap, a point outside the
+  plans, a figure the bench owes, a cell that is not a number (NaN and Inf
+  included): each fails;
 - worst case per row: the max of a max row, the min of a min row, over every
   nominal point and every Monte Carlo sample; the current row also on mean +
   3 sigma per Monte Carlo point, the offset row on the sigma (n - 1) per
@@ -118,9 +163,12 @@ gain near Cs/Cf at every point.
 ## Sign-off
 
 `make signoff` removes the old report, then runs `sweep`, `drc`, `lvs`,
-`pex` and `mc`, and `tcl/report.tcl`: DRC counts, LVS verdict, every point
-of both views beside the limits, Monte Carlo means and sigmas, the check and
-the unmet list, into `runs/signoff.txt`. Its last line is `signoff = pass`
+`pex` and `mc`, and `tcl/report.tcl`: DRC counts, LVS verdict, every row's
+worst value and point on the schematic, extracted and under Monte Carlo, the
+45-point table of every row (corner and temperature by supply, misses
+marked), the loop gain per point, every extracted bench at the quick set,
+Monte Carlo means and sigmas, the check and the unmet list, into
+`runs/signoff.txt`. Its last line is `signoff = pass`
 only when every check passes and the unmet list is empty; with rows listed it
 is `signoff = not released: N rows unmet` (exit 2); a failed step or check is
 `signoff = FAIL (...)` (exit 1). A step that fails stops the run and leaves
