@@ -58,7 +58,7 @@ proc report::grid {records row} {
 
 # Every row: its worst value and point on the schematic (nominal points),
 # the extracted view and the Monte Carlo statistics, each taken alone.
-proc report::rows {records} {
+proc report::rows {records {pitch ""}} {
     set parts [dict create sch [pick_view $records sch 0] pex [pick_view $records pex 0] mc [pick_view $records sch 1]]
     set v [dict create]
     dict for {k recs} $parts { dict set v $k [spec::verdicts $recs] }
@@ -68,6 +68,7 @@ proc report::rows {records} {
         set cells {}
         foreach k {sch pex mc} {
             set d [dict get $v $k $row]
+            if {$row eq "column_pitch_um" && $k eq "pex" && $pitch ne ""} { lappend cells $pitch; continue }
             if {[dict get $d status] eq "unmeasured"} { lappend cells -; continue }
             set w [dict get $d worst]
             set mark [expr {[dict get $d status] eq "miss" && [spec::field $row dir] ne "none" ? " MISS" : ""}]
@@ -125,9 +126,11 @@ foreach {step f keys} {
     if {$step eq "PEX" && [dict get $d pex] ni {rc c}} { lappend bad "PEX failed" }
 }
 # the layout's width stands for the column pitch (stretch row, printed)
+set pitch ""
 if {[file exists $runs/layout/ota_size.txt]} {
     set sz [keyval $runs/layout/ota_size.txt]
     lappend out "LAYOUT cell [dict get $sz cell_width_um] um x [dict get $sz cell_height_um] um; column_pitch_um (stretch) = [dict get $sz cell_width_um]"
+    set pitch "[dict get $sz cell_width_um] um (the OTA cell's width, layout)"
 }
 lappend out ""
 # every plan's figures; a plan missing is said here and fails in the check
@@ -139,7 +142,7 @@ foreach p [spec::plans] {
     if {[catch {spec::figures_read $f} recs]} { lappend out "plan $p: $recs"; continue }
     lappend all {*}$recs
 }
-lappend out [report::rows $all]
+lappend out [report::rows $all $pitch]
 lappend out ""
 foreach row [spec::rows] {
     foreach b [spec::field $row bench] {
@@ -149,6 +152,12 @@ foreach row [spec::rows] {
         lappend out [report::grid $recs $row]
         lappend out ""
     }
+}
+set nz [report::pick $all sch noise 0]
+if {[llength $nz]} {
+    lappend out "noise after CDS and its parts (bench noise, schematic; uVrms at the input): amplify-phase sample, reset sample (all of it, and the switches' kT/C alone), the hand kT/C sqrt(2kT(Cs+Cf))/Cs beside the simulated one:"
+    lappend out [bench::table $nz {noise_in_uvrms noise_ota_in_uvrms noise_rst_in_uvrms noise_ktc_in_uvrms noise_ktc_hand_uvrms trn_en_nv}]
+    lappend out ""
 }
 set lg [report::pick $all sch loopgain 0]
 if {[llength $lg]} {

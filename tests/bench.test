@@ -131,6 +131,6 @@ test bench-12 {Monte Carlo: one ngspice per corner per worker, the mismatch (_mm
     lassign [bench::run -dut $d/dut.spice -run $d/run -set mc -samples 3 -cores 2] recs secs njobs
     list $njobs [lmap r $recs {dict get $r seed}] [string trim [spec::slurp $d/run/fs_1/corner.inc]] \
         [regexp -line {^compose seeds values 1 2$} [spec::slurp $d/run/fs_1/sc_gain.spice]]
-} -match glob -result {6 {1 2 3 1 2 3 1 2 3} {.lib */sky130.lib.spice fs_mm} 1}
+} -match glob -result {8 {1 2 3 1 2 3 1 2 3 1 2 3} {.lib */sky130.lib.spice fs_mm} 1}
 
 cleanupTests

@@ -93,4 +93,23 @@ test cmfb-5 {a recovery that has not ended in the window reads as not recovered:
         [expr {[dict get $f cmfb_residual_pct] > 1}]
 } -result {0 1 1}
 
+# The real column at tt 27 C 1.5 V: its CMFB loop is near single-pole (the
+# loop-gain bench reads 85-90 deg of phase margin), so a small CM step
+# recovers to 1 % in about ln(100) / (2 pi UGF_cm). Two benches, two
+# methods (a transient step against a Tian probe in .ac): within 30 %,
+# which a factor of 2 or an edge taken for the other cannot meet.
+test cmfb-6 {the real column at tt 27 C 1.5 V: CMFB recovery against ln(100) / (2 pi UGF) of the CMFB loop (bench loopgain) within 30 %} -body {
+    kit_or_fail
+    set d [runfolder cmfb6]
+    set ota [file join $::ROOT cells ota.spice]
+    lassign [bench::run -bench cmfb -dut $ota -run $d/cmfb -set quick -only tt -cores 1] rc
+    lassign [bench::run -bench loopgain -dut $ota -run $d/lg -set quick -only tt -cores 1] rl
+    set rec [dict get [lindex $rc 0] figures cmfb_recovery_ns]
+    set ugf [dict get [lindex $rl 0] figures lg_cm_ugf_khz]
+    set want [expr {log(100) / (2 * acos(-1) * $ugf * 1e3) * 1e9}]
+    puts "cmfb-6: recovery $rec ns, CM loop UGF $ugf kHz -> ln(100)/(2 pi UGF) = [format %.0f $want] ns"
+    list [expr {abs($rec / $want - 1) < 0.3}] [dict get [lindex $rc 0] figures cmfb_recovered] \
+        [dict get [lindex $rl 0] figures lg_cm_ugf_found]
+} -result {1 1 1}
+
 cleanupTests
