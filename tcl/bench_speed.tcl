@@ -28,12 +28,13 @@ set same [expr {[spec::slurp $run/corner/figures.csv] eq [spec::slurp $run/point
 puts [format "speed ratio (per point / per corner) = %.2f" [expr {[dict get $t point] / [dict get $t corner]}]]
 puts "figures identical = $same"
 set tot 0.0
-set pexnet [file join $spec::root runs pex ota_pex.spice]
+# the extracted netlist of `make pex` in the same RUNS folder
+set pexnet [file join [file dirname $run] pex ota_pex.spice]
 if {[file exists $pexnet]} { file mkdir $run/plans/pex; file copy -force $pexnet $run/plans/pex/ }
 foreach p [spec::plan_select {@sch @pex @mc}] {
     set pl [spec::plan $p]
     if {[dict get $pl view] eq "pex" && ![file exists $pexnet]} {
-        puts "plan $p: skipped (no runs/pex/ota_pex.spice: make pex first)"; continue
+        puts "plan $p: skipped (no $pexnet: make pex first)"; continue
     }
     set t0 [clock milliseconds]
     if {[catch {bench::plans [list $p] $run/plans -cores [kit::cores]} res]} { puts stderr $res; exit 1 }

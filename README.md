@@ -88,6 +88,16 @@ above 1 Hz): the way to run `.ac` and `.noise` on an SC stage.
 | `swing` | 10 amplitudes of a 10 kHz differential sine (0.2 .. 2.0 Vppd out), THD of harmonics 2..7 by DFT over a whole period: the largest amplitude at THD <= -60 dB (stretch row), THD at 1.2 Vppd | a known cubic: the -60 dB amplitude within 0.1 %, THD within 0.01 dB; second and third harmonics both counted; a linear stage reads -261 dB |
 | `startup` | supply ramps 0 -> VDD in 100 ns, 10 us and 1 ms (reference, references and clock levels with it), reset held 1 us, then the first CDS row: its gain error (held against the gain-error row, worst of the three), the supply current at the end of the first reset | first-row gain against `.ac` where the reset leaves no residue (0.3 %); current against `.op` at 45 points (1 %); a reference with no start-up path reads 0 uA and about 100 % gain error |
 
+What the held phase does not see: its DC levels are the reset's, ideal
+(outputs at vco, virtual grounds at vic, the CMFB node at the reference),
+so `loopgain`, `noise` and `psrr` are small-signal figures around the state
+the reset should reach. Where the periodic state is off it (at 1.35 V and
+cold the output reset switch barely conducts: sc_gain, startup and cmfb see
+the output common mode drift by tens of mV), the held-phase figures look
+healthier than the column: fs -40 C 1.35 V reads a 868 kHz loop UGF while
+its periodic gain error is 42 %. The inductors carry the difference (about
+80 nA per output at tt). The transient benches are the judges there.
+
 Transient noise: the transient benches carry a source `vtrn` in series with
 the OTA's `inp` pin. In the sweep its density is 0: settling to 0.1 % of a
 0.6 V step is a 0.6 mV band, under the column's output noise of about 1.2
@@ -183,22 +193,38 @@ the step).
 
 ## Speed
 
-`make bench-speed` (a benchmark, not a test) times the 45-point sweep with
-one ngspice per model corner against one per point on the same cores, and
-checks that both give the same figures file byte for byte. Measured here:
+`make bench-speed` (a benchmark, not a test) times the 45-point CDS sweep
+with one ngspice per model corner against one per point on the same cores,
+and checks that both give the same figures file byte for byte; then every
+plan alone on the same cores. Measured here:
 
 | cores | per corner (5 ngspice) | per point (45 ngspice) | ratio |
 |---|---|---|---|
 | 8 | 15.0 s | 29.3 s | 1.95 |
-| 2 (`taskset -c 0,1`) | 25.1 s | 94.1 s | 3.75 |
+| 2 (`taskset -c 2,3`) | 36.1 s | 106.9 s | 2.96 |
 
 A model load takes about 3 s and a point's periodic transient about 1 s:
 one load per corner is what keeps the sweep short on 2 cores.
 
-Whole runs on a clean clone: `.ci/run` (45-point sweep, quick set after
-extraction, 40-sample Monte Carlo and every test) took 2 min 22 s on 8 cores
-and 4 min 12 s on 2 (`taskset -c 0,1`); `make signoff` (500 samples) 5 min
-27 s on 8 cores, the Monte Carlo most of it.
+Each plan alone on 2 cores (`taskset -c 2,3`, schematic, 45 points unless
+said), and the test file that checks the bench (2 cores, from the clean
+clone's CI log):
+
+| bench | sweep | Monte Carlo, 40 x 4 points | its test file |
+|---|---|---|---|
+| sc_gain | 36.7 s | 145.0 s | bench.test 62.9 s |
+| loopgain | 15.3 s | - | loopgain.test 30.1 s |
+| noise | 15.1 s | - | noise.test 63.4 s |
+| psrr | 10.9 s | 22.2 s | psrr.test 54.4 s |
+| cmfb | 62.4 s | - | cmfb.test 30.2 s |
+| swing | 46.5 s | - | swing.test 15.7 s |
+| startup | 37.9 s | - | startup.test 58.1 s |
+
+Whole runs on a clean clone: `.ci/run` (every bench at 45 points, every
+bench on the extracted netlist at the quick set, 40-sample Monte Carlo of
+offset and PSRR, and every test) took 14 min 33 s on 2 cores (`taskset -c
+0,1`; signoff.test 8 min 29 s of it) and 9 min 8 s on 8; `make signoff
+MC_N=40` 3 min 31 s on 8 cores.
 
 ## Design notes (hand analysis of this first form)
 
