@@ -28,6 +28,7 @@ one per step, per ngspice and per test; nothing a tool writes lands in git.
 | `cells/ota.sch` | xschem schematic of the same cell; `tests/schematic.test` matches it to the netlist in netgen |
 | `bench/sc_gain.spice` | the CDS stage in periodic operation: supply current, gain error, settling, and (Monte Carlo) the column offset |
 | `bench/sc_gain_ac.spice` | the amplify phase by `.ac`: the independent check of the gain |
+| `bench/loopgain.spice`, `noise.spice`, `psrr.spice`, `cmfb.spice`, `swing.spice`, `startup.spice` | the other benches (below); `noise_tran.spice`, `psrr_tran.spice`: their transient checks |
 | `layout/ota.tcl` | Magic Tcl layout of the OTA (kit device generators, tap rings, ports) |
 | `spec/spec.tcl` | the specification table, figures, corner sets and plans; each figure typed once |
 | `spec/unmet.tcl` | the ONE list of binding rows not yet met, with worst value and point; CI prints it |
@@ -223,7 +224,7 @@ clone's CI log):
 Whole runs on a clean clone: `.ci/run` (every bench at 45 points, every
 bench on the extracted netlist at the quick set, 40-sample Monte Carlo of
 offset and PSRR, and every test) took 14 min 33 s on 2 cores (`taskset -c
-0,1`; signoff.test 8 min 29 s of it) and 9 min 8 s on 8; `make signoff
+0,1`; signoff.test 8 min 29 s of it) and 7 min 28 s on 8; `make signoff
 MC_N=40` 3 min 31 s on 8 cores.
 
 ## Design notes (hand analysis of this first form)
