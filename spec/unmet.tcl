@@ -1,7 +1,8 @@
 # The ONE list of binding figures not yet met. CI prints it. A binding row
 # that misses and is not here fails CI; a row here that is now met fails CI
 # (stale list); a row here whose named point does not miss, or whose worst
-# value is off the measured worst by more than 25 %, fails CI (out of date).
+# value is off the measured worst by more than 25 % (1.94 dB for a dB
+# row), fails CI (out of date).
 # No release while this list holds a row.
 #
 # unmet ROW -worst VALUE|none -at POINT -why TEXT

@@ -13,7 +13,7 @@
 # every point, plus the Monte Carlo statistics the row names (spec::verdicts).
 # A binding miss not in spec/unmet.tcl fails; a listed row now met fails
 # (stale list); a listed row whose named point no longer misses, or whose
-# named worst is 25 % off the measured one, fails (spec::gate).
+# named worst is 25 % (1.94 dB) off the measured one, fails (spec::gate).
 # Stretch rows are printed and gate nothing.
 
 # sourced twice is sourced once

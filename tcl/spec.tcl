@@ -537,7 +537,7 @@ proc spec::coverage {records} {
 # CI rules on the verdicts: a binding miss (or unmeasured row) not listed
 # fails; a listed row that is met fails (stale list); a listed miss whose
 # named point does not miss, or whose named worst is off the measured worst
-# by more than 25 %, fails (the list is out of date: the worst sample of a
+# by more than 25 % (1.94 dB for a dB row), fails (the list is out of date: the worst sample of a
 # Monte Carlo run may move with the sample count, a missing point may not);
 # stretch rows gate nothing.
 proc spec::gate {verdicts} {
@@ -560,12 +560,21 @@ proc spec::gate {verdicts} {
             set w [dict get $v worst]
             if {$lw eq "none"} {
                 lappend fail "$row: the unmet list says not measured; measured worst [fmt $w] [field $row unit] at [dict get $v at]"
-            } elseif {$la ni [dict get $v missat] || $w == 0 || abs($lw / $w - 1) > 0.25} {
+            } elseif {$la ni [dict get $v missat] || ![worst_near $row $lw $w]} {
                 lappend fail "$row: unmet list out of date: lists [fmt $lw] at '$la', measured worst [fmt $w] at '[dict get $v at]'[expr {$la in [dict get $v missat] ? "" : " ('$la' does not miss)"}]"
             }
         }
     }
     return $fail
+}
+
+# Is the unmet list's worst LW near the measured worst W: within 25 %, or
+# for a dB row within the same ratio in dB, 20 log10(1.25) = 1.94 dB (a
+# ratio of dB figures means nothing near 0 dB)
+proc spec::worst_near {row lw w} {
+    if {[field $row unit] eq "dB"} { return [expr {abs($lw - $w) <= 20 * log10(1.25)}] }
+    if {$w == 0} { return 0 }
+    return [expr {abs($lw / $w - 1) <= 0.25}]
 }
 
 # a number as a designer types it: 125.0 -> 125, 1.50 -> 1.5

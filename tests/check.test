@@ -255,4 +255,16 @@ test check-18 {PSRR on a Monte Carlo sample (the differential figure): 0.1 dB un
     list [failrows $a] $at $b
 } -result {psrr_100k_db {sch sf -40C 1.35V seed 9} {}}
 
+test check-19 {the unmet list's worst of a dB row: 1.94 dB (25 % in ratio) off the measured worst is the gate, on each side} -body {
+    set d [runfolder check_unmetdb]
+    set w 5.0
+    set recs [setfig [base_records] "sch sf -40 1.35 7" psrr_100k_db $w]
+    set out {}
+    foreach k {-2.0 -1.9 1.9 2.0} {
+        spit $d/u.tcl "unmet psrr_100k_db -worst [expr {$w + $k}] -at {sch sf -40C 1.35V seed 7} -why x"
+        lappend out $k [llength [fails_of $recs $d/u.tcl]]
+    }
+    set out
+} -result {-2.0 1 -1.9 0 1.9 0 2.0 1}
+
 cleanupTests

@@ -162,7 +162,8 @@ The check (`tcl/check.tcl`, rules in `tcl/spec.tcl`):
   Monte Carlo point; printed with its point;
 - a binding miss not in `spec/unmet.tcl` fails; a listed row now met fails
   (stale list); a listed row whose named point does not miss, or whose named
-  worst is off the measured worst by more than 25 %, fails (out of date). A limit
+  worst is off the measured worst by more than 25 % (20 log10 1.25 = 1.94 dB
+  for a dB row), fails (out of date). A limit
   moves once, with a written reason, by a factor of 2 at most (6 dB, 10 deg);
   the brief's figure is printed beside it. Stretch rows gate nothing.
 
