@@ -77,7 +77,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {spec::load} err]} { puts "spec table error: $err"; exit 1 }
     if {$argv eq "-unmet"} { puts [check::unmet_text]; exit 0 }
     if {[lindex $argv 0] eq "-runs" && [llength $argv] == 2} { set argv [spec::plan_files [lindex $argv 1]] }
-    if {![llength $argv]} { puts stderr "usage: tclsh tcl/check.tcl FIGURES.csv ... | -unmet"; exit 2 }
+    if {![llength $argv]} { puts stderr "usage: tclsh tcl/check.tcl FIGURES.csv ... | -runs DIR | -unmet"; exit 2 }
     lassign [check::run $argv] text fails
     puts $text
     puts [check::unmet_text]

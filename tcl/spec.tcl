@@ -242,7 +242,6 @@ proc spec::plan_select {names} {
     set out {}
     foreach n $names {
         if {[string index $n 0] ne "@"} { plan $n; lappend out $n; continue }
-        set hit 0
         foreach p [plans] {
             set pl [plan $p]
             set mc [expr {[dict get $pl samples] > 0}]
@@ -252,7 +251,7 @@ proc spec::plan_select {names} {
                 @mc  { expr {$mc} }
                 default { error "no plan group '$n' (have @sch, @pex, @mc)" }
             }]
-            if {$ok} { lappend out $p; set hit 1 }
+            if {$ok} { lappend out $p }
         }
     }
     return $out
