@@ -76,19 +76,20 @@ test signoff-6 {every bench on the schematic at the 45 points: one ngspice per m
     list [plan_lines $res] $njobs $neg
 } -result {{sc_gain 45 loopgain 45 noise 45 psrr 45 cmfb 45 swing 45 startup 45} 5 0}
 
-# the sweep deck with its control section replaced by an operating point
-proc op_deck {dir} {
-    set txt [spec::slurp [file join $::ROOT bench sc_gain.spice]]
+# a bench deck with its control section replaced by an operating point
+# (tests/cases/CONTROL): the same circuit, the same sources' dc values
+proc op_deck {dir bench control} {
+    set txt [spec::slurp [file join $::ROOT bench $bench.spice]]
     set i [string first "\n.control" $txt]
-    if {$i < 0} { error "no .control in the bench" }
-    spit $dir/sc_gain_op.spice "[string range $txt 0 $i][spec::slurp $::CASES/op_control.spice]"
-    return $dir/sc_gain_op.spice
+    if {$i < 0} { error "no .control in bench $bench" }
+    spit $dir/${bench}_op.spice "[string range $txt 0 $i][spec::slurp $::CASES/$control]"
+    return $dir/${bench}_op.spice
 }
 
 test signoff-7 {supply current of the sweep against an .op of the same point: within 3 % at all 45 points} -body {
     kit_or_fail
     file mkdir $D/opcheck
-    bench::run -benchfile [op_deck $D/opcheck] -bench sc_gain_op -dut $OTA -run $D/opcheck/run -set full -view sch
+    bench::run -benchfile [op_deck $D/opcheck sc_gain op_control.spice] -bench sc_gain_op -dut $OTA -run $D/opcheck/run -set full -view sch
     set op [by_point $D/opcheck/run/figures.csv supply_current_ua]
     set tr [by_point $D/sc_gain/figures.csv supply_current_ua]
     set bad {}; set worst 0
@@ -120,6 +121,51 @@ test signoff-8 {gain of the sweep against .ac of the amplify phase: within 0.3 %
     }
     lappend out $ok
 } -result {1 1 1 1}
+
+test signoff-15 {start-up at the 45 points: the row is the worst ramp; where the reset leaves no residue each ramp's first-row gain is the .ac gain (within 0.3 % points)} -body {
+    kit_or_fail
+    set st [dict create]
+    foreach r [spec::figures_read $D/startup/figures.csv] {
+        dict set st "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]" [dict get $r figures]
+    }
+    set ramps {100ns 10us 1ms}
+    set worst_ok 1
+    dict for {p f} $st {
+        set g [lmap r $ramps {dict get $f startup_gerr_${r}_pct}]
+        if {[dict get $f gain_error_pct] != [tcl::mathfunc::max {*}$g]} { set worst_ok 0; puts "$p: row [dict get $f gain_error_pct], ramps $g" }
+    }
+    # the .ac gain of signoff-8, |gain/4 - 1| compared in points of %
+    set ac [by_point $D/accheck/figures.csv gain_ac]
+    set out [list [dict size $st] $worst_ok]
+    foreach p {{tt 27 1.65} {ff 125 1.65}} {
+        set eac [expr {abs([dict get $ac $p] / 4 - 1) * 100}]
+        set ok 1
+        foreach r $ramps {
+            set e [dict get $st $p startup_gerr_${r}_pct]
+            puts [format "%s ramp %s: first-row gain error %.4f %%, .ac %.4f %%" $p $r $e $eac]
+            if {abs($e - $eac) > 0.3} { set ok 0 }
+        }
+        lappend out $ok
+    }
+    set out
+} -result {45 1 1 1}
+
+test signoff-16 {start-up current at the end of the first reset against an .op of the powered circuit in reset: within 1 % at all 45 points} -body {
+    kit_or_fail
+    file mkdir $D/startup_op
+    bench::run -benchfile [op_deck $D/startup_op startup startup_op_control.spice] -bench startup_op \
+        -dut $OTA -run $D/startup_op/run -set full -view sch
+    set op [by_point $D/startup_op/run/figures.csv startup_i_min_ua]
+    set tr [by_point $D/startup/figures.csv startup_i_min_ua]
+    set bad {}; set worst 0
+    dict for {p i} $tr {
+        set e [expr {abs($i / [dict get $op $p] - 1)}]
+        if {$e > $worst} { set worst $e }
+        if {$e > 0.01 || [dict get $op $p] <= 1} { lappend bad "$p: startup $i uA, op [dict get $op $p] uA" }
+    }
+    puts "startup current: worst |tran/op - 1| = [format %.3f [expr {100 * $worst}]] % over [dict size $tr] points"
+    list [dict size $tr] $bad
+} -result {45 {}}
 
 test signoff-9 {Monte Carlo, 40 samples at the mc set, offset and PSRR: mismatch really on (samples differ)} -body {
     kit_or_fail

@@ -1,38 +1,16 @@
 # startup.test - the start-up bench (bench/startup.spice): the CDS stage
 # powered up by supply ramps of 100 ns, 10 us and 1 ms, its first CDS row
-# and its current at the end of the first reset, each figure held against
-# an independent one: the bench's measurement code on a synthetic OTA of
-# known gain and current, the first-row gain against .ac of the amplify
-# phase (bench/sc_gain_ac.spice), the current against an .op of the powered
-# circuit, a bias with no start-up path planted in a copy of the OTA, and
-# the ramps read back from the deck's own supply waveform.
+# and its current at the end of the first reset: the bench's measurement
+# code on a synthetic OTA of known gain and current, a bias with no
+# start-up path planted in a copy of the OTA, and the ramps read back from
+# the deck's own supply waveform. The real column's 45 points are held
+# against .ac and .op in tests/signoff.test (signoff-15, -16), on the
+# sweep that file runs anyway.
 source [file join [file dirname [info script]] common.tcl]
 
 set BENCH [file join $ROOT bench startup.spice]
 set OTA [file join $ROOT cells ota.spice]
-set RAMPS {100ns 10us 1ms}
 spec::load
-
-# figures of a figures.csv by point "corner temp vdd" -> dict of figures
-proc by_point {file} {
-    set d [dict create]
-    foreach r [spec::figures_read $file] {
-        dict set d "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]" [dict get $r figures]
-    }
-    return $d
-}
-
-# "name = value" lines of every ngspice output under DIR (any name, also
-# those the driver does not keep), in order: {point {name value ...} ...}
-proc out_points {dir} {
-    set recs {}
-    foreach f [lsort [glob -directory $dir */*.out]] {
-        foreach r [bench::parse $f] {
-            lappend recs "[file rootname [file tail $f]] [dict get $r temp_c] [dict get $r vdd_v]" [dict get $r figures]
-        }
-    }
-    return $recs
-}
 
 proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
 
@@ -67,65 +45,6 @@ test startup-2 {measurement code on a synthetic OTA: each ramp's gain error, the
          [near [dict get $f vdd_applied_v] 1.5 1e-4]
 } -result {1 1 1 1 1 1}
 
-# the 45 points of the real column, used by the tests below
-set FULL [file join [runfolder startup] full]
-test startup-3 {45 points: every figure a number; the row is the worst ramp; gain_ac check where the reset leaves no residue} -body {
-    kit_or_fail
-    lassign [bench::run -bench startup -dut $OTA -run $FULL -set full -cores 2] recs secs
-    puts [format "startup: 45 points in %.1f s" $secs]
-    set st [by_point $FULL/figures.csv]
-    set worst_ok 1
-    dict for {p f} $st {
-        set g [lmap r $::RAMPS {dict get $f startup_gerr_${r}_pct}]
-        if {[dict get $f gain_error_pct] != [tcl::mathfunc::max {*}$g]} { set worst_ok 0; puts "$p: row [dict get $f gain_error_pct], ramps $g" }
-    }
-    # (a) .ac of the amplify phase at the points where the reset leaves no
-    # residue (tests/signoff.test signoff-8): each ramp's first-row gain
-    # within 0.3 % of it, |gain/4 - 1| compared in points of %
-    set out [list [llength $recs] $worst_ok]
-    foreach c {tt ff} p {{tt 27 1.65} {ff 125 1.65}} {
-        set d [file dirname $FULL]/ac_$c
-        bench::run -bench sc_gain_ac -dut $OTA -run $d -set full -only $c -cores 2
-        set gac [dict get [dict get [by_point $d/figures.csv] $p] gain_ac]
-        set eac [expr {abs($gac / 4 - 1) * 100}]
-        set f [dict get $st $p]
-        set ok [expr {$gac > 3.9 && $gac < 4.0}]
-        foreach r $::RAMPS {
-            set e [dict get $f startup_gerr_${r}_pct]
-            puts [format "%s ramp %s: first-row gain error %.4f %%, .ac %.4f %% (gain_ac %.5f)" $p $r $e $eac $gac]
-            if {abs($e - $eac) > 0.3} { set ok 0 }
-        }
-        lappend out $ok
-    }
-    set out
-} -result {45 1 1 1}
-
-# (b) the current at the end of the first reset against an .op of the
-# powered circuit in reset: the same deck, its control section replaced
-# (tests/cases/startup_op_control.spice); op takes the sources' dc values
-test startup-4 {startup_i_min_ua against an .op of the powered circuit in reset: within 1 % at all 45 points} -body {
-    kit_or_fail
-    set d [file dirname $FULL]/op
-    file mkdir $d
-    set txt [spec::slurp $BENCH]
-    set i [string first "\n.control" $txt]
-    if {$i < 0} { error "no .control in the bench" }
-    spit $d/startup_op.spice "[string range $txt 0 $i][spec::slurp $::CASES/startup_op_control.spice]"
-    bench::run -benchfile $d/startup_op.spice -bench startup_op -dut $OTA -run $d/run -set full -cores 2
-    set st [by_point $FULL/figures.csv]
-    set bad {}; set worst 0; set n 0
-    foreach {p f} [out_points $d/run] {
-        set iop [dict get $f startup_op_i_ua]
-        set itr [dict get [dict get $st $p] startup_i_min_ua]
-        set e [expr {abs($itr / $iop - 1)}]
-        if {$e > $worst} { set worst $e }
-        if {$e > 0.01 || $iop <= 1} { lappend bad "$p: startup $itr uA, op $iop uA" }
-        incr n
-    }
-    puts [format "startup_i_min_ua against .op: worst |tran/op - 1| = %.3f %% over %d points" [expr {100 * $worst}] $n]
-    list $n $bad
-} -result {45 {}}
-
 # (c) a bias with no start-up path: the reference diode XMB0 fed through
 # an nfet gated by vbnc, which only rises once the reference runs (the
 # vbp chain XMB1 -> XMB2 -> XMB3 -> XMB4 hangs on the same diode)
@@ -145,7 +64,10 @@ test startup-5 {planted fault, a bias with no start-up path: current near 0, gai
     set d [runfolder startup_fault]
     plant_no_startup $OTA $d/ota_nostart.spice
     lassign [bench::run -bench startup -dut $d/ota_nostart.spice -run $d/run -set quick -cores 2] recs
-    set st [by_point $FULL/figures.csv]
+    # the nominal column at the same points, for its current
+    lassign [bench::run -bench startup -dut $OTA -run $d/nominal -set quick -cores 2] nrecs
+    set st [dict create]
+    foreach r $nrecs { dict set st "[dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]" [dict get $r figures] }
     set lim [spec::field gain_error_pct limit]
     set out {}
     foreach r $recs {

@@ -1,11 +1,11 @@
 * startup_op_control: replaces the control section of a scratch copy of
-* bench/startup.spice (tests/startup.test): an operating point of the same
+* bench/startup.spice (tests/signoff.test): an operating point of the same
 * deck at each set point. `op` takes each source's dc value: the full
 * supply, the full reference current, the sequence in reset (phi0, phi1e,
 * phi1 on): the powered circuit in its reset, which the transients reach
-* at the end of the first reset after the ramp. startup_op_i_ua is its
-* supply current (reference included), startup_op_voc_v the output common
-* mode there.
+* at the end of the first reset after the ramp. It prints its supply
+* current (reference included) under the name of the bench's figure,
+* startup_i_min_ua, for tests/signoff.test to hold one against the other.
 .control
 compose temps_c values 27
 compose vdds_v values 1.5
@@ -29,11 +29,9 @@ while k < npt
   op
   echo "point temp_c = $tnow vdd_v = $vnow seed = 0"
   let vdd_applied_v = v(vdd)
-  let startup_op_i_ua = -i(vdd) * 1e6
-  let startup_op_voc_v = (v(outp) + v(outn)) / 2
+  let startup_i_min_ua = -i(vdd) * 1e6
   echo "vdd_applied_v = $&vdd_applied_v"
-  echo "startup_op_i_ua = $&startup_op_i_ua"
-  echo "startup_op_voc_v = $&startup_op_voc_v"
+  echo "startup_i_min_ua = $&startup_i_min_ua"
   echo "end point"
   let k = k + 1
 end
