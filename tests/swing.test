@@ -137,4 +137,36 @@ test swing-6 {no amplitude of the grid passes: the swing reads 0, a miss} -body 
     list [dict get $f swing_vppd] [spec::meets swing_vppd [dict get $f swing_vppd]] [dict get $f swing_capped]
 } -result {0 0 0}
 
+# The real column: the bench's own DFT against ngspice's `fourier` of the
+# same waveform (another algorithm: its own grid and interpolation, nine
+# harmonics). A scratch copy of the bench holds two amplitudes, 1.4 and
+# 1.6 Vppd, the run ending where the last sine ends (tend = 0), so that
+# `fourier` (the last period of the run) sees the window the bench reads.
+test swing-7 {real column, tt 27 C 1.5 V, 1.6 Vppd: the bench's THD and amplitude against ngspice's fourier of the same run, within 0.5 dB and 0.5 %} -body {
+    kit_or_fail
+    set d [runfolder swing7]
+    set s [spec::slurp $::BENCH]
+    set n 0
+    incr n [regsub -line {^\.param fsin=10k gnom=4 vppd_lo=\S+ vppd_step=\S+ na=\S+$} $s \
+        {.param fsin=10k gnom=4 vppd_lo=1.4 vppd_step=0.2 na=2} s]
+    incr n [regsub -line {tend=\S+} $s {tend=0} s]
+    set tran "  tran \$&dt \$&t_stop 0 \$&dt\n"
+    if {[string first $tran $s] >= 0} {
+        set s [string map [list $tran "$tran  let vodf = v(outp) - v(outn)\n  fourier \$&fsin vodf\n"] $s]
+        incr n
+    }
+    if {$n != 3} { error "scratch copy: $n of 3 edits" }
+    spit $d/swing_four.spice $s
+    bench::run -benchfile $d/swing_four.spice -bench swing -dut [file join $::ROOT cells ota.spice] \
+        -run $d/run -set quick -only tt -cores 1
+    set out [spec::slurp $d/run/tt/tt.out]
+    regexp {THD: ([0-9.eE+-]+) %} $out -> thd_pct
+    regexp -line {^\s*1\s+10000\s+(\S+)} $out -> h1
+    regexp -line {^swing_seg 1 vppd (\S+) thd_db (\S+)} $out -> vppd thd_db
+    set four_db [expr {20 * log10($thd_pct / 100)}]
+    set four_vppd [expr {2 * $h1}]
+    puts "swing-7: bench [format %.3f $thd_db] dB at [format %.4f $vppd] Vppd; fourier [format %.3f $four_db] dB at [format %.4f $four_vppd] Vppd"
+    list [expr {abs($thd_db - $four_db) < 0.5}] [expr {abs($vppd / $four_vppd - 1) < 0.005}]
+} -result {1 1}
+
 cleanupTests
