@@ -224,8 +224,10 @@ clone's CI log):
 
 Whole runs on a clean clone: `.ci/run` (every bench at 45 points, every
 bench on the extracted netlist at the quick set, 40-sample Monte Carlo of
-offset and PSRR, and every test) took 13 min 36 s on 2 cores (`taskset -c
-0,1`; signoff.test 8 min 6 s of it) and 7 min 28 s on 8; `make signoff
+offset and PSRR, and every test) took 13 min 36 s and, on a later run of
+the same suite, 17 min 21 s on 2 cores (`taskset -c 0,1`; signoff.test 8 to
+10.5 min of it: the machine's speed varies by about a quarter from run to
+run), and 7 min 28 s to 9 min 25 s on 8; `make signoff
 MC_N=40` 3 min 31 s on 8 cores, `make signoff` (500 samples) 8 min 14 s.
 
 ## Design notes (hand analysis of this first form)
