@@ -50,9 +50,10 @@ proc spec::load {{specfile ""} {unmetfile ""}} {
     if {$unmetfile eq ""} { set unmetfile [file join $root spec unmet.tcl] }
     array unset table; array unset unmet; array unset cornerset
     array unset aux; array unset plans
+    variable fixed_text; unset -nocomplain fixed_text
     set order {}; set auxorder {}; set planorder {}
     set i [interp create -safe]
-    foreach c {row figure corners plan} { $i alias $c spec::_$c }
+    foreach c {row figure corners plan table_fixed} { $i alias $c spec::_$c }
     $i eval [slurp $specfile]
     interp delete $i
     set i [interp create -safe]
@@ -134,6 +135,11 @@ proc spec::moved_ok {unit brief limit} {
         }
     }
 }
+
+# table_fixed TEXT: the milestone that fixed the table (tests/spec.test and
+# spec::history_gate read it); no limit moves after the version that says it
+proc spec::_table_fixed {text} { variable fixed_text; set fixed_text $text }
+proc spec::fixed_text {} { variable fixed_text; return [expr {[info exists fixed_text] ? $fixed_text : ""}] }
 
 proc spec::_figure {name body} {
     variable aux; variable auxorder; variable table
@@ -597,4 +603,64 @@ proc spec::limit_text {row} {
         append s " (brief [field $row brief]: [field $row reason])"
     }
     return $s
+}
+
+# The history of the table's limits: every committed version of
+# spec/spec.tcl in REPO (oldest first), then the working tree's when it
+# differs from HEAD. Returns a list of {version {row limit ...}}. A shallow
+# clone cannot show the history: that is an error, never a short history.
+proc spec::limit_history {repo {path spec/spec.tcl}} {
+    if {[catch {exec git -C $repo rev-parse --is-shallow-repository} sh]} {
+        error "cannot read the git history of $repo: $sh"
+    }
+    if {$sh eq "true"} { error "$repo is a shallow clone: the history of $path cannot be read (clone it whole)" }
+    set shas [lreverse [split [string trim [exec git -C $repo log --format=%H -- $path]] \n]]
+    set out {}
+    foreach sha $shas {
+        if {$sha eq ""} continue
+        lappend out [list [string range $sha 0 9] [_limits_of [exec git -C $repo show $sha:$path]]]
+    }
+    set f [file join $repo $path]
+    if {[file exists $f]} {
+        set now [_limits_of [slurp $f]]
+        if {![llength $out] || [lindex $out end 1] ne $now} { lappend out [list "worktree" $now] }
+    }
+    return $out
+}
+proc spec::_limits_of {text} {
+    set i [interp create -safe]
+    $i eval {set ::lim {}; set ::fixed 0
+             proc row {name body} { lappend ::lim $name [dict get $body limit] }
+             proc table_fixed args { set ::fixed 1 }
+             proc figure args {}; proc corners args {}; proc plan args {}}
+    $i eval $text
+    set l [$i eval {set ::lim}]
+    if {[$i eval {set ::fixed}]} { lappend l @fixed 1 }
+    interp delete $i
+    return $l
+}
+# A row's limit moves once at most: a row whose limit differs from the
+# version before in more than one version fails; so does a row whose limit
+# moved back (that is a second move). Once a version says `table_fixed`
+# (milestone 1), no limit moves in a later one. Returns the failures.
+proc spec::history_gate {history} {
+    set moves [dict create]; set prev [dict create]; set fail {}
+    set fixed ""
+    foreach v $history {
+        lassign $v ver lims
+        foreach {row lim} $lims {
+            if {$row eq "@fixed"} continue
+            if {[dict exists $prev $row] && [dict get $prev $row] ne $lim} {
+                dict lappend moves $row "[dict get $prev $row] -> $lim in $ver"
+                if {$fixed ne ""} { lappend fail "$row: limit changed in $ver after the table was fixed in $fixed" }
+            }
+            dict set prev $row $lim
+        }
+        # the version that fixes the table may carry the revisions itself
+        if {$fixed eq "" && [dict exists $lims @fixed]} { set fixed $ver }
+    }
+    dict for {row m} $moves {
+        if {[llength $m] > 1} { lappend fail "$row: limit changed [llength $m] times ([join $m {; }]): a limit moves once" }
+    }
+    return $fail
 }
