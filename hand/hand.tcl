@@ -1,0 +1,324 @@
+# hand.tcl - milestone 1's hand analysis (`make hand`). No simulation here:
+# the device table (hand/device_table.tcl, `make devices`), the sizes of
+# cells/ota.spice and the values of the benches are its only inputs; the
+# sweep's figures (runs/<plan>/figures.csv, runs/headroom/headroom.csv) are
+# read only to hold the hand figures against them.
+#
+#   tclsh hand/hand.tcl ?-runs DIR? ?-table FILE? ?-design FILE? ?-quotes FILE?
+#     prints: the device table at the corners that bind; the as-built column
+#     at all 45 points; per row, the hand figure at its worst point against
+#     the simulated one at the same point, their ratio and the analysis's
+#     stated model error (exit 1 when a row is outside it, or a figure is
+#     missing); the proposed column: its sizing and every row at all 45
+#     points. -design renders docs/design.md from hand/design.md.in with the
+#     figures printed here (-quotes writes them as name = value lines).
+#
+# Library use (tests/hand.test): hand::asbuilt_all, hand::proposal_all,
+# hand::compare RUNS, hand::quotes, hand::render TEMPLATE.
+
+set _here [file dirname [file normalize [info script]]]
+source [file join $_here ekv.tcl]
+source [file join $_here netlist.tcl]
+source [file join $_here asbuilt.tcl]
+source [file join $_here proposal.tcl]
+source [file join [file dirname $_here] tcl spec.tcl]
+unset _here
+
+namespace eval hand {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # Each compared figure: the plan and column of the sweep that measures
+    # it, how the worst is taken, and the analysis's own model error:
+    #   ratio X   hand / sim within [1/X, X]
+    #   db X      |hand - sim| <= X dB
+    #   mv X      |hand - sim| <= X mV
+    # why: what the model leaves out, i.e. where its error comes from.
+    variable checks {
+        supply_current_ua {plan sc_gain col supply_current_ua worst max on sat tol {ratio 1.3}
+            why "mirrors by W/L at their VDS (the table's VA); the paths' current from the battery balance"}
+        headroom_mv {plan headroom col margin_mv worst min on all tol {mv 40}
+            why "node voltages from the table's VGS with body and finger-width effects; a device short of room sits at VDS 0"}
+        lg_dm_ugf_khz {plan loopgain col lg_dm_ugf_khz worst min on sat tol {ratio 1.5}
+            why "UGF = beta 4 G/(2 pi C_eff), G the path's transconductance (body of M1, follower gain of M5); Cin and the output junctions left out"}
+        settle_0p1pct_ns {plan sc_gain col settle_0p1pct_ns worst max on sat tol {ratio 1.5}
+            why "single-pole settling tau ln 1000 at the hand UGF; no slewing, no doublet, no residue of the reset"}
+        gain_error_pct {plan sc_gain col gain_error_pct worst max on sat tol {ratio 2}
+            why "each output relaxing alone through the mid-rail TG (weak inversion: 20 mV of VT is 2x in R) for the reset time; static error 1/T0"}
+        noise_in_uvrms {plan noise col noise_in_uvrms worst max on {sat rst} tol {ratio 1.5}
+            why "white noise only (4kT n gamma gm), single-pole bands; the reset part through the TG's R at vco"}
+        offset_sigma_mv {plan mc_sc_gain col offset_mv worst max stat sigma on sat tol {ratio 1.5}
+            why "the table's Pelgrom figures per device with the hand referrals; the reset's gain 4 G R_rst and residue"}
+        psrr_100k_db {plan psrr col psrr_cm_db worst min on sat tol {db 10}
+            why "one coupling path (the CMFB phi2 switches' channel charge into the CMFB node) with Cox W L / 2 per device: a factor of 3"}
+    }
+}
+
+proc hand::points {} { spec::load; return [spec::points full] }
+proc hand::pname {c t v} { return "$c [spec::num $t]C [spec::num $v]V" }
+
+proc hand::asbuilt_all {} {
+    asbuilt::load
+    set out {}
+    foreach pt [points] { lassign $pt c t v; lappend out [asbuilt::point $c $t $v] }
+    return $out
+}
+proc hand::proposal_all {des} {
+    asbuilt::load
+    set out {}
+    foreach pt [points] { lassign $pt c t v; lappend out [proposal::point $des $c $t $v] }
+    return $out
+}
+
+# the record of a list with the worst value of KEY (max or min)
+proc hand::worst_of {recs key dir} {
+    set best ""
+    foreach r $recs {
+        set v [dict get $r $key]
+        if {$best eq "" || ($dir eq "max" ? $v > [dict get $best $key] : $v < [dict get $best $key])} { set best $r }
+    }
+    return $best
+}
+
+# ---------------------------------------------------------------- sweep
+# the simulated figure at a point: nominal (seed 0) value, or the sigma of
+# the Monte Carlo samples there
+proc hand::sim_at {runs plan col c t v {stat nominal}} {
+    if {$plan eq "headroom"} {
+        set f [file join $runs headroom headroom.csv]
+        if {![file readable $f]} { error "no $f: run make headroom (tcl/headroom.tcl)" }
+        return [_headroom_min $f $c $t $v]
+    }
+    set f [file join $runs $plan figures.csv]
+    if {![file readable $f]} { error "no $f: run make sweep (and make mc) first" }
+    set vals {}
+    foreach r [spec::figures_read $f] {
+        if {[dict get $r corner] ne $c || [dict get $r temp_c] != $t || [dict get $r vdd_v] != $v} continue
+        if {$stat eq "sigma" ? [dict get $r seed] == 0 : [dict get $r seed] != 0} continue
+        lappend vals [dict get $r figures $col]
+    }
+    if {![llength $vals]} { error "$f has no $col at [pname $c $t $v]" }
+    if {$stat eq "sigma"} { return [lindex [spec::mean_sigma $vals] 1] }
+    return [lindex $vals 0]
+}
+proc hand::_headroom_min {f c t v} {
+    set fh [open $f]; set hdr [split [gets $fh] ,]; set m ""
+    while {[gets $fh line] >= 0} {
+        set d [dict create]
+        foreach k $hdr x [split $line ,] { dict set d $k $x }
+        if {[dict get $d corner] ne $c || [dict get $d temp_c] != $t || [dict get $d vdd_v] != $v} continue
+        set mm [dict get $d margin_mv]
+        if {$m eq "" || $mm < [lindex $m 0]} { set m [list $mm [dict get $d device]] }
+    }
+    close $fh
+    if {$m eq ""} { error "$f has no point [pname $c $t $v]" }
+    return [lindex $m 0]
+}
+
+# Hand against sweep, one line per compared figure. Returns {lines fails}.
+proc hand::compare {runs recs recs_mc} {
+    variable checks
+    spec::load
+    set lines {}; set fails {}
+    lappend lines [format "%-18s %-22s %12s %12s %8s %-10s %s" figure "hand worst at" hand sim "hand/sim" tolerance verdict]
+    foreach {name d} $checks {
+        set key [expr {$name eq "headroom_mv" ? "worst_mv" : $name}]
+        set pool [expr {[dict exists $d stat] ? $recs_mc : $recs}]
+        # the small-signal hand model holds where every device is saturated
+        # (sat); the stationary noise where the output switch settles within
+        # the reset (rst: the noise bench says its figure is a flag elsewhere)
+        set on [dict get $d on]
+        set pool [lmap r $pool {
+            if {"sat" in $on && [dict get $r worst_mv] < 0} continue
+            if {"rst" in $on && [dict get $r tau_sw_ns] * 1e-9 >= [dict get $r tres_s]} continue
+            set r
+        }]
+        if {![llength $pool]} { lappend fails "$name: no point where the hand model holds ($on)"; continue }
+        set w [worst_of $pool $key [dict get $d worst]]
+        lassign [list [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]] c t v
+        set h [dict get $w $key]
+        set stat [expr {[dict exists $d stat] ? [dict get $d stat] : "nominal"}]
+        if {[catch {sim_at $runs [dict get $d plan] [dict get $d col] $c $t $v $stat} s]} {
+            lappend fails "$name: $s"
+            lappend lines [format "%-18s %-22s %12s %12s" $name [pname $c $t $v] [spec::fmt $h] "missing"]
+            continue
+        }
+        lassign [dict get $d tol] kind x
+        switch -- $kind {
+            ratio { set r [expr {$s == 0 ? Inf : $h / $s}]; set ok [expr {$r <= $x && $r >= 1.0 / $x}]; set rs [format %.3f $r] }
+            db    { set r [expr {$h - $s}]; set ok [expr {abs($r) <= $x}]; set rs [format "%+.2f dB" $r] }
+            mv    { set r [expr {$h - $s}]; set ok [expr {abs($r) <= $x}]; set rs [format "%+.1f mV" $r] }
+        }
+        lappend lines [format "%-18s %-22s %12s %12s %8s %-10s %s" $name [pname $c $t $v] [spec::fmt $h] [spec::fmt $s] $rs "$kind $x" [expr {$ok ? "ok" : "OUTSIDE"}]]
+        if {!$ok} { lappend fails "$name: hand [spec::fmt $h] against sim [spec::fmt $s] at [pname $c $t $v] ($rs, tolerance $kind $x: [dict get $d why])" }
+    }
+    return [list $lines $fails]
+}
+
+# ---------------------------------------------------------------- printing
+proc hand::table_asbuilt {recs} {
+    set l [list [format "%-18s %7s %-6s %7s %8s %8s %8s %9s %8s %8s %7s" point I_uA worst VDS-sat UGF_kHz T0_dB gerr_% settle_ns noise_uV off_mV PSRR_dB]]
+    foreach r $recs {
+        lappend l [format "%-18s %7.3f %-6s %7.1f %8.1f %8.2f %8.3f %9.0f %8.1f %8.2f %7.1f" \
+            [pname [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]] \
+            [dict get $r supply_current_ua] [dict get $r worst_dev] [dict get $r worst_mv] \
+            [dict get $r lg_dm_ugf_khz] [dict get $r lg_dm_dc_db] [dict get $r gain_error_pct] \
+            [dict get $r settle_0p1pct_ns] [dict get $r noise_in_uvrms] [dict get $r offset_sigma_mv] \
+            [dict get $r psrr_100k_db]]
+    }
+    return [join $l \n]
+}
+proc hand::table_proposal {recs} {
+    set l [list [format "%-18s %7s %-4s %7s %7s %8s %8s %8s %9s %8s %8s %8s" point I_uA dev VDS-sat sa_win UGF_kHz T0_dB gerr_% settle_ns noise_uV off_mV Ipk/Ip]]
+    foreach r $recs {
+        lappend l [format "%-18s %7.3f %-4s %7.1f %7.0f %8.1f %8.2f %8.3f %9.0f %8.1f %8.4f %8.1f" \
+            [pname [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]] \
+            [dict get $r supply_current_ua] [dict get $r worst_dev] [dict get $r worst_mv] [dict get $r sa_window_mv] \
+            [dict get $r lg_dm_ugf_khz] [dict get $r lg_dm_dc_db] [dict get $r gain_error_pct] \
+            [dict get $r settle_0p1pct_ns] [dict get $r noise_in_uvrms] [dict get $r offset_sigma_mv] [dict get $r ipeak_ratio]]
+    }
+    return [join $l \n]
+}
+
+# the proposal's rows: worst value, point and margin against the table
+proc hand::rows_proposal {recs} {
+    set out {}
+    foreach row {supply_current_ua gain_error_pct settle_0p1pct_ns noise_in_uvrms offset_sigma_mv psrr_100k_db} {
+        set dir [spec::field $row dir]
+        set w [worst_of $recs $row $dir]
+        set lim [spec::field $row limit]
+        set v [dict get $w $row]
+        # margin: limit over worst (max row), worst over limit (min row), in dB for a dB row
+        set m [expr {[spec::field $row unit] eq "dB" ? $v - $lim : ($dir eq "max" ? $lim / $v : $v / $lim)}]
+        lappend out [list $row $v [pname [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]] $m $lim [spec::field $row unit]]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------- quotes
+# Every number docs/design.md quotes, by name, formatted as printed.
+proc hand::quotes {ab pr des} {
+    set q [dict create]
+    set f {{v {fmt %.3g}} { format $fmt $v }}
+    # the table
+    foreach {k row} {lim_i supply_current_ua lim_g gain_error_pct lim_s settle_0p1pct_ns lim_n noise_in_uvrms lim_o offset_sigma_mv lim_p psrr_100k_db} {
+        dict set q $k [spec::num [spec::field $row limit]]
+    }
+    # as built: the worst headroom, the window, the noise share, the offset
+    set w [worst_of $ab worst_mv min]
+    dict set q ab_worst_dev [dict get $w worst_dev]
+    dict set q ab_worst_mv [format %.0f [dict get $w worst_mv]]
+    dict set q ab_worst_at [pname [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]]
+    set nneg 0; foreach r $ab { if {[dict get $r worst_mv] < 0} { incr nneg } }
+    dict set q ab_triode_points $nneg
+    set tt [_at $ab tt 27 1.5]
+    dict set q ab_ls_share_tt [format %.0f [dict get $tt noise_ls_share_pct]]
+    dict set q ab_vos_tt [format %.2f [dict get $tt vos_ota_mv]]
+    dict set q ab_off_tt [format %.1f [dict get $tt offset_sigma_mv]]
+    dict set q ab_arst_tt [format %.1f [dict get $tt a_rst]]
+    dict set q ab_offstored_tt [format %.2f [dict get $tt offset_stored_mv]]
+    set cold [_at $ab sf -40 1.35]
+    dict set q ab_ugf_sf [format %.0f [dict get $cold lg_dm_ugf_khz]]
+    dict set q ab_tausw_sf [format %.0f [dict get $cold tau_sw_ns]]
+    dict set q ab_gerr_sf [format %.1f [dict get $cold gain_error_pct]]
+    dict set q ab_tausw_tt [format %.0f [dict get $tt tau_sw_ns]]
+    dict set q ab_i_tt [format %.2f [dict get $tt supply_current_ua]]
+    # proposal: sizing
+    set st [dict get $des settle]; set cp [dict get $des caps]
+    dict set q pr_tau_ns [format %.0f [expr {[dict get $st tau] * 1e9}]]
+    dict set q pr_fu_khz [format %.0f [expr {[dict get $st fu] * 1e-3}]]
+    dict set q pr_beta [format %.3f [dict get $st beta]]
+    dict set q pr_ceff_pf [format %.2f [expr {[dict get $st ceff] * 1e12}]]
+    dict set q pr_gs_us [format %.2f [expr {[dict get $st gs_min] * 1e6}]]
+    dict set q pr_ip_ua [format %.3g [expr {[dict get $des ip] * 1e6}]]
+    dict set q pr_ip_at [pname {*}[dict get $des ip_at]]
+    dict set q pr_cs_ff [format %.0f [expr {[dict get $cp cs] * 1e15}]]
+    dict set q pr_cf_ff [format %.0f [expr {[dict get $cp cf] * 1e15}]]
+    dict set q pr_csmin_ff [format %.0f [expr {[dict get $cp cs_min] * 1e15}]]
+    dict set q pr_wu [spec::num [dict get $cp wu]]
+    dict set q pr_csnow_ff [format %.0f [expr {[dict get $cp cs_now] * 1e15}]]
+    foreach r {M1 M4 MPA MNA MPC MNC MPF MNF} {
+        lassign [dict get $des dev $r] d w l
+        dict set q pr_w_$r [spec::num $w]; dict set q pr_l_$r [spec::num $l]
+    }
+    # proposal: worst per row over the 45 points
+    foreach {k key dir} {i supply_current_ua max g gain_error_pct max s settle_0p1pct_ns max n noise_in_uvrms max
+                         o offset_sigma_mv max on offset_noaz_mv max nn noise_noaz_uvrms max u lg_dm_ugf_khz min
+                         t lg_dm_dc_db min h worst_mv min w sa_window_mv min pk ipeak_ratio min naz noise_az_uvrms max} {
+        set w [worst_of $pr $key $dir]
+        dict set q pr_${k} [format %.3g [dict get $w $key]]
+        dict set q pr_${k}_at [pname [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]]
+        if {$key eq "worst_mv"} { dict set q pr_h_dev [dict get $w worst_dev] }
+    }
+    return $q
+}
+proc hand::_at {recs c t v} {
+    foreach r $recs { if {[dict get $r corner] eq $c && [dict get $r temp_c] == $t && [dict get $r vdd_v] == $v} { return $r } }
+    error "no point $c $t $v"
+}
+# a template with @name@ quotes: every name must exist, every quote used
+proc hand::render {template q} {
+    set s [net::slurp $template]
+    set miss {}
+    set out [regsub -all {@([a-z0-9_A-Z]+)@} $s {[hand::_q {\1}]}]
+    variable _q $q
+    set out [subst -nobackslashes -novariables $out]
+    return $out
+}
+proc hand::_q {k} {
+    variable _q
+    if {![dict exists $_q $k]} { error "docs template quotes @$k@, which the analysis does not print" }
+    return [dict get $_q $k]
+}
+
+# ---------------------------------------------------------------- main
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    array set o {-runs runs -table "" -design "" -quotes "" -template ""}
+    foreach {k v} $argv {
+        if {![info exists o($k)]} { puts stderr "unknown option $k (have [lsort [array names o]])"; exit 2 }
+        set o($k) $v
+    }
+    if {$o(-template) eq ""} { set o(-template) [file join $hand::root hand design.md.in] }
+    dev::load $o(-table)
+    spec::load
+    puts "== device table ([file tail $dev::file]): VT / n / Isq at the corners that bind, L = 0.5 um"
+    foreach d {nfet_01v8_lvt pfet_01v8_lvt} {
+        foreach {c t} {tt 27 ss -40 sf -40 fs -40 ff 125} {
+            puts [format "  %-14s %-3s %4s C  VT %.3f V  n %.3f  Isq %.1f nA" $d $c $t \
+                [dev::get $d 0.5 $c $t vt_v] [dev::get $d 0.5 $c $t n] [dev::get $d 0.5 $c $t isq_na]]
+        }
+    }
+    set ab [hand::asbuilt_all]
+    puts "\n== as built (cells/ota.spice in bench/sc_gain.spice), hand figures at the 45 points"
+    puts [hand::table_asbuilt $ab]
+    # the Monte Carlo points of the offset row
+    set mcpts [spec::points [dict get [spec::plan mc_sc_gain] set]]
+    set ab_mc [lmap r $ab { expr {[list [dict get $r corner] [spec::num [dict get $r temp_c]] [spec::num [dict get $r vdd_v]]] in $mcpts ? $r : [continue]} }]
+    lassign [hand::compare $o(-runs) $ab $ab_mc] lines fails
+    puts "\n== hand against the sweep (as built): the hand figure at its worst point, the simulated one there"
+    puts [join $lines \n]
+    set des [proposal::size]
+    set pr [hand::proposal_all $des]
+    puts "\n== proposed column: sizing"
+    puts [hand::sizing_text $des]
+    puts "\n== proposed column, hand figures at the 45 points"
+    puts [hand::table_proposal $pr]
+    puts "\n== proposed column: every row at its worst point"
+    foreach r [hand::rows_proposal $pr] {
+        lassign $r row w at m lim unit
+        puts [format "  %-18s %10s %-6s at %-18s limit %s %s: margin %s" $row [spec::fmt $w] $unit $at $lim $unit \
+            [expr {$unit eq "dB" ? [format "%+.1f dB" $m] : [format "x%.2f" $m]}]]
+    }
+    set q [hand::quotes $ab $pr $des]
+    if {$o(-quotes) ne ""} {
+        set fh [open $o(-quotes) w]; dict for {k v} $q { puts $fh "$k = $v" }; close $fh
+    }
+    if {$o(-design) ne ""} {
+        set fh [open $o(-design) w]; puts -nonewline $fh [hand::render $o(-template) $q]; close $fh
+        puts "\nrendered $o(-design) from [file tail $o(-template)]"
+    }
+    if {[llength $fails]} {
+        puts "\nhand = FAIL: [llength $fails] figure(s) outside the analysis's stated model error"
+        foreach f $fails { puts "  $f" }
+        exit 1
+    }
+    puts "\nhand = pass: every compared figure within the analysis's stated model error"
+}

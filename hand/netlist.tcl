@@ -1,0 +1,95 @@
+# netlist.tcl - what the hand analysis reads from the project's views, so
+# that no size or bench value is typed twice:
+#   net::devices FILE SUBCKT     MOSFETs of a subcircuit: inst -> dict
+#                                {d g s b dev w l nf} (dev without the kit prefix)
+#   net::params FILE VDD         the .param values of a bench at supply VDD
+#   net::mim_density             cap_mim_m3_1 area and perimeter density of
+#                                the kit's typical corner (F/um^2, F/um)
+#   net::mim W L                 one cap_mim_m3_1 of W x L um, F
+
+if {[info commands net::devices] ne ""} return
+namespace eval net {}
+
+proc net::slurp {f} { set fh [open $f]; set s [read $fh]; close $fh; return $s }
+
+# SPICE lines with continuations joined, comments dropped
+proc net::lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} continue
+        if {[regexp {^\+(.*)} $l -> rest] && [llength $out]} {
+            lset out end "[lindex $out end] $rest"
+        } else { lappend out $l }
+    }
+    return $out
+}
+
+proc net::devices {file subckt} {
+    set in 0; set devs [dict create]
+    foreach l [lines [slurp $file]] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$subckt\\s" $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\s*\.ends} $l]} { set in 0; break }
+        if {!$in || ![regexp -nocase {^\s*(x\S+)\s+(.*)$} $l -> inst rest]} continue
+        set toks [regexp -all -inline {\S+} $rest]
+        set model ""; set nodes {}; set props [dict create nf 1]
+        foreach t $toks {
+            if {[regexp {^(\w+)=(\S+)$} $t -> k v]} { dict set props [string tolower $k] $v
+            } elseif {$model eq "" && [regexp {^sky130_fd_pr__(\w+)$} $t -> m]} { set model $m
+            } elseif {$model eq ""} { lappend nodes $t }
+        }
+        if {![regexp {fet} $model]} continue
+        if {[llength $nodes] != 4} { error "$file: $inst: want 4 nodes, got $nodes" }
+        lassign $nodes d g s b
+        dict set devs [string toupper $inst] [dict create d $d g $g s $s b $b dev $model \
+            w [dict get $props w] l [dict get $props l] nf [dict get $props nf]]
+    }
+    if {![dict size $devs]} { error "$file: no MOSFET in .subckt $subckt" }
+    return $devs
+}
+
+# SPICE number with a scale suffix
+proc net::num {s} {
+    set s [string tolower $s]
+    set m {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$} $s -> v suf]} {
+        return [expr {$suf eq "" ? double($v) : $v * [dict get $m $suf]}]
+    }
+    error "not a SPICE number: '$s'"
+}
+
+# the .param values of a bench, with vddv set to VDD; a value that cannot be
+# evaluated here (one that uses a function of ngspice) is left out
+proc net::params {file vdd} {
+    set ex [dict create]
+    foreach l [lines [slurp $file]] {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $l -> rest]} continue
+        foreach {- k rhs} [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $rest] {
+            dict set ex $k [string trim $rhs "{}"]
+        }
+    }
+    set val [dict create vddv $vdd]
+    # evaluate in file order, each with the values known so far
+    for {set pass 0} {$pass < 4} {incr pass} {
+        dict for {k e} $ex {
+            if {$k eq "vddv" || [dict exists $val $k]} continue
+            set x [regsub -all {\m([a-z_]\w*)\M} [string tolower $e] {$pv(\1)}]
+            set x [regsub -all {\m([0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])\M} $x {[net::num \1\2]}]
+            array unset pv; array set pv $val
+            if {![catch {subst -nobackslashes $x} sx] && ![catch {expr $sx} r]} { dict set val $k $r }
+        }
+    }
+    return $val
+}
+
+proc net::mim_density {} {
+    set f [file join $::env(PDK_ROOT) sky130A libs.tech combined rescap res_typical__cap_typical__lin.spice]
+    set s [slurp $f]
+    if {![regexp {camimc\s*=\s*(\S+)} $s -> ca] || ![regexp {cpmimc\s*=\s*(\S+)} $s -> cp]} {
+        error "$f: no camimc / cpmimc"
+    }
+    return [list [num $ca] [num $cp]]
+}
+proc net::mim {w l} {
+    lassign [mim_density] ca cp
+    return [expr {$ca * $w * $l + $cp * 2.0 * ($w + $l)}]
+}
