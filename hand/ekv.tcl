@@ -19,6 +19,8 @@ namespace eval dev {
     variable tab         ;# {dev L corner temp} -> dict of the dev line
     variable mm          ;# {dev L corner temp} -> dict of the mm line
     variable file ""
+    # the committed table beside this file
+    variable deffile [file join [file dirname [file normalize [info script]]] device_table.tcl]
     variable k_b 1.380649e-23
     variable q_e 1.602176634e-19
 }
@@ -27,8 +29,8 @@ proc dev::ut {t} { variable k_b; variable q_e; return [expr {$k_b * ($t + 273.15
 proc dev::kt {t} { variable k_b; return [expr {$k_b * ($t + 273.15)}] }
 
 proc dev::load {{f ""}} {
-    variable tab; variable mm; variable file
-    if {$f eq ""} { set f [file join [file dirname [info script]] device_table.tcl] }
+    variable tab; variable mm; variable file; variable deffile
+    if {$f eq ""} { set f $deffile }
     if {![file readable $f]} { error "no device table $f: run `make devices`" }
     array unset tab; array unset mm
     set i [interp create -safe]

@@ -22,6 +22,8 @@ source [file join $_here netlist.tcl]
 source [file join $_here asbuilt.tcl]
 source [file join $_here proposal.tcl]
 source [file join [file dirname $_here] tcl spec.tcl]
+source [file join [file dirname $_here] tcl bench.tcl]
+source [file join [file dirname $_here] tcl headroom.tcl]
 unset _here
 
 namespace eval hand {
@@ -113,12 +115,12 @@ proc hand::_headroom_min {f c t v} {
     return [lindex $m 0]
 }
 
-# Hand against sweep, one line per compared figure. Returns {lines fails}.
-proc hand::compare {runs recs recs_mc} {
+# The point each compared figure is read at: the hand's worst among the
+# points where its model holds. Returns {name {hand-record stat} ...}; a
+# figure with no such point has an empty record.
+proc hand::compare_points {recs recs_mc} {
     variable checks
-    spec::load
-    set lines {}; set fails {}
-    lappend lines [format "%-18s %-22s %12s %12s %8s %-10s %s" figure "hand worst at" hand sim "hand/sim" tolerance verdict]
+    set out {}
     foreach {name d} $checks {
         set key [expr {$name eq "headroom_mv" ? "worst_mv" : $name}]
         set pool [expr {[dict exists $d stat] ? $recs_mc : $recs}]
@@ -131,11 +133,25 @@ proc hand::compare {runs recs recs_mc} {
             if {"rst" in $on && [dict get $r tau_sw_ns] * 1e-9 >= [dict get $r tres_s]} continue
             set r
         }]
-        if {![llength $pool]} { lappend fails "$name: no point where the hand model holds ($on)"; continue }
-        set w [worst_of $pool $key [dict get $d worst]]
+        set w [expr {[llength $pool] ? [worst_of $pool $key [dict get $d worst]] : ""}]
+        lappend out $name [list $w [expr {[dict exists $d stat] ? [dict get $d stat] : "nominal"}]]
+    }
+    return $out
+}
+
+# Hand against sweep, one line per compared figure. Returns {lines fails}.
+proc hand::compare {runs recs recs_mc} {
+    variable checks
+    spec::load
+    set lines {}; set fails {}
+    lappend lines [format "%-18s %-22s %12s %12s %8s %-10s %s" figure "hand worst at" hand sim "hand/sim" tolerance verdict]
+    foreach {name wp} [compare_points $recs $recs_mc] {
+        set d [dict get $checks $name]
+        lassign $wp w stat
+        if {$w eq ""} { lappend fails "$name: no point where the hand model holds ([dict get $d on])"; continue }
+        set key [expr {$name eq "headroom_mv" ? "worst_mv" : $name}]
         lassign [list [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]] c t v
         set h [dict get $w $key]
-        set stat [expr {[dict exists $d stat] ? [dict get $d stat] : "nominal"}]
         if {[catch {sim_at $runs [dict get $d plan] [dict get $d col] $c $t $v $stat} s]} {
             lappend fails "$name: $s"
             lappend lines [format "%-18s %-22s %12s %12s" $name [pname $c $t $v] [spec::fmt $h] "missing"]
@@ -151,6 +167,59 @@ proc hand::compare {runs recs recs_mc} {
         if {!$ok} { lappend fails "$name: hand [spec::fmt $h] against sim [spec::fmt $s] at [pname $c $t $v] ($rs, tolerance $kind $x: [dict get $d why])" }
     }
     return [list $lines $fails]
+}
+
+# Run only the sweep the comparison reads: each plan at the model corners of
+# its compared points (one ngspice per plan and corner, all in one pool),
+# merged into RUNS/<plan>/figures.csv; the headroom bench at every point.
+proc hand::sweep_for {runs recs recs_mc {cores ""}} {
+    variable checks
+    variable root
+    spec::load
+    if {$cores eq ""} { set cores [kit::cores] }
+    set need [dict create]
+    foreach {name wp} [compare_points $recs $recs_mc] {
+        lassign $wp w stat
+        if {$w eq ""} continue
+        set plan [dict get $checks $name plan]
+        if {$plan eq "headroom"} { dict set need headroom all 1; continue }
+        if {![dict exists $need $plan] || [dict get $w corner] ni [dict get $need $plan]} {
+            dict lappend need $plan [dict get $w corner]
+        }
+    }
+    set pool {}; set ctxs {}
+    dict for {plan corners} $need {
+        if {$plan eq "headroom"} continue
+        set pl [spec::plan $plan]
+        foreach c $corners {
+            set ctx [bench::prepare -bench [dict get $pl bench] -set [dict get $pl set] -view [dict get $pl view] \
+                -samples [dict get $pl samples] -dut [file join $root cells ota.spice] \
+                -run [file join $runs hand_sweep ${plan}_$c] -only $c -cores $cores]
+            lappend ctxs [list $plan $ctx]
+            foreach j [dict get $ctx pool] { lassign $j n dd cmd; lappend pool [list $plan/$c/$n $dd $cmd] }
+        }
+    }
+    set st [pool::run $pool $cores]
+    set byplan [dict create]
+    foreach pc $ctxs {
+        lassign $pc plan ctx
+        set mine [dict create]
+        set c [file tail [dict get $ctx run]]
+        foreach j [dict get $ctx jobs] {
+            set n [lindex $j 0]
+            set corner [lindex $j 1]
+            dict set mine $n [dict get $st $plan/$corner/$n]
+        }
+        dict lappend byplan $plan {*}[bench::collect $ctx $mine]
+    }
+    dict for {plan recsp} $byplan {
+        file mkdir [file join $runs $plan]
+        spec::figures_write [file join $runs $plan figures.csv] $recsp
+    }
+    if {[dict exists $need headroom]} {
+        headroom::run -run [file join $runs headroom] -set full -cores $cores
+    }
+    return [dict keys $need]
 }
 
 # ---------------------------------------------------------------- printing
@@ -193,60 +262,128 @@ proc hand::rows_proposal {recs} {
     return $out
 }
 
+# the sizing, step by step, with the numbers it used
+proc hand::sizing_text {des} {
+    set st [dict get $des settle]; set cp [dict get $des caps]
+    set l {}
+    lappend l [format "  knobs: %s" [dict get $proposal::knobs]]
+    lappend l [format "  noise: limit %s uVrms / margin %s -> %.0f uVrms; kT/C may take half the power at 125 C: Cs >= %.0f fF (Cs = %s units of a %s um MIM: %.0f fF, Cf %.0f fF; today %.0f fF)" \
+        [spec::field noise_in_uvrms limit] [proposal::knob noise_margin] [expr {[spec::field noise_in_uvrms limit] / [proposal::knob noise_margin]}] \
+        [expr {[dict get $cp cs_min] * 1e15}] [spec::num [dict get $cp gain]] [spec::num [dict get $cp wu]] [expr {[dict get $cp cs] * 1e15}] [expr {[dict get $cp cf] * 1e15}] [expr {[dict get $cp cs_now] * 1e15}]]
+    lappend l [format "  settling: limit %s ns / margin %s / ln 1000 -> tau %.0f ns, loop UGF >= %.0f kHz; beta = Cf/(Cs+Cf) %.3f; C_eff = CL + Cf(1-beta) + 2 C_cmfb = %.3f pF" \
+        [spec::field settle_0p1pct_ns limit] [proposal::knob settle_margin] [expr {[dict get $st tau] * 1e9}] [expr {[dict get $st fu] * 1e-3}] [dict get $st beta] [expr {[dict get $st ceff] * 1e12}]]
+    lappend l [format "  path current: Ip = %.4g uA (quarters of Iref %.4g uA), the least that gives the UGF at every point; the least UGF %.0f kHz at %s" \
+        [expr {[dict get $des ip] * 1e6}] [expr {[dict get $des iref] * 1e6}] [dict get $des ugf_min_khz] [pname {*}[dict get $des ip_at]]]
+    lappend l [format "  FVF loop current Ib %.4g uA; fixed sources and CMFB sinks %.4g uA; each output %.4g uA" \
+        [expr {[dict get $des ib] * 1e6}] [expr {[dict get $des ifix] * 1e6}] [expr {[dict get $des itop] * 1e6}]]
+    lappend l [format "  shift caps %.0f fF each (4); auto-zero TG nfet_01v8_lvt + pfet_01v8_lvt W %s L %s" \
+        [expr {[dict get $des cshift] * 1e15}] [spec::num [dict get $des sw w]] [spec::num [dict get $des sw l]]]
+    lappend l "  devices (W and L in um, W the total; the OTA's are marked *):"
+    dict for {r d} [dict get $des dev] {
+        lassign $d dv w len
+        lappend l [format "    %-5s %s %-15s W %-6s L %s" $r [expr {$r in [dict get $des ota_devs] ? "*" : " "}] $dv [spec::num $w] [spec::num $len]]
+    }
+    return [join $l \n]
+}
+
 # ---------------------------------------------------------------- quotes
 # Every number docs/design.md quotes, by name, formatted as printed.
 proc hand::quotes {ab pr des} {
     set q [dict create]
-    set f {{v {fmt %.3g}} { format $fmt $v }}
-    # the table
-    foreach {k row} {lim_i supply_current_ua lim_g gain_error_pct lim_s settle_0p1pct_ns lim_n noise_in_uvrms lim_o offset_sigma_mv lim_p psrr_100k_db} {
-        dict set q $k [spec::num [spec::field $row limit]]
+    foreach row [spec::rows] {
+        if {[spec::field $row kind] ne "binding"} continue
+        dict set q lim_$row [spec::num [spec::field $row limit]]
     }
-    # as built: the worst headroom, the window, the noise share, the offset
+    # ---- as built ----
     set w [worst_of $ab worst_mv min]
     dict set q ab_worst_dev [dict get $w worst_dev]
     dict set q ab_worst_mv [format %.0f [dict get $w worst_mv]]
+    dict set q ab_worst_short_mv [format %.0f [lindex [dict get $w margins [dict get $w worst_dev]] 4]]
     dict set q ab_worst_at [pname [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]]
-    set nneg 0; foreach r $ab { if {[dict get $r worst_mv] < 0} { incr nneg } }
-    dict set q ab_triode_points $nneg
+    set short {}
+    foreach r $ab { if {[dict get $r worst_mv] < 0} { lappend short "[pname [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]] ([dict get $r worst_dev])" } }
+    dict set q ab_short_n [llength $short]
+    dict set q ab_short_list [join $short ", "]
     set tt [_at $ab tt 27 1.5]
+    set cold [_at $ab fs -40 1.35]
+    set sf [_at $ab sf -40 1.35]
+    foreach {k r} [list tt $tt cold $cold sf $sf] {
+        dict set q ab_rsw_$k [format %.3g [dict get $r r_sw_mohm]]
+        dict set q ab_tausw_$k [format %.3g [expr {[dict get $r tau_sw_ns] * 1e-3}]]
+        dict set q ab_resid_$k [format %.0f [expr {[dict get $r resid] * 100}]]
+        dict set q ab_gerr_$k [format %.3g [dict get $r gain_error_pct]]
+        dict set q ab_i_$k [format %.3g [dict get $r supply_current_ua]]
+        dict set q ab_ugf_$k [format %.0f [dict get $r lg_dm_ugf_khz]]
+    }
     dict set q ab_ls_share_tt [format %.0f [dict get $tt noise_ls_share_pct]]
+    dict set q ab_out_share_tt [format %.0f [dict get $tt noise_out_share_pct]]
+    dict set q ab_noise_tt [format %.0f [dict get $tt noise_in_uvrms]]
+    dict set q ab_noise_ota_tt [format %.0f [dict get $tt noise_ota_in_uvrms]]
+    dict set q ab_noise_rst_tt [format %.0f [dict get $tt noise_rst_in_uvrms]]
+    dict set q ab_noise_ktc_tt [format %.0f [dict get $tt noise_ktc_in_uvrms]]
     dict set q ab_vos_tt [format %.2f [dict get $tt vos_ota_mv]]
     dict set q ab_off_tt [format %.1f [dict get $tt offset_sigma_mv]]
     dict set q ab_arst_tt [format %.1f [dict get $tt a_rst]]
+    dict set q ab_offfactor_tt [format %.2f [dict get $tt offset_factor]]
     dict set q ab_offstored_tt [format %.2f [dict get $tt offset_stored_mv]]
-    set cold [_at $ab sf -40 1.35]
-    dict set q ab_ugf_sf [format %.0f [dict get $cold lg_dm_ugf_khz]]
-    dict set q ab_tausw_sf [format %.0f [dict get $cold tau_sw_ns]]
-    dict set q ab_gerr_sf [format %.1f [dict get $cold gain_error_pct]]
-    dict set q ab_tausw_tt [format %.0f [dict get $tt tau_sw_ns]]
-    dict set q ab_i_tt [format %.2f [dict get $tt supply_current_ua]]
-    # proposal: sizing
+    dict set q ab_t0_tt [format %.1f [dict get $tt lg_dm_dc_db]]
+    set n [dict get [_at $ab sf -40 1.35] nodes]
+    # the lvt pfet's VSG spread (L 1 um, IC 1) over the corners
+    set vmin 9; set vmax -9; set amin ""; set amax ""
+    foreach pt [points] {
+        lassign $pt c t v
+        set x [dev::_interp [dev::rec pfet_01v8_lvt 1 $c $t] vgs_v 1]
+        if {$x < $vmin} { set vmin $x; set amin "$c [spec::num $t]C" }
+        if {$x > $vmax} { set vmax $x; set amax "$c [spec::num $t]C" }
+    }
+    dict set q vsgp_min [format %.3f $vmin]; dict set q vsgp_min_at $amin
+    dict set q vsgp_max [format %.3f $vmax]; dict set q vsgp_max_at $amax
+    # ---- proposal: sizing ----
     set st [dict get $des settle]; set cp [dict get $des caps]
     dict set q pr_tau_ns [format %.0f [expr {[dict get $st tau] * 1e9}]]
     dict set q pr_fu_khz [format %.0f [expr {[dict get $st fu] * 1e-3}]]
     dict set q pr_beta [format %.3f [dict get $st beta]]
-    dict set q pr_ceff_pf [format %.2f [expr {[dict get $st ceff] * 1e12}]]
-    dict set q pr_gs_us [format %.2f [expr {[dict get $st gs_min] * 1e6}]]
-    dict set q pr_ip_ua [format %.3g [expr {[dict get $des ip] * 1e6}]]
+    dict set q pr_ceff_pf [format %.3f [expr {[dict get $st ceff] * 1e12}]]
+    dict set q pr_ip_ua [format %.4g [expr {[dict get $des ip] * 1e6}]]
+    dict set q pr_ib_ua [format %.4g [expr {[dict get $des ib] * 1e6}]]
+    dict set q pr_ifix_ua [format %.4g [expr {[dict get $des ifix] * 1e6}]]
+    dict set q pr_iref_ua [format %.4g [expr {[dict get $des iref] * 1e6}]]
     dict set q pr_ip_at [pname {*}[dict get $des ip_at]]
+    dict set q pr_ugfmin_khz [format %.0f [dict get $des ugf_min_khz]]
     dict set q pr_cs_ff [format %.0f [expr {[dict get $cp cs] * 1e15}]]
     dict set q pr_cf_ff [format %.0f [expr {[dict get $cp cf] * 1e15}]]
     dict set q pr_csmin_ff [format %.0f [expr {[dict get $cp cs_min] * 1e15}]]
-    dict set q pr_wu [spec::num [dict get $cp wu]]
     dict set q pr_csnow_ff [format %.0f [expr {[dict get $cp cs_now] * 1e15}]]
-    foreach r {M1 M4 MPA MNA MPC MNC MPF MNF} {
-        lassign [dict get $des dev $r] d w l
-        dict set q pr_w_$r [spec::num $w]; dict set q pr_l_$r [spec::num $l]
+    dict set q pr_wu [spec::num [dict get $cp wu]]
+    dict set q pr_ncs [spec::num [dict get $cp ncs]]
+    dict set q ab_tres_us [format %.3g [expr {[dict get $tt tres_s] * 1e6}]]
+    dict set q pr_cshift_ff [format %.0f [expr {[dict get $des cshift] * 1e15}]]
+    dict set q pr_sw_w [spec::num [dict get $des sw w]]
+    foreach k {settle_margin noise_margin headroom_mv room_mv ic_in_n ic_in_p ic_fvf ic_fvn ib_frac i_fix_frac} {
+        dict set q knob_$k [spec::num [proposal::knob $k]]
     }
-    # proposal: worst per row over the 45 points
-    foreach {k key dir} {i supply_current_ua max g gain_error_pct max s settle_0p1pct_ns max n noise_in_uvrms max
-                         o offset_sigma_mv max on offset_noaz_mv max nn noise_noaz_uvrms max u lg_dm_ugf_khz min
-                         t lg_dm_dc_db min h worst_mv min w sa_window_mv min pk ipeak_ratio min naz noise_az_uvrms max} {
+    foreach r [dict keys [dict get $des dev]] {
+        lassign [dict get $des dev $r] d w l
+        dict set q pr_dev_$r $d; dict set q pr_w_$r [spec::num $w]; dict set q pr_l_$r [spec::num $l]
+    }
+    # ---- proposal: worst per row and figure over the 45 points ----
+    foreach {k key dir fmt} {
+        i supply_current_ua max %.3g   g gain_error_pct max %.2g   s settle_0p1pct_ns max %.0f
+        n noise_in_uvrms max %.0f      o offset_sigma_mv max %.2g  p psrr_100k_db min %.1f
+        on offset_noaz_mv max %.2g     nn noise_noaz_uvrms max %.0f
+        na noise_amp_uvrms max %.0f    naz noise_az_uvrms max %.0f nk noise_ktc_uvrms max %.0f
+        oq offset_q_mv max %.2g        u lg_dm_ugf_khz min %.0f   t lg_dm_dc_db min %.1f
+        h worst_mv min %.0f            hb bias_worst_mv min %.0f  w sa_window_mv min %.0f
+        pk ipeak_ratio min %.0f        az az_sw_ratio max %.2f    cpl cpl min %.3f} {
         set w [worst_of $pr $key $dir]
-        dict set q pr_${k} [format %.3g [dict get $w $key]]
+        dict set q pr_$k [format $fmt [dict get $w $key]]
         dict set q pr_${k}_at [pname [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]]
         if {$key eq "worst_mv"} { dict set q pr_h_dev [dict get $w worst_dev] }
+        if {$key eq "bias_worst_mv"} { dict set q pr_hb_dev [dict get $w bias_worst_dev] }
+    }
+    foreach r [rows_proposal $pr] {
+        lassign $r row v at m lim unit
+        dict set q pr_margin_$row [expr {$unit eq "dB" ? [format "%+.1f dB" $m] : [format "x%.2f" $m]}]
     }
     return $q
 }

@@ -102,8 +102,9 @@ proc proposal::size {} {
     set wu $wu_now
     while {$gain * [net::mim $wu $wu] < $cs_min} { set wu [expr {$wu + 0.5}] }
     set cu [net::mim $wu $wu]
-    set cs [expr {$gain * $cu}]; set cf $cu
-    dict set des caps [dict create wu $wu cs $cs cf $cf cs_min $cs_min wu_now $wu_now cs_now [expr {$gain * $cu_now}] gain $gain]
+    set cf [expr {[dict get $np ncf] * $cu}]; set cs [expr {$gain * $cf}]
+    dict set des caps [dict create wu $wu cs $cs cf $cf cs_min $cs_min wu_now $wu_now cs_now [expr {$gain * $cu_now}] gain $gain \
+        ncs [dict get $np ncs] ncf [dict get $np ncf]]
     # ---- settling: tau, beta, GBW, g_s ----
     set tlim [expr {[limit settle_0p1pct_ns] * 1e-9}]
     set tau [expr {$tlim / [knob settle_margin] / log(1000.0)}]

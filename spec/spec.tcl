@@ -78,6 +78,12 @@ row cmfb_recovery_ns {
     what "CMFB recovery time after a common-mode step"
 }
 
+# Milestone 1 fixed the table: the hand analysis (make hand, docs/design.md)
+# meets every binding row on paper at all 45 points with margin, so every
+# row stands at the brief's figure. From this version on no limit moves
+# (tests/spec_history.test reads the table's git history).
+table_fixed "Milestone 1: every binding row confirmed at the brief's figure by the hand analysis (docs/design.md section 4)"
+
 # Figures a bench prints beside the rows (columns of figures.csv that are
 # not rows): per-sample figures of sigma rows, and the figures a designer
 # reads a miss by. A bench owes each of its figures at every point (when
