@@ -74,23 +74,24 @@ proc asbuilt::fix {x0 body} {
 
 # the current I where f(I) = 0, f falling with I (bisection in log I)
 proc asbuilt::solve_i {lo hi body} {
-    for {set i 0} {$i < 80} {incr i} {
+    for {set i 0} {$i < 45} {incr i} {
         set m [expr {sqrt($lo * $hi)}]
         if {[uplevel 1 [list apply [list I $body] $m]] > 0} { set lo $m } else { set hi $m }
     }
     return [expr {sqrt($lo * $hi)}]
 }
 
-proc asbuilt::point {c t vdd} {
+proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
     variable net; variable tg; variable benchfile
     set p [net::params $benchfile $vdd]
     set iref [dict get $p iref]; set vic [dict get $p vic]; set vco [dict get $p vco]
+    if {$vic_at ne ""} { set vic $vic_at }
     # The operating point by iteration: currents from the mirrors with the
     # VDS of the pass before (the table's VA), node voltages from the
-    # currents; five passes move nothing by more than 0.1 mV.
+    # currents; the fifth pass moves nothing by more than 0.1 mV.
     set vds [dict create]
     foreach inst [dict keys $net] { dict set vds $inst "" }
-    for {set pass 0} {$pass < 6} {incr pass} {
+    for {set pass 0} {$pass < 5} {incr pass} {
         # ---- bias ----
         set v_ibias [vgs XMB0 $c $t $iref 0 [dict get $vds XMB0]]
         set i_b1 [mirror XMB1 XMB0 $iref $c $t $vds]
@@ -153,6 +154,7 @@ proc asbuilt::point {c t vdd} {
         dict set margins $inst [list $m $id $vds $vdsat $short]
         if {$m < $wm} { set wm $m; set worst $inst }
     }
+    if {!$full} { return [dict create worst_mv $wm worst_dev $worst] }
     # ---- supply current: reference, bias branches, batteries, paths, outputs ----
     set i_sup [expr {$iref + $i_b1 + $i_b3 + $i_b5 + 2 * $i_ls + 2 * $ip + 2 * $i_top}]
     # ---- small signal of the amplify phase ----
@@ -383,3 +385,17 @@ proc asbuilt::psrr_cm {c t vdd gm_cm c_eff} {
     return [expr {20 * log10($gain / $vcm)}]
 }
 
+
+# The input common-mode window at a point: the ranges of vic (20 mV steps
+# from VDD - 0.6 V to VDD) over which every device keeps 0 and MIN mV of
+# VDS - VDSAT. Returns {{lo hi} {lo hi}}, {} for a window that is empty.
+proc asbuilt::vic_window {c t vdd min} {
+    set w0 {}; set w1 {}
+    for {set k 0} {$k <= 30} {incr k} {
+        set v [expr {$vdd - 0.6 + $k * 0.02}]
+        set m [dict get [point $c $t $vdd $v 0] worst_mv]
+        if {$m >= 0} { set w0 [expr {[llength $w0] ? [list [lindex $w0 0] $v] : [list $v $v]}] }
+        if {$m >= $min} { set w1 [expr {[llength $w1] ? [list [lindex $w1 0] $v] : [list $v $v]}] }
+    }
+    return [list $w0 $w1]
+}

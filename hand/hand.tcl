@@ -236,13 +236,32 @@ proc hand::table_asbuilt {recs} {
     return [join $l \n]
 }
 proc hand::table_proposal {recs} {
-    set l [list [format "%-18s %7s %-4s %7s %7s %8s %8s %8s %9s %8s %8s %8s" point I_uA dev VDS-sat sa_win UGF_kHz T0_dB gerr_% settle_ns noise_uV off_mV Ipk/Ip]]
+    set l [list [format "%-18s %7s %8s %-4s %7s %7s %8s %8s %8s %9s %8s %8s %6s %8s" point I_uA Ip_need dev VDS-sat sa_win UGF_kHz T0_dB gerr_% settle_ns noise_uV off_mV PSRR Ipk/Ip]]
     foreach r $recs {
-        lappend l [format "%-18s %7.3f %-4s %7.1f %7.0f %8.1f %8.2f %8.3f %9.0f %8.1f %8.4f %8.1f" \
+        lappend l [format "%-18s %7.3f %8.3f %-4s %7.1f %7.0f %8.1f %8.2f %8.3f %9.0f %8.1f %8.4f %6.1f %8.1f" \
             [pname [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]] \
-            [dict get $r supply_current_ua] [dict get $r worst_dev] [dict get $r worst_mv] [dict get $r sa_window_mv] \
+            [dict get $r supply_current_ua] [dict get $r ip_need_ua] [dict get $r worst_dev] [dict get $r worst_mv] [dict get $r sa_window_mv] \
             [dict get $r lg_dm_ugf_khz] [dict get $r lg_dm_dc_db] [dict get $r gain_error_pct] \
-            [dict get $r settle_0p1pct_ns] [dict get $r noise_in_uvrms] [dict get $r offset_sigma_mv] [dict get $r ipeak_ratio]]
+            [dict get $r settle_0p1pct_ns] [dict get $r noise_in_uvrms] [dict get $r offset_sigma_mv] [dict get $r psrr_100k_db] [dict get $r ipeak_ratio]]
+    }
+    return [join $l \n]
+}
+
+# every device's least VDS - VDSAT over the points, and where (VDS is the
+# hand's, before a device short of room is put at 0)
+proc hand::table_devices {recs} {
+    set worst [dict create]
+    foreach r $recs {
+        dict for {d m} [dict get $r margins] {
+            if {![dict exists $worst $d] || [lindex $m 0] < [lindex [dict get $worst $d] 0]} {
+                dict set worst $d [list [lindex $m 0] [lindex $m 2] [pname [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v]]]
+            }
+        }
+    }
+    set l [list [format "  %-6s %12s %10s  %s" device VDS-VDSAT_mV VDS_V "at"]]
+    foreach d [lsort [dict keys $worst]] {
+        lassign [dict get $worst $d] m v at
+        lappend l [format "  %-6s %12.1f %10.3f  %s%s" $d $m $v $at [expr {$m < 0 ? "  TRIODE" : ($m < [proposal::knob headroom_mv] ? "  under 50 mV" : "")}]]
     }
     return [join $l \n]
 }
@@ -286,6 +305,31 @@ proc hand::sizing_text {des} {
     return [join $l \n]
 }
 
+# The proposal's path current against vid (refs 3.1.1) at the corners that
+# bind, and its peak against a shift of the n gates' refresh level (the
+# input common mode of the quad)
+proc hand::peak_text {des} {
+    set l {}
+    foreach pt {{tt 27 1.5} {sf -40 1.35} {fs 125 1.35}} {
+        lassign $pt c t v
+        set r [proposal::point $des $c $t $v]
+        set n [dict get $r nodes]
+        set row [format "  %-18s I(vid) uA:" [pname $c $t $v]]
+        foreach vd {0 0.05 0.1 0.15 0.2 0.3} {
+            append row [format " %s:%.3g" $vd [expr {[proposal::path_i $des $c $t [dict get $n vbn] [dict get $n vgp] $vd] * 1e6}]]
+        }
+        append row [format "  peak %.3g uA" [dict get $r ipeak_ua]]
+        lappend l $row
+        set row [format "  %-18s peak against the n gates' level shift (V):" ""]
+        foreach dv {-0.2 -0.1 0 0.1} {
+            set x_t [dict get $n x_t]; set x_b [dict get $n x_b]
+            append row [format " %+.1f:%.3g" $dv [expr {[proposal::_peak $des $c $t $v $x_t $x_b [expr {[dict get $n vbn] + $dv}] [dict get $n vgp]] * 1e6}]]
+        }
+        lappend l $row
+    }
+    return [join $l \n]
+}
+
 # ---------------------------------------------------------------- quotes
 # Every number docs/design.md quotes, by name, formatted as printed.
 proc hand::quotes {ab pr des} {
@@ -315,6 +359,11 @@ proc hand::quotes {ab pr des} {
         dict set q ab_i_$k [format %.3g [dict get $r supply_current_ua]]
         dict set q ab_ugf_$k [format %.0f [dict get $r lg_dm_ugf_khz]]
     }
+    foreach {k c t v} {ss ss -40 1.35 sf sf -40 1.35 tt tt 27 1.35} {
+        lassign [asbuilt::vic_window $c $t $v [proposal::knob headroom_mv]] w0 w5
+        dict set q ab_win_$k [expr {[llength $w0] ? [format "%.2f to %.2f V" {*}$w0] : "none"}]
+    }
+    dict set q ab_vic_tt [format %.2f [dict get [net::params [file join $hand::root bench sc_gain.spice] 1.35] vic]]
     dict set q ab_ls_share_tt [format %.0f [dict get $tt noise_ls_share_pct]]
     dict set q ab_out_share_tt [format %.0f [dict get $tt noise_out_share_pct]]
     dict set q ab_noise_tt [format %.0f [dict get $tt noise_in_uvrms]]
@@ -444,6 +493,29 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts [format "  %-18s %10s %-6s at %-18s limit %s %s: margin %s" $row [spec::fmt $w] $unit $at $lim $unit \
             [expr {$unit eq "dB" ? [format "%+.1f dB" $m] : [format "x%.2f" $m]}]]
     }
+    puts "\n== proposed column: every device's least VDS - VDSAT over the 45 points (OTA and bias replica)"
+    puts [hand::table_devices $pr]
+    puts "\n== proposed column: output common-mode window (every output device 50 mV), least and largest over the points"
+    set lo [tcl::mathfunc::max {*}[lmap r $pr {dict get $r out_lo_v}]]
+    set hi [tcl::mathfunc::min {*}[lmap r $pr {dict get $r out_hi_v}]]
+    puts [format "  %.3f .. %.3f V at the tightest points; vco (VDD/2) %s" $lo $hi \
+        [expr {[lsearch -not -exact [lmap r $pr {expr {[dict get $r vdd_v] / 2 >= [dict get $r out_lo_v] && [dict get $r vdd_v] / 2 <= [dict get $r out_hi_v]}}] 1] < 0 ? "inside it at every point" : "OUTSIDE it somewhere"}]]
+    puts "\n== proposed column: peak class-A/B path current (refs 3.1.1) against the differential input and the n gates' level"
+    puts [hand::peak_text $des]
+    puts "\n== proposed column: noise excess (OTA white noise power over the quad's), Cf plate residue"
+    foreach k {noise_excess cf_resid} {
+        set mx [hand::worst_of $pr $k max]
+        puts [format "  %-14s largest %.4g at %s" $k [dict get $mx $k] [hand::pname [dict get $mx corner] [dict get $mx temp_c] [dict get $mx vdd_v]]]
+    }
+    puts "\n== as built: input common-mode window (vic with every device saturated / 50 mV), the bench's vic = VDD - 50 mV"
+    foreach pt {{tt 27 1.5} {tt 27 1.35} {ss -40 1.35} {sf -40 1.35} {fs -40 1.35} {fs 125 1.35} {ff 125 1.65}} {
+        lassign $pt c t v
+        lassign [asbuilt::vic_window $c $t $v [proposal::knob headroom_mv]] w0 w5
+        puts [format "  %-18s saturated: %-16s 50 mV: %s" [hand::pname $c $t $v] \
+            [expr {[llength $w0] ? [format "%.2f .. %.2f V" {*}$w0] : "none"}] [expr {[llength $w5] ? [format "%.2f .. %.2f V" {*}$w5] : "none"}]]
+    }
+    puts "\n== as built: every device's least VDS - VDSAT over the 45 points"
+    puts [hand::table_devices $ab]
     set q [hand::quotes $ab $pr $des]
     if {$o(-quotes) ne ""} {
         set fh [open $o(-quotes) w]; dict for {k v} $q { puts $fh "$k = $v" }; close $fh

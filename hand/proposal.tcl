@@ -339,6 +339,12 @@ proc proposal::point {des c t vdd {peak 1}} {
     }
     set off_q [expr {sqrt($qd) / $cs}]
     set off_az [expr {sqrt(($off_noaz / (1 + $t_az)) ** 2 + $off_q ** 2)}]
+    # Cf's output plate goes to vco in reset through the same lvt TG: what
+    # of the row before it leaves on Cf is exp(-tres / (R Cf))
+    set tres [dict get $p tres]
+    set cf_resid [expr {exp(-$tres / ($r_az * $cf))}]
+    # the OTA's white noise power over its input quad's alone
+    set excess [expr {$s_vid / $s_quad}]
     # ---- PSRR at 100 kHz, the CM path of the as-built model (the same SC
     #      CMFB and switches) with this design's CMFB sinks and load ----
     set psrr [asbuilt::psrr_cm $c $t $vdd [expr {2 * [f gm $des MNF $c $t $ifix]}] $ceff]
@@ -356,7 +362,8 @@ proc proposal::point {des c t vdd {peak 1}} {
         noise_az_uvrms [expr {$v_az * 1e6}] noise_ktc_uvrms [expr {$v_ktc * 1e6}] \
         noise_noaz_uvrms [expr {$noise_noaz * 1e6}] noise_sh_uvrms [expr {$v_sh * 1e6}] \
         vos_ota_mv [expr {$vos * 1e3}] offset_noaz_mv [expr {$off_noaz * 1e3}] offset_sigma_mv [expr {$off_az * 1e3}] \
-        offset_q_mv [expr {$off_q * 1e3}] r_az_kohm [expr {$r_az * 1e-3}] az_sw_ratio $az_ratio f_az_khz [expr {$f_az * 1e-3}] \
+        offset_q_mv [expr {$off_q * 1e3}] cf_resid $cf_resid noise_excess $excess \
+        ip_need_ua [expr {$ip * 1e6 * [dict get $st fu] / $ugf}] r_az_kohm [expr {$r_az * 1e-3}] az_sw_ratio $az_ratio f_az_khz [expr {$f_az * 1e-3}] \
         ipeak_ua [expr {$ipk * 1e6}] ipeak_ratio [expr {$ipk / $ip}] psrr_100k_db $psrr]
 }
 
@@ -370,6 +377,19 @@ proc proposal::_cgate {des r c t id} {
     set n [dev::get $d $l $c $t n]
     set cox [dev::cox]
     return [expr {$cox * $w * $l * 1e-12 * (($n - 1) / $n + 0.1)}]
+}
+
+# path A's current with the n gate at VBN + vid/2 and the p gate at VGP - vid/2
+proc proposal::path_i {des c t vbn vgp vd} {
+    set ip [dict get $des ip]
+    set g1 [expr {$vbn + $vd / 2}]; set g4 [expr {$vgp - $vd / 2}]
+    set lo [expr {$ip * 1e-3}]; set hi [expr {$ip * 1e4}]
+    for {set i 0} {$i < 50} {incr i} {
+        set m [expr {sqrt($lo * $hi)}]
+        set sa [expr {$g4 + [vgs $des M4 $c $t $m]}]
+        if {$sa + [vgs $des M1 $c $t $m] < $g1} { set lo $m } else { set hi $m }
+    }
+    return [expr {sqrt($lo * $hi)}]
 }
 
 # Peak current of path A for a large vid (refs 3.1.1): the n gate rises by

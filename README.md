@@ -35,6 +35,8 @@ one per step, per ngspice and per test; nothing a tool writes lands in git.
 | `tcl/` | `kit` (nokit check), `bench` (sweep driver), `check`, `report`, `faults`, `bench_speed` |
 | `signoff/` | `layout`, `drc` (Magic + KLayout), `lvs` (Magic + netgen), `pex` (Magic RC) |
 | `tests/` | tcltest files, `cases/` (written here), `fixtures/` (tool output) |
+| `hand/` | milestone 1's hand analysis: `devices.spice` + `devices.tcl` make `device_table.tcl` (committed, `make devices`); `ekv.tcl` reads it; `asbuilt.tcl` (the column as built), `proposal.tcl` (the column on paper), `hand.tcl` (`make hand`), `design.md.in` (the template of `docs/design.md`) |
+| `docs/design.md` | the topology decision with its numbers, rendered by `make hand` (no typed figure) |
 | `docs/refs/` | unchanged copy of `../shared/refs`, made by `make refs` |
 
 ## The CDS bench: periodic operation
@@ -87,6 +89,7 @@ above 1 Hz): the way to run `.ac` and `.noise` on an SC stage.
 | `psrr` | 100 kHz supply ripple (OTA supply, wells, clock-driver high levels), `.ac` of the held amplify phase: common-mode output PSRR at every point, differential PSRR on Monte Carlo samples, both referred to the input by the differential gain; the row is the worse of the two measured | `psrr_tran`: a 1 mV 100 kHz ripple in a transient agrees with `.ac` within 1 dB (nominal and Monte Carlo samples); referral gain doubled moves it 6.02 dB; an output mirror 10 % wider gives a finite differential figure that both agree on |
 | `cmfb` | a common-mode charge step (about 100 mV) into both outputs in the amplify phase of the last of 6 rows, up and down, against an unstepped copy: recovery to 1 % (stretch row), settled CM error | synthetic CM time constants read tau ln 100 within 2 %, each polarity its own, the worse taken; a slow one reads not recovered |
 | `swing` | 10 amplitudes of a 10 kHz differential sine (0.2 .. 2.0 Vppd out), THD of harmonics 2..7 by DFT over a whole period: the largest amplitude at THD <= -60 dB (stretch row), THD at 1.2 Vppd | a known cubic: the -60 dB amplitude within 0.1 %, THD within 0.01 dB; second and third harmonics both counted; a linear stage reads -261 dB |
+| `headroom` | `.op` of the held amplify phase: `|VDS| - |VDSAT|` of every MOSFET of the OTA (`show` with `set altshow`; the device list comes from the run, not from a typed list); `tcl/headroom.tcl` (`make headroom`) prints the worst device per point and fails under 50 mV -> `runs/headroom/headroom.csv` | the worst nfet and pfet against `print @m...[vds]`, `[vdsat]` and the node voltages within 0.1 mV (a pfet's vds reads -(vd - vs)); the gate at worst +-1 mV; XM1 at a quarter width |
 | `startup` | supply ramps 0 -> VDD in 100 ns, 10 us and 1 ms (reference, references and clock levels with it), reset held 1 us, then the first CDS row: its gain error (held against the gain-error row, worst of the three), the supply current at the end of the first reset | first-row gain against `.ac` where the reset leaves no residue (0.3 %); current against `.op` at 45 points (1 %); a reference with no start-up path reads 0 uA and about 100 % gain error |
 
 What the held phase does not see: its DC levels are the reset's, ideal
@@ -230,22 +233,53 @@ the same suite, 17 min 21 s on 2 cores (`taskset -c 0,1`; signoff.test 8 to
 run), and 7 min 28 s to 9 min 25 s on 8; `make signoff
 MC_N=40` 3 min 31 s on 8 cores, `make signoff` (500 samples) 8 min 14 s.
 
-## Design notes (hand analysis of this first form)
+## Hand analysis (milestone 1)
 
-- Input common mode. The cross-coupled stage stacks a pfet mirror diode,
-  the input nfet, the pfet and an nfet mirror diode; the level shifter
-  stacks an nfet follower, a pfet diode and a current sink. Both limits
-  are set by the two pfet VSG (level-shifter diode and top mirror diode):
-  VSG8 + VSGpd + 2 x 4 UT <= VDD. At ss and sf -40 C 1.35 V there is
-  next to no window; the bench sets the OTA input CM at VDD - 50 mV.
-- Level shifters run at a quarter of the path current (devices W/4): the
-  pfet diode XM8 then sits at a higher current density, which keeps it
-  saturated at ff 125 C where the lvt pfet threshold is near 0 V.
-- The output reset switch is a 0.42/0.5 um transmission gate at mid-rail:
-  at low VDD both halves are near threshold and it leaves part of the
-  previous row on Cf. The periodic bench sees it as gain error; the `.ac`
-  gain of the amplify phase stays near 4 at every point (`make check` and
-  `tests/signoff.test` print both).
-- Switches in the bench are L = 0.5 um: a 0.15 um switch leaks the
-  virtual-ground charge at 125 C.
-- What misses, where and why: `make unmet` (the list) and `make check`.
+`make devices` characterises the kit's devices into `hand/device_table.tcl`
+(committed; regenerating gives the same file byte for byte): the lvt nfet
+and pfet at the lengths the column uses, the native nfet_03v3_nvt, and the
+standard-VT nfet_01v8/pfet_01v8 of the switches, each a 4 um finger at
+|VDS| = 0.6 V, at the 5 corners x 3 temperatures, one ngspice per corner.
+Per device and point: VT, slope factor n, the specific current per square,
+and on an inversion-coefficient grid VGS, gm/Id, BSIM's VDSAT and the Early
+voltage; the VT shift with VSB (body effect) and with the finger width; and
+the Pelgrom coefficients (avt, abeta) from 400 Monte Carlo devices. The
+table's header holds the definitions and what the models do that EKV does
+not (gm/Id shape, width effect, the native device's bins, sf/fs).
+
+`make hand` (`hand/hand.tcl`, no simulation inside) reads that table, the
+sizes of `cells/ota.spice` and the values of the benches, and prints:
+
+- the column as built at all 45 points: currents, every device's VDS -
+  VDSAT (a stack short of room puts a device in triode), the input
+  common-mode window, loop gain and UGF, settling, the reset switch's
+  residue and the gain error, noise (white; amplify phase and the reset
+  sample), offset (Pelgrom with the reset's gain), a PSRR path;
+- per figure, the hand value at its worst point (among the points where the
+  hand model holds: every device saturated) against the sweep's at the same
+  point, their ratio and the model error the analysis states for it
+  (`hand::checks` in `hand/hand.tcl`, each with what the model leaves out);
+  outside it, `make hand` exits 1;
+- the column on paper: the sizing from the table's rows and the device
+  table, every device at all 45 points, the windows, the peak class-A/B
+  current against the differential input and the gates' level, every row
+  at its worst point with its margin;
+- and renders `docs/design.md` from `hand/design.md.in`: the decision and
+  its numbers, each quoted by name from what the analysis prints.
+
+`make hand` runs the sweep plans and the headroom bench it compares with
+when their figures are missing. `tests/hand.test` runs the analysis, runs
+only the sweep points the comparison reads (the model corners of the hand's
+worst points; the offset's Monte Carlo at 40 samples), holds every figure
+to its stated model error, plants gate cases 1 % past and inside each
+tolerance (ratio both ways, dB, mV), checks that `docs/design.md` is the
+rendering, and plants a device-table error (the lvt pfet's VT 100 mV up)
+that turns the proposal's headroom verdict at sf -40 C 1.35 V.
+`tests/devices.test` regenerates the table's sf corner byte for byte and
+holds the table against `.op` of other sizes. `tests/spec_history.test`:
+the table was fixed at milestone 1 (`table_fixed` in `spec/spec.tcl`); it
+reads the git history of `spec/spec.tcl` and fails when a row's limit moves
+in more than one version, or at all after the version that fixed it.
+
+What misses today, where and why: `make unmet` (the list), `make check`,
+and section 1 of `docs/design.md`.

@@ -18,7 +18,9 @@ under the input common mode. With the lvt devices of this kit the hand puts
 XMB7 at sf -40C 1.35V: the stack leaves it no VDS (the hand's
 VDS comes out at -4 mV), so it sits in triode,
 -43 mV under VDSAT; the headroom bench finds the same points in
-triode. The lvt pfet's VSG at IC = 1
+triode. The input common-mode window (every device saturated) is
+1.05 to 1.35 V at tt 27 C 1.35 V (the bench's vic is 1.30 V there),
+none at ss -40 C 1.35 V and none at sf -40 C 1.35 V. The lvt pfet's VSG at IC = 1
 spans 0.182 V (fs 125C) to 0.733 V (sf -40C): two pfet
 VSG in one stack cannot fit 1.35 V cold and stay saturated hot.
 
