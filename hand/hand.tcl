@@ -291,6 +291,11 @@ proc hand::sizing_text {des} {
         [expr {[dict get $cp cs_min] * 1e15}] [spec::num [dict get $cp gain]] [spec::num [dict get $cp wu]] [expr {[dict get $cp cs] * 1e15}] [expr {[dict get $cp cf] * 1e15}] [expr {[dict get $cp cs_now] * 1e15}]]
     lappend l [format "  settling: limit %s ns / margin %s / ln 1000 -> tau %.0f ns, loop UGF >= %.0f kHz; beta = Cf/(Cs+Cf) %.3f; C_eff = CL + Cf(1-beta) + 2 C_cmfb = %.3f pF" \
         [spec::field settle_0p1pct_ns limit] [proposal::knob settle_margin] [expr {[dict get $st tau] * 1e9}] [expr {[dict get $st fu] * 1e-3}] [dict get $st beta] [expr {[dict get $st ceff] * 1e12}]]
+    lappend l [format "  required: the series quad's transconductance per path G >= %.3g uS; the OTA's GBW = UGF / beta >= %.3g MHz" \
+        [expr {[dict get $st gs_min] * 1e6}] [expr {[dict get $st fu] / [dict get $st beta] * 1e-6}]]
+    set cg [proposal::_cgate $des MNF tt 27 [dict get $des ifix]]
+    lappend l [format "  CMFB caps: %.0f fF each (a %s um MIM); their kT/C is common mode (the CMFB takes it, the differential output does not); they must dwarf the CMFB sinks' gate, %.1f fF: the sense divider passes %.3f" \
+        [expr {[dict get $st cc] * 1e15}] [spec::num [dict get $st wc]] [expr {$cg * 1e15}] [expr {4 * [dict get $st cc] / (4 * [dict get $st cc] + 2 * $cg)}]]
     lappend l [format "  path current: Ip = %.4g uA (quarters of Iref %.4g uA), the least that gives the UGF at every point; the least UGF %.0f kHz at %s" \
         [expr {[dict get $des ip] * 1e6}] [expr {[dict get $des iref] * 1e6}] [dict get $des ugf_min_khz] [pname {*}[dict get $des ip_at]]]
     lappend l [format "  FVF loop current Ib %.4g uA; fixed sources and CMFB sinks %.4g uA; each output %.4g uA" \
@@ -422,6 +427,7 @@ proc hand::quotes {ab pr des} {
         on offset_noaz_mv max %.2g     nn noise_noaz_uvrms max %.0f
         na noise_amp_uvrms max %.0f    naz noise_az_uvrms max %.0f nk noise_ktc_uvrms max %.0f
         oq offset_q_mv max %.2g        u lg_dm_ugf_khz min %.0f   t lg_dm_dc_db min %.1f
+        cfr cf_resid max %.2g          ex noise_excess max %.2f
         h worst_mv min %.0f            hb bias_worst_mv min %.0f  w sa_window_mv min %.0f
         pk ipeak_ratio min %.0f        az az_sw_ratio max %.2f    cpl cpl min %.3f} {
         set w [worst_of $pr $key $dir]

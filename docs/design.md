@@ -64,12 +64,15 @@ and the SC CMFB; change what does not fit:
    feedback through the shift caps; its offset and 1/f noise stay on the
    virtual grounds and cancel in the amplify phase. The output reset switch
    of the built column is gone: the OTA itself drives its outputs to the
-   virtual grounds, so no row leaves a residue. Without auto-zero the
+   virtual grounds, so no row leaves a residue; Cf's output plate reaches
+   vco through the same kind of gate and keeps at most 0 of the row
+   before (tt -40C 1.35V). Without auto-zero the
    offset after CDS would be 8.1 mV (fs -40C 1.35V), over the row; with it
    the hand leaves 0.55 mV (sf -40C 1.35V), of which 0.55 mV is the
    auto-zero switch's channel-charge mismatch. The price is the sampled
    white noise of phi1b: 155 uVrms (fs 125C 1.35V) against 88 uVrms
-   of the amplify phase; without auto-zero the shift caps' own refresh
+   of the amplify phase (the OTA's white noise power is 3.36 x its input
+   quad's, ff -40C 1.35V); without auto-zero the shift caps' own refresh
    kT/C would stay instead, and the noise would be 256 uVrms against
    239 uVrms with it.
 3. **Low-voltage mirrors.** The paths' mirrors take their input at a
