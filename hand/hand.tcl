@@ -427,7 +427,7 @@ proc hand::quotes {ab pr des} {
         on offset_noaz_mv max %.2g     nn noise_noaz_uvrms max %.0f
         na noise_amp_uvrms max %.0f    naz noise_az_uvrms max %.0f nk noise_ktc_uvrms max %.0f
         oq offset_q_mv max %.2g        u lg_dm_ugf_khz min %.0f   t lg_dm_dc_db min %.1f
-        cfr cf_resid max %.2g          ex noise_excess max %.2f
+        cft cf_tau_ns max %.3g         ex noise_excess max %.2f
         h worst_mv min %.0f            hb bias_worst_mv min %.0f  w sa_window_mv min %.0f
         pk ipeak_ratio min %.0f        az az_sw_ratio max %.2f    cpl cpl min %.3f} {
         set w [worst_of $pr $key $dir]
@@ -509,7 +509,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "\n== proposed column: peak class-A/B path current (refs 3.1.1) against the differential input and the n gates' level"
     puts [hand::peak_text $des]
     puts "\n== proposed column: noise excess (OTA white noise power over the quad's), Cf plate residue"
-    foreach k {noise_excess cf_resid} {
+    foreach k {noise_excess cf_tau_ns} {
         set mx [hand::worst_of $pr $k max]
         puts [format "  %-14s largest %.4g at %s" $k [dict get $mx $k] [hand::pname [dict get $mx corner] [dict get $mx temp_c] [dict get $mx vdd_v]]]
     }

@@ -362,7 +362,7 @@ proc proposal::point {des c t vdd {peak 1}} {
         noise_az_uvrms [expr {$v_az * 1e6}] noise_ktc_uvrms [expr {$v_ktc * 1e6}] \
         noise_noaz_uvrms [expr {$noise_noaz * 1e6}] noise_sh_uvrms [expr {$v_sh * 1e6}] \
         vos_ota_mv [expr {$vos * 1e3}] offset_noaz_mv [expr {$off_noaz * 1e3}] offset_sigma_mv [expr {$off_az * 1e3}] \
-        offset_q_mv [expr {$off_q * 1e3}] cf_resid $cf_resid noise_excess $excess \
+        offset_q_mv [expr {$off_q * 1e3}] cf_resid $cf_resid cf_tau_ns [expr {$r_az * $cf * 1e9}] noise_excess $excess \
         ip_need_ua [expr {$ip * 1e6 * [dict get $st fu] / $ugf}] r_az_kohm [expr {$r_az * 1e-3}] az_sw_ratio $az_ratio f_az_khz [expr {$f_az * 1e-3}] \
         ipeak_ua [expr {$ipk * 1e6}] ipeak_ratio [expr {$ipk / $ip}] psrr_100k_db $psrr]
 }

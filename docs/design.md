@@ -65,8 +65,8 @@ and the SC CMFB; change what does not fit:
    virtual grounds and cancel in the amplify phase. The output reset switch
    of the built column is gone: the OTA itself drives its outputs to the
    virtual grounds, so no row leaves a residue; Cf's output plate reaches
-   vco through the same kind of gate and keeps at most 0 of the row
-   before (tt -40C 1.35V). Without auto-zero the
+   vco through the same kind of gate, with a time constant of at most
+   0.84 ns (ss -40C 1.35V) against the 1 us reset. Without auto-zero the
    offset after CDS would be 8.1 mV (fs -40C 1.35V), over the row; with it
    the hand leaves 0.55 mV (sf -40C 1.35V), of which 0.55 mV is the
    auto-zero switch's channel-charge mismatch. The price is the sampled
