@@ -13,7 +13,7 @@
 *   s4      sky130_fd_pr__pfet_01v8      L = 0.5 um  a 0.15 um switch leaks)
 * and per class two single devices with the bulk vsb1, vsb2 beyond the
 * source (body effect: vt_vsb_v, the |VGS| of the class's IC = ln(2)^2
-* current at that VSB), and two single fingers of W = wn1, wn2 (width:
+* current at that VSB), and four single fingers of W = wn1..wn4 (width:
 * vt_w_v, the |VGS| of the same current per square).
 * The native device has model bins for 0.5 <= L <= 0.908 um only (kit
 * combined library; L = 1 or 2 um: "could not find a valid modelname"),
@@ -82,8 +82,9 @@
 .param wdev=4 vds=0.6
 * the two source-to-bulk voltages of the body-effect devices
 .param vsb1=0.4 vsb2=0.8
-* the two finger widths of the width devices, um
-.param wn1=0.5 wn2=32
+* the finger widths of the width devices, um (the model steps at its width
+* bins: points on both sides of the table's 4 um)
+.param wn1=0.5 wn2=1 wn3=8 wn4=32
 * the top rail: pfet source and bulk
 .param vtop=1.5
 * the gate sweep x = VGS (nfet) or VSG (pfet): from xlo to xhi in xstep
@@ -478,6 +479,78 @@ xw1_s4 dw1_s4 g_s4 tp tp sky130_fd_pr__pfet_01v8 W={wn1} L=0.5 nf=1
 vdw1_s4 tp dw1_s4 {vds}
 xw2_s4 dw2_s4 g_s4 tp tp sky130_fd_pr__pfet_01v8 W={wn2} L=0.5 nf=1
 vdw2_s4 tp dw2_s4 {vds}
+xw3_n1 dw3_n1 g_n1 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn3} L=0.35 nf=1
+vdw3_n1 dw3_n1 0 {vds}
+xw4_n1 dw4_n1 g_n1 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn4} L=0.35 nf=1
+vdw4_n1 dw4_n1 0 {vds}
+xw3_n2 dw3_n2 g_n2 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn3} L=0.5 nf=1
+vdw3_n2 dw3_n2 0 {vds}
+xw4_n2 dw4_n2 g_n2 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn4} L=0.5 nf=1
+vdw4_n2 dw4_n2 0 {vds}
+xw3_n3 dw3_n3 g_n3 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn3} L=1 nf=1
+vdw3_n3 dw3_n3 0 {vds}
+xw4_n3 dw4_n3 g_n3 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn4} L=1 nf=1
+vdw4_n3 dw4_n3 0 {vds}
+xw3_n4 dw3_n4 g_n4 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn3} L=2 nf=1
+vdw3_n4 dw3_n4 0 {vds}
+xw4_n4 dw4_n4 g_n4 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn4} L=2 nf=1
+vdw4_n4 dw4_n4 0 {vds}
+xw3_n5 dw3_n5 g_n5 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn3} L=4 nf=1
+vdw3_n5 dw3_n5 0 {vds}
+xw4_n5 dw4_n5 g_n5 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn4} L=4 nf=1
+vdw4_n5 dw4_n5 0 {vds}
+xw3_n6 dw3_n6 g_n6 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn3} L=8 nf=1
+vdw3_n6 dw3_n6 0 {vds}
+xw4_n6 dw4_n6 g_n6 0 0 sky130_fd_pr__nfet_01v8_lvt W={wn4} L=8 nf=1
+vdw4_n6 dw4_n6 0 {vds}
+xw3_p1 dw3_p1 g_p1 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn3} L=0.35 nf=1
+vdw3_p1 tp dw3_p1 {vds}
+xw4_p1 dw4_p1 g_p1 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn4} L=0.35 nf=1
+vdw4_p1 tp dw4_p1 {vds}
+xw3_p2 dw3_p2 g_p2 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn3} L=0.5 nf=1
+vdw3_p2 tp dw3_p2 {vds}
+xw4_p2 dw4_p2 g_p2 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn4} L=0.5 nf=1
+vdw4_p2 tp dw4_p2 {vds}
+xw3_p3 dw3_p3 g_p3 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn3} L=1 nf=1
+vdw3_p3 tp dw3_p3 {vds}
+xw4_p3 dw4_p3 g_p3 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn4} L=1 nf=1
+vdw4_p3 tp dw4_p3 {vds}
+xw3_p4 dw3_p4 g_p4 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn3} L=1.5 nf=1
+vdw3_p4 tp dw3_p4 {vds}
+xw4_p4 dw4_p4 g_p4 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn4} L=1.5 nf=1
+vdw4_p4 tp dw4_p4 {vds}
+xw3_p5 dw3_p5 g_p5 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn3} L=2 nf=1
+vdw3_p5 tp dw3_p5 {vds}
+xw4_p5 dw4_p5 g_p5 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn4} L=2 nf=1
+vdw4_p5 tp dw4_p5 {vds}
+xw3_p6 dw3_p6 g_p6 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn3} L=4 nf=1
+vdw3_p6 tp dw3_p6 {vds}
+xw4_p6 dw4_p6 g_p6 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn4} L=4 nf=1
+vdw4_p6 tp dw4_p6 {vds}
+xw3_p7 dw3_p7 g_p7 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn3} L=8 nf=1
+vdw3_p7 tp dw3_p7 {vds}
+xw4_p7 dw4_p7 g_p7 tp tp sky130_fd_pr__pfet_01v8_lvt W={wn4} L=8 nf=1
+vdw4_p7 tp dw4_p7 {vds}
+xw3_v1 dw3_v1 g_v1 0 0 sky130_fd_pr__nfet_03v3_nvt W={wn3} L=0.5 nf=1
+vdw3_v1 dw3_v1 0 {vds}
+xw4_v1 dw4_v1 g_v1 0 0 sky130_fd_pr__nfet_03v3_nvt W={wn4} L=0.5 nf=1
+vdw4_v1 dw4_v1 0 {vds}
+xw3_v2 dw3_v2 g_v2 0 0 sky130_fd_pr__nfet_03v3_nvt W={wn3} L=0.6 nf=1
+vdw3_v2 dw3_v2 0 {vds}
+xw4_v2 dw4_v2 g_v2 0 0 sky130_fd_pr__nfet_03v3_nvt W={wn4} L=0.6 nf=1
+vdw4_v2 dw4_v2 0 {vds}
+xw3_v3 dw3_v3 g_v3 0 0 sky130_fd_pr__nfet_03v3_nvt W={wn3} L=0.8 nf=1
+vdw3_v3 dw3_v3 0 {vds}
+xw4_v3 dw4_v3 g_v3 0 0 sky130_fd_pr__nfet_03v3_nvt W={wn4} L=0.8 nf=1
+vdw4_v3 dw4_v3 0 {vds}
+xw3_s2 dw3_s2 g_s2 0 0 sky130_fd_pr__nfet_01v8 W={wn3} L=0.5 nf=1
+vdw3_s2 dw3_s2 0 {vds}
+xw4_s2 dw4_s2 g_s2 0 0 sky130_fd_pr__nfet_01v8 W={wn4} L=0.5 nf=1
+vdw4_s2 dw4_s2 0 {vds}
+xw3_s4 dw3_s4 g_s4 tp tp sky130_fd_pr__pfet_01v8 W={wn3} L=0.5 nf=1
+vdw3_s4 tp dw3_s4 {vds}
+xw4_s4 dw4_s4 g_s4 tp tp sky130_fd_pr__pfet_01v8 W={wn4} L=0.5 nf=1
+vdw4_s4 tp dw4_s4 {vds}
 
 * ---------------- probes ----------------
 * only what the control section reads: every vector a plot holds slows
@@ -542,7 +615,8 @@ vdw2_s4 tp dw2_s4 {vds}
 .save i(vdb1_n1) i(vdb2_n1) i(vdb1_n2) i(vdb2_n2) i(vdb1_n3) i(vdb2_n3) i(vdb1_n4) i(vdb2_n4) i(vdb1_n5) i(vdb2_n5) i(vdb1_n6) i(vdb2_n6) i(vdb1_p1) i(vdb2_p1) i(vdb1_p2) i(vdb2_p2) i(vdb1_p3) i(vdb2_p3) i(vdb1_p4) i(vdb2_p4) i(vdb1_p5) i(vdb2_p5) i(vdb1_p6) i(vdb2_p6) i(vdb1_p7) i(vdb2_p7) i(vdb1_v1) i(vdb2_v1) i(vdb1_v2) i(vdb2_v2) i(vdb1_v3) i(vdb2_v3) i(vdb1_s2) i(vdb2_s2) i(vdb1_s4) i(vdb2_s4)
 .csparam xlo={xlo} xhi={xhi} xstep={xstep}
 .save i(vdw1_n1) i(vdw2_n1) i(vdw1_n2) i(vdw2_n2) i(vdw1_n3) i(vdw2_n3) i(vdw1_n4) i(vdw2_n4) i(vdw1_n5) i(vdw2_n5) i(vdw1_n6) i(vdw2_n6) i(vdw1_p1) i(vdw2_p1) i(vdw1_p2) i(vdw2_p2) i(vdw1_p3) i(vdw2_p3) i(vdw1_p4) i(vdw2_p4) i(vdw1_p5) i(vdw2_p5) i(vdw1_p6) i(vdw2_p6) i(vdw1_p7) i(vdw2_p7) i(vdw1_v1) i(vdw2_v1) i(vdw1_v2) i(vdw2_v2) i(vdw1_v3) i(vdw2_v3) i(vdw1_s2) i(vdw2_s2) i(vdw1_s4) i(vdw2_s4)
-.csparam vsb1={vsb1} vsb2={vsb2} wn1={wn1} wn2={wn2}
+.save i(vdw3_n1) i(vdw4_n1) i(vdw3_n2) i(vdw4_n2) i(vdw3_n3) i(vdw4_n3) i(vdw3_n4) i(vdw4_n4) i(vdw3_n5) i(vdw4_n5) i(vdw3_n6) i(vdw4_n6) i(vdw3_p1) i(vdw4_p1) i(vdw3_p2) i(vdw4_p2) i(vdw3_p3) i(vdw4_p3) i(vdw3_p4) i(vdw4_p4) i(vdw3_p5) i(vdw4_p5) i(vdw3_p6) i(vdw4_p6) i(vdw3_p7) i(vdw4_p7) i(vdw3_v1) i(vdw4_v1) i(vdw3_v2) i(vdw4_v2) i(vdw3_v3) i(vdw4_v3) i(vdw3_s2) i(vdw4_s2) i(vdw3_s4) i(vdw4_s4)
+.csparam vsb1={vsb1} vsb2={vsb2} wn1={wn1} wn2={wn2} wn3={wn3} wn4={wn4}
 .control
 set numdgt=10
 * temperatures: hand/devices.tcl rewrites this line (negative numbers in
@@ -686,13 +760,22 @@ while it lt ntemp
     * width: |VGS| where a single finger of W = wn1, wn2 carries the same
     * current per square (IC = ln(2)^2)
     let kb = 1
-    while kb le 2
+    while kb le 4
       if kb = 1
         let w_um = wn1
         let lidb = ln(abs(i(vdw1_{$cl})) + 1e-30)
-      else
+      end
+      if kb = 2
         let w_um = wn2
         let lidb = ln(abs(i(vdw2_{$cl})) + 1e-30)
+      end
+      if kb = 3
+        let w_um = wn3
+        let lidb = ln(abs(i(vdw3_{$cl})) + 1e-30)
+      end
+      if kb = 4
+        let w_um = wn4
+        let lidb = ln(abs(i(vdw4_{$cl})) + 1e-30)
       end
       let lntw = lnt + ln(w_um / wdev_um)
       let jb = floor(mean(lidb lt lntw) * np + 0.5) - 1

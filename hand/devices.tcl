@@ -135,8 +135,8 @@ proc devices::_class {vals where} {
     }
     if {$n < 0.5 || $n > 5} { lappend bad "n = [fmt $n]" }
     if {[llength $bad]} { error "$where: [join $bad {; }]" }
-    foreach k {vsb_v vt_vsb_v w_v vt_w_v} {
-        if {![dict exists $vals $k] || [llength [dict get $vals $k]] != 2} { error "$where: want two $k values (body effect)" }
+    foreach {k nv} {vsb_v 2 vt_vsb_v 2 w_v 4 vt_w_v 4} {
+        if {![dict exists $vals $k] || [llength [dict get $vals $k]] != $nv} { error "$where: want $nv $k values" }
         foreach v [dict get $vals $k] { if {![_finite $v]} { error "$where: $k holds '$v'" } }
     }
     set t [list vt_v [fmt $vt_v] n [fmt $n] isq_na [fmt $isq_na] \
@@ -292,7 +292,7 @@ proc devices::table_text {devrows mmrows notes corners temps wdev vds} {
         {*}$sizes \
         "# corners [join $corners { }]; temperatures [join $temps { }] C." \
         "#" \
-        "# dev DEVICE L CORNER TEMP {vt_v V n N isq_na I vsb_v {VSB1 VSB2} vt_vsb_v {..} w_v {W1 W2} vt_w_v {..} ic {IC ...} vgs_v {...} gmid_pv {...} vdsat_v {...} va_v {...}}" \
+        "# dev DEVICE L CORNER TEMP {vt_v V n N isq_na I vsb_v {VSB1 VSB2} vt_vsb_v {..} w_v {W1 .. W4} vt_w_v {..} ic {IC ...} vgs_v {...} gmid_pv {...} vdsat_v {...} va_v {...}}" \
         "# mm  DEVICE L CORNER TEMP {avt_mvum A abeta_pctum B samples S}" \
         "#" \
         "# Definitions (EKV):" \
@@ -340,6 +340,11 @@ proc devices::table_text {devrows mmrows notes corners temps wdev vds} {
         "#   - nfet_03v3_nvt has bins for 0.5 <= L <= 0.908 um only (L = 1 or 2 does" \
         "#     not simulate), and its two bins do not join at L = 0.6 um: do not" \
         "#     interpolate between its 0.5 and 0.6 rows." \
+        "#   - pfet_01v8 at -40 C has a second gm/Id peak in the kit's model (about" \
+        "#     20.8 /V at IC 0.02, 21.6 /V at IC 0.2-0.5): gm/Id does not fall with" \
+        "#     current there below its peak." \
+        "#   - The VGS of a single finger steps at the model's width bins: the" \
+        "#     width points sit on both sides of the 4 um finger." \
         "#   - sf moves the nfet VT down and the pfet VT up (fs the reverse), against" \
         "#     the library's own \"sf: slow N, fast P\"." \
     ]

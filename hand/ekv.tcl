@@ -139,15 +139,16 @@ proc dev::vgs {d w l c t id {vsb 0} {vds ""} {nf 1}} {
 }
 
 # VGS shift of one finger of width WF against the table's finger (wdev):
-# the table's vt_w_v at its w_v points, interpolated in ln W, held flat
-# beyond them
+# the table's vt_w_v at its w_v points (the model steps at its width bins:
+# points on both sides of wdev), interpolated in ln W, flat beyond them
 proc dev::dvt_width {d l c t wf} {
     variable wdev
     set r [rec $d $l $c $t]
     if {![dict exists $r w_v]} { error "device table: $d L=$l $c ${t}C has no width points (w_v, vt_w_v): make devices" }
     set vt0 [dict get $r vt_v]
-    lassign [dict get $r w_v] w1 w2; lassign [dict get $r vt_w_v] v1 v2
-    set pts [lsort -real -index 0 [list [list $w1 [expr {$v1 - $vt0}]] [list $wdev 0.0] [list $w2 [expr {$v2 - $vt0}]]]]
+    set pts [list [list $wdev 0.0]]
+    foreach w [dict get $r w_v] v [dict get $r vt_w_v] { lappend pts [list $w [expr {$v - $vt0}]] }
+    set pts [lsort -real -index 0 $pts]
     if {$wf <= [lindex $pts 0 0]} { return [lindex $pts 0 1] }
     if {$wf >= [lindex $pts end 0]} { return [lindex $pts end 1] }
     foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {

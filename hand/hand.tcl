@@ -302,10 +302,10 @@ proc hand::sizing_text {des} {
         [expr {[dict get $des ib] * 1e6}] [expr {[dict get $des ifix] * 1e6}] [expr {[dict get $des itop] * 1e6}]]
     lappend l [format "  shift caps %.0f fF each (4); auto-zero TG nfet_01v8_lvt + pfet_01v8_lvt W %s L %s" \
         [expr {[dict get $des cshift] * 1e15}] [spec::num [dict get $des sw w]] [spec::num [dict get $des sw l]]]
-    lappend l "  devices (W and L in um, W the total; the OTA's are marked *):"
+    lappend l "  devices (W and L in um, W the total over nf fingers of about the table's 4 um; the OTA's are marked *):"
     dict for {r d} [dict get $des dev] {
-        lassign $d dv w len
-        lappend l [format "    %-5s %s %-15s W %-6s L %s" $r [expr {$r in [dict get $des ota_devs] ? "*" : " "}] $dv [spec::num $w] [spec::num $len]]
+        lassign $d dv w len nf
+        lappend l [format "    %-5s %s %-15s W %-6s L %-4s nf %s" $r [expr {$r in [dict get $des ota_devs] ? "*" : " "}] $dv [spec::num $w] [spec::num $len] $nf]
     }
     return [join $l \n]
 }
@@ -417,8 +417,8 @@ proc hand::quotes {ab pr des} {
         dict set q knob_$k [spec::num [proposal::knob $k]]
     }
     foreach r [dict keys [dict get $des dev]] {
-        lassign [dict get $des dev $r] d w l
-        dict set q pr_dev_$r $d; dict set q pr_w_$r [spec::num $w]; dict set q pr_l_$r [spec::num $l]
+        lassign [dict get $des dev $r] d w l nf
+        dict set q pr_dev_$r $d; dict set q pr_w_$r [spec::num $w]; dict set q pr_l_$r [spec::num $l]; dict set q pr_nf_$r $nf
     }
     # ---- proposal: worst per row and figure over the 45 points ----
     foreach {k key dir fmt} {

@@ -68,7 +68,7 @@ proc proposal::limit {row} { spec::load; return [spec::field $row limit] }
 
 # device by role in a design: {dev w l}
 proc proposal::_d {des role} { return [dict get $des dev $role] }
-proc proposal::vgs {des role c t id {vsb 0}} { lassign [_d $des $role] d w l; return [dev::vgs $d $w $l $c $t $id $vsb] }
+proc proposal::vgs {des role c t id {vsb 0}} { lassign [_d $des $role] d w l nf; return [dev::vgs $d $w $l $c $t $id $vsb "" $nf] }
 proc proposal::f {what des role c t id} { lassign [_d $des $role] d w l; return [dev::$what $d $w $l $c $t $id] }
 
 # W for an inversion coefficient at tt 27 C, rounded up to 0.1 um
@@ -182,6 +182,13 @@ proc proposal::_devices {desvar ip} {
         MPOR [list $pm [_r1 [expr {$wpa * $k}]] $lpm] \
         MRS [list nfet_01v8_lvt [w_for nfet_01v8_lvt $lnm $iref [knob ic_bias]] $lnm] \
         MR0 [list nfet_01v8_lvt [w_for nfet_01v8_lvt $lnm $iref [knob ic_bias]] $lnm]]
+    # fingers of about the table's width (4 um): nf = W / 4 rounded, at least 1
+    set devs [dict get $des dev]
+    dict for {r d} $devs {
+        lassign $d dv w len
+        dict set devs $r [list $dv $w $len [expr {max(1, int(round($w / 4.0)))}]]
+    }
+    dict set des dev $devs
     # which devices are the OTA's (the 50 mV rule) and which the column bias's
     dict set des ota_devs {M1 M4 MPA MPAC MNIB MNA MNAC MPIB MPO MPF MPC MNC MNO MNF}
     # ---- shift caps: two units each; the gate's share of the coupling ----

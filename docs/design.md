@@ -16,8 +16,8 @@ source-follower batteries stack an nfet follower, a pfet diode and a sink
 under the input common mode. With the lvt devices of this kit the hand puts
 6 of the 45 points short of room: ss -40C 1.35V (XMB7), sf -40C 1.35V (XMB7), sf -40C 1.5V (XM1), sf -40C 1.65V (XM1), sf 27C 1.35V (XM1), sf 27C 1.5V (XM1). The worst is
 XMB7 at sf -40C 1.35V: the stack leaves it no VDS (the hand's
-VDS comes out at -4 mV), so it sits in triode,
--43 mV under VDSAT; the headroom bench finds the same points in
+VDS comes out at 0 mV), so it sits in triode,
+-38 mV under VDSAT; the headroom bench finds the same points in
 triode. The input common-mode window (every device saturated) is
 1.05 to 1.35 V at tt 27 C 1.35 V (the bench's vic is 1.30 V there),
 none at ss -40 C 1.35 V and none at sf -40 C 1.35 V. The lvt pfet's VSG at IC = 1
@@ -32,19 +32,19 @@ switch's voltage-dependent conductance), the row keeps 21 % of
 the row before at tt 27 C 1.5 V and 43 % at fs -40 C 1.35 V:
 gain errors of 17.2 % and 30.2 %. The same resistance,
 with the OTA open loop behind it in reset, sets the reset part of the noise
-(258 of 304 uVrms at tt 27 C 1.5 V, against
+(237 of 281 uVrms at tt 27 C 1.5 V, against
 158 uVrms of switch kT/C) and multiplies the offset: the
-OTA's offset current into the switch holds 7.7 x Vos on Cf.
+OTA's offset current into the switch holds 6.5 x Vos on Cf.
 
 **Noise.** Of the OTA's white noise power at tt 27 C 1.5 V the level
-shifters make 77 % and the output devices 15 %;
-the amplify phase alone is 160 uVrms.
+shifters make 74 % and the output devices 18 %;
+the amplify phase alone is 151 uVrms.
 
 **Offset.** The OTA's own offset is 8.94 mV sigma at tt 27 C 1.5 V
 (Pelgrom, the table's coefficients); without offset storage the CDS output
 holds (Cs + Cf)/Cf Vos from the amplify phase plus what the reset leaves:
-4.22 x Vos, 37.7 mV after CDS. Even a perfect reset
-leaves (Cs + Cf)/Cs Vos = 11.17 mV, over the 2 mV row.
+3.87 x Vos, 34.6 mV after CDS. Even a perfect reset
+leaves (Cs + Cf)/Cs Vos = 11.18 mV, over the 2 mV row.
 
 ## 2. The decision
 
@@ -66,7 +66,7 @@ and the SC CMFB; change what does not fit:
    of the built column is gone: the OTA itself drives its outputs to the
    virtual grounds, so no row leaves a residue; Cf's output plate reaches
    vco through the same kind of gate, with a time constant of at most
-   0.84 ns (ss -40C 1.35V) against the 1 us reset. Without auto-zero the
+   0.771 ns (ss -40C 1.35V) against the 1 us reset. Without auto-zero the
    offset after CDS would be 8.1 mV (fs -40C 1.35V), over the row; with it
    the hand leaves 0.55 mV (sf -40C 1.35V), of which 0.55 mV is the
    auto-zero switch's channel-charge mismatch. The price is the sampled
@@ -85,11 +85,11 @@ and the SC CMFB; change what does not fit:
 4. **The input nfets in an isolated p-well** (deep n-well), bulk on the
    common source: no body effect in the quad.
 
-With these the paths' common source has a window of at least 360 mV
+With these the paths' common source has a window of at least 365 mV
 (sf -40C 1.35V) inside which every quad device keeps 50 mV, and
-every device of the OTA keeps at least 73 mV of VDS - VDSAT at all 45
+every device of the OTA keeps at least 67 mV of VDS - VDSAT at all 45
 points (least: MNO at sf 125C 1.35V); the replica's devices keep
-51 mV (MRS at ss -40C 1.35V). The peak class-A/B current of a
+52 mV (MRS at ss -40C 1.35V). The peak class-A/B current of a
 path (Castello 3.1.1: until M1 or M4 leaves saturation) is at least
 41 x the quiescent current (fs 125C 1.35V).
 
@@ -105,10 +105,12 @@ path (Castello 3.1.1: until M1 or M4 leaves saturation) is at least
   loop UGF reaches that at every point: Ip = 1.063 uA (the slowest point
   fs 125C 1.35V, 831 kHz); follower loops 0.2656 uA, fixed
   sources and CMFB sinks 0.2656 uA.
-- The quad (L 0.5 um, >= 0.35): M1 nfet_01v8_lvt W 17.9 um at IC
-  0.03, M4 pfet_01v8_lvt W 13.6 um at IC 0.3 (tt
-  27 C); the gates keep at least 0.911 of the signal through the shift
-  caps.
+- The quad (L 0.5 um, >= 0.35): M1 nfet_01v8_lvt W 17.9 um in
+  4 fingers at IC 0.03, M4 pfet_01v8_lvt W 13.6 um in
+  3 fingers at IC 0.3 (tt 27 C); the gates keep at
+  least 0.911 of the signal through the shift caps. Every device is
+  drawn in fingers of about the device table's 4 um (the kit's VGS steps
+  with the finger width).
 - Mirrors: MPA/MPO pfet_01v8 W 5.3 L 0.5 at IC
   1, MNA/MNO nfet_01v8_lvt W 1.4 L 2 at IC
   3; cascodes MPC W 20.4 L 0.5, MNC W 2.7
@@ -137,9 +139,9 @@ So every row is confirmed at the brief's figure; none is revised, and
 - PSRR: the hand carries one path (the CMFB switches' charge into the CMFB
   node); the differential PSRR under mismatch is the Monte Carlo's. The
   loop's gain at 100 kHz is at least 831 kHz / 100 kHz, against the built
-  column's 1086 kHz at sf -40 C 1.35 V.
+  column's 895 kHz at sf -40 C 1.35 V.
 - The auto-zero switch: its R against the phi1b loop (worst ratio
-  0.17 of the loop's time constant, at ss -40C 1.35V), its charge injection
+  0.15 of the loop's time constant, at ss -40C 1.35V), its charge injection
   beyond the VT mismatch.
 - The followers' local loops and the replica's loop: stability and their
   settling within phi1a.
