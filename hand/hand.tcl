@@ -369,19 +369,14 @@ proc hand::quotes {ab pr des} {
         dict set q ab_win_$k [expr {[llength $w0] ? [format "%.2f to %.2f V" {*}$w0] : "none"}]
     }
     dict set q ab_vic_tt [format %.2f [dict get [net::params [file join $hand::root bench sc_gain.spice] 1.35] vic]]
-    dict set q ab_ls_share_tt [format %.0f [dict get $tt noise_ls_share_pct]]
-    dict set q ab_out_share_tt [format %.0f [dict get $tt noise_out_share_pct]]
-    dict set q ab_noise_tt [format %.0f [dict get $tt noise_in_uvrms]]
-    dict set q ab_noise_ota_tt [format %.0f [dict get $tt noise_ota_in_uvrms]]
-    dict set q ab_noise_rst_tt [format %.0f [dict get $tt noise_rst_in_uvrms]]
-    dict set q ab_noise_ktc_tt [format %.0f [dict get $tt noise_ktc_in_uvrms]]
-    dict set q ab_vos_tt [format %.2f [dict get $tt vos_ota_mv]]
-    dict set q ab_off_tt [format %.1f [dict get $tt offset_sigma_mv]]
-    dict set q ab_arst_tt [format %.1f [dict get $tt a_rst]]
-    dict set q ab_offfactor_tt [format %.2f [dict get $tt offset_factor]]
-    dict set q ab_offstored_tt [format %.2f [dict get $tt offset_stored_mv]]
-    dict set q ab_t0_tt [format %.1f [dict get $tt lg_dm_dc_db]]
-    set n [dict get [_at $ab sf -40 1.35] nodes]
+    # figures of the built column at tt 27 C 1.5 V: quote name, key, format
+    foreach {k key fmt} {ls_share noise_ls_share_pct %.0f out_share noise_out_share_pct %.0f
+                         noise noise_in_uvrms %.0f noise_ota noise_ota_in_uvrms %.0f
+                         noise_rst noise_rst_in_uvrms %.0f noise_ktc noise_ktc_in_uvrms %.0f
+                         vos vos_ota_mv %.2f off offset_sigma_mv %.1f arst a_rst %.1f
+                         offfactor offset_factor %.2f offstored offset_stored_mv %.2f t0 lg_dm_dc_db %.1f} {
+        dict set q ab_${k}_tt [format $fmt [dict get $tt $key]]
+    }
     # the lvt pfet's VSG spread (L 1 um, IC 1) over the corners
     set vmin 9; set vmax -9; set amin ""; set amax ""
     foreach pt [points] {
