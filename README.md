@@ -225,10 +225,17 @@ clone's CI log):
 | swing | 46.5 s | - | swing.test 15.7 s |
 | startup | 37.9 s | - | startup.test 58.1 s |
 
-Whole runs on a clean clone: `.ci/run` (every bench at 45 points, every
-bench on the extracted netlist at the quick set, 40-sample Monte Carlo of
-offset and PSRR, and every test) took 13 min 36 s and, on a later run of
-the same suite, 17 min 21 s on 2 cores (`taskset -c 0,1`; signoff.test 8 to
+The hand analysis (milestone 1): `make devices` 197 to 217 s on 8 cores
+(one ngspice per corner, about 3 min each); `make hand` 38 s when the sweep's
+figures are there; on 2 cores (`taskset -c 0,1`, clean clone's CI log)
+devices.test 173 s (it regenerates the sf corner), hand.test 111 s (it runs
+the sweep points the comparison reads), headroom.test 33 s.
+
+Whole runs on a clean clone: `.ci/run` with the hand analysis's tests took
+22 min 51 s on 2 cores (`taskset -c 0,1`). Before them, `.ci/run` (every
+bench at 45 points, every bench on the extracted netlist at the quick set,
+40-sample Monte Carlo of offset and PSRR, and every test) took 13 min 36 s
+and, on a later run of the same suite, 17 min 21 s on 2 cores (`taskset -c 0,1`; signoff.test 8 to
 10.5 min of it: the machine's speed varies by about a quarter from run to
 run), and 7 min 28 s to 9 min 25 s on 8; `make signoff
 MC_N=40` 3 min 31 s on 8 cores, `make signoff` (500 samples) 8 min 14 s.
