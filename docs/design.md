@@ -96,7 +96,7 @@ path (Castello 3.1.1: until M1 or M4 leaves saturation) is at least
 ## 3. Sizing
 
 - Caps: kT/C may take half the noise power at 125 C:
-  Cs >= 477 fF; Cs = 4 units of a 8 um MIM, 536 fF,
+  Cs >= 477 fF; Cs = 4 units of 8 um x 8 um MIM, 536 fF,
   Cf 134 fF (today 413 fF).
 - Settling: 2000 ns over a margin of 1.5
   and ln 1000 gives tau = 193 ns, a loop UGF of 825 kHz;
