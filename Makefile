@@ -7,14 +7,10 @@ RUNS   ?= runs
 TCLSH  := tclsh
 # Monte Carlo samples per point of the mc corner set (CI: MC_N=40)
 MC_N   ?= 500
-# Monte Carlo samples of the offset run the hand analysis is held against
-MC_N_HAND ?= 40
 # figures held against the table by `make check`: every plan of
 # spec/spec.tcl in $(RUNS)/<plan>/figures.csv, or the files FIGURES names
 FIGURES ?=
 CHECK_IN = $(if $(FIGURES),$(FIGURES),-runs $(RUNS))
-# the sweep figures the hand analysis is held against: made when missing
-HAND_NEEDS = $(foreach p,sc_gain loopgain noise psrr mc_sc_gain,$(RUNS)/$(p)/figures.csv) $(RUNS)/headroom/headroom.csv
 
 .PHONY: help kit refs devices hand sweep headroom mc layout drc lvs pex check signoff faults test unmet bench-speed clean
 
@@ -33,8 +29,7 @@ refs: ## copy ../shared/refs and its INDEX.md into docs/refs, unchanged
 devices: kit ## device table of the kit's devices at 5 corners x 3 temperatures -> hand/device_table.tcl (committed)
 	$(TCLSH) hand/devices.tcl -out hand/device_table.tcl -run $(RUNS)/devices
 
-hand: ## hand analysis (milestone 1): sizing, as-built and proposed column at 45 points, hand vs sweep per row; renders docs/design.md
-	@$(MAKE) --no-print-directory $(HAND_NEEDS)
+hand: kit ## hand analysis (milestone 1): sizing, as-built and proposed column at 45 points, hand vs sweep per row; renders docs/design.md
 	$(TCLSH) hand/hand.tcl -runs $(RUNS) -design docs/design.md
 
 headroom: kit ## |VDS| - |VDSAT| of every OTA device at the 45 points, held amplify phase; fails under 50 mV -> runs/headroom/headroom.csv
@@ -83,11 +78,3 @@ bench-speed: kit ## time the 45-point sweep: one ngspice per corner against one 
 
 clean: ## remove every run folder
 	rm -rf $(RUNS)
-
-# figures of one plan, made only when missing (the hand analysis needs them)
-$(RUNS)/mc_%/figures.csv:
-	$(TCLSH) tcl/bench.tcl -plans mc_$* -runs $(RUNS) -samples $(MC_N_HAND)
-$(RUNS)/%/figures.csv:
-	$(TCLSH) tcl/bench.tcl -plans $* -runs $(RUNS)
-$(RUNS)/headroom/headroom.csv:
-	-$(TCLSH) tcl/headroom.tcl -run $(RUNS)/headroom

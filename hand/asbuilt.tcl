@@ -8,20 +8,21 @@
 #   asbuilt::point CORNER T VDD  -> dict of every hand figure at that point
 #
 # Model (written out so that a reviewer can redo it on paper):
-# - currents: mirrors scale by W/L (no VDS correction); the paths' current
-#   Ip solves VGS1(Ip, VSB = sa) + VSG4(Ip) = VGS5(Ils, VSB = lsa) + VSG8(Ils)
-#   (path A: M1 gate at vic, M4 gate at gpa = lsa - VSG8, lsa = vic - VGS5).
-# - node voltages: diodes at their VGS; cascode sources at gate - VGS with
-#   body effect (n - 1) VSB; every device's VDS - VDSAT from those.
-# - gain: paths in series, g_s = gm1 gm4 / (gm1 + gm4); the differential
-#   output current is 4 g_s vid; Ro per output = the cascoded top || bottom
-#   (gm ro ro), ro = VA / I; loop gain T0 = beta 4 g_s Ro / 2 ... see below.
-# - Cin of the OTA is left out of beta (a few fF against 500 fF).
+# - currents: mirrors scale by W/L, each side at its own VDS (the table's
+#   VA); the paths' current Ip solves VGS1(Ip, VSB = sa) + VSG4(Ip) =
+#   vic - gpa (path A: M1's gate at vic, M4's gate at gpa = lsa - VSG8,
+#   lsa = vic - VGS5(Ils, VSB = lsa)); VDS of the pass before, five passes.
+# - node voltages: diodes at their VGS; sources at gate - VGS with the
+#   table's body effect; every device's VDS - VDSAT from those (a stack
+#   short of room puts a device at VDS 0, in triode).
+# - gain: the paths' transconductance g_s (M1's body, M5's follower gain)
+#   into the cascoded outputs, the loop of stage.tcl.
 
 if {[info commands asbuilt::point] ne ""} return
 set _here_ab [file dirname [file normalize [info script]]]
 source [file join $_here_ab ekv.tcl]
 source [file join $_here_ab netlist.tcl]
+source [file join $_here_ab stage.tcl]
 unset _here_ab
 
 namespace eval asbuilt {
@@ -60,25 +61,12 @@ proc asbuilt::mirror {out in i_in c t vds} {
 }
 proc asbuilt::f {what inst c t id} { lassign [_a $inst] d w l; return [dev::$what $d $w $l $c $t $id] }
 
-# x = g(x) by fixed-point iteration (the body effect loops converge fast:
-# d/dx of (n - 1) x is below 1)
-proc asbuilt::fix {x0 body} {
-    set x $x0
-    for {set i 0} {$i < 60} {incr i} {
-        set xn [uplevel 1 [list apply [list x $body] $x]]
-        if {abs($xn - $x) < 1e-7} { return $xn }
-        set x $xn
-    }
-    return $x
-}
-
-# the current I where f(I) = 0, f falling with I (bisection in log I)
-proc asbuilt::solve_i {lo hi body} {
-    for {set i 0} {$i < 45} {incr i} {
-        set m [expr {sqrt($lo * $hi)}]
-        if {[uplevel 1 [list apply [list I $body] $m]] > 0} { set lo $m } else { set hi $m }
-    }
-    return [expr {sqrt($lo * $hi)}]
+# the source of INST (an nfet) carrying ID with its gate at VG:
+# VS = VG - VGS(ID, VSB = VS, VDS)
+proc asbuilt::source_of {inst c t id vg vds} {
+    return [stage::fixpoint [expr {$vg - 0.4}] [list apply {{inst c t id vg vds x} {
+        expr {$vg - [asbuilt::vgs $inst $c $t $id $x $vds]}
+    }} $inst $c $t $id $vg $vds]]
 }
 
 proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
@@ -103,15 +91,16 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
         # ---- level shifters (batteries) ----
         set i_ls [mirror XMB7 XMB0 $iref $c $t $vds]
         set d5 [dict get $vds XM5]
-        set lsa [fix [expr {$vic - 0.4}] "expr {$vic - \[asbuilt::vgs XM5 $c $t $i_ls \$x {$d5}\]}"]
+        set lsa [source_of XM5 $c $t $i_ls $vic $d5]
         set gpa [expr {$lsa - [vgs XM8 $c $t $i_ls 0 [dict get $vds XM8]]}]
         # ---- paths: VGS1(Ip, sa, VDS1) + VSG4(Ip, VSD4) = vic - gpa ----
         set drive [expr {$vic - $gpa}]
         set d1 [dict get $vds XM1]; set d4 [dict get $vds XM4]
-        set ip [solve_i 1e-12 1e-3 "
-            set sa \[asbuilt::fix [expr {$vic - 0.4}] \"expr {$vic - \\\[asbuilt::vgs XM1 $c $t \$I \\\$x {$d1}\\\]}\"\]
-            expr {$drive - ($vic - \$sa) - \[asbuilt::vgs XM4 $c $t \$I 0 {$d4}\]}"]
-        set sa [fix [expr {$vic - 0.4}] "expr {$vic - \[asbuilt::vgs XM1 $c $t $ip \$x {$d1}\]}"]
+        set ip [stage::solve_log 1e-12 1e-3 45 [list apply {{c t vic drive d1 d4 I} {
+            set sa [asbuilt::source_of XM1 $c $t $I $vic $d1]
+            expr {$drive - ($vic - $sa) - [asbuilt::vgs XM4 $c $t $I 0 $d4]}
+        }} $c $t $vic $drive $d1 $d4]]
+        set sa [source_of XM1 $c $t $ip $vic $d1]
         set pda [expr {$vdd - [vgs XMPA $c $t $ip 0 [dict get $vds XMPA]]}]
         set nda [vgs XMNA $c $t $ip 0 [dict get $vds XMNA]]
         # ---- outputs (at vco, the reset level) ----
@@ -121,8 +110,11 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
         set i_mir [mirror XMNOP XMNB $ip $c $t $vds]
         set i_cm [expr {$i_top - $i_mir}]
         set dpc [dict get $vds XMPCP]; set dnc [dict get $vds XMNCP]
-        set xp [fix [expr {$vbpc + 0.4}] "expr {$vbpc + \[asbuilt::vgs XMPCP $c $t $i_top \[expr {$vdd - \$x}\] {$dpc}\]}"]
-        set yp [fix [expr {$vbnc - 0.3}] "expr {$vbnc - \[asbuilt::vgs XMNCP $c $t $i_top \$x {$dnc}\]}"]
+        # the pfet cascode's source: xp = vbpc + VSG(VBS = VDD - xp)
+        set xp [stage::fixpoint [expr {$vbpc + 0.4}] [list apply {{c t vdd vbpc id vds x} {
+            expr {$vbpc + [asbuilt::vgs XMPCP $c $t $id [expr {$vdd - $x}] $vds]}
+        }} $c $t $vdd $vbpc $i_top $dpc]]
+        set yp [source_of XMNCP $c $t $i_top $vbnc $dnc]
         set vcmfb [expr {$i_cm > 0 ? [vgs XMNFP $c $t $i_cm 0 [dict get $vds XMNFP]] : 0.0}]
         # the VDS of every device for the next pass (both halves alike)
         foreach {a b v} [list XMB0 - $v_ibias XMB1 - $vbp XMB2 - [expr {$vdd - $vbp}] XMB3 - [expr {$vdd - $vbnc}] \
@@ -171,32 +163,25 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
     foreach {inst id} [list XMPOP $i_pop XMPFP $i_fix XMPCP $i_top XMNCP $i_top XMNOP $i_mir XMNFP $i_cm] {
         dict set ro $inst [expr {[f va $inst $c $t $id] / $id}]
     }
-    set r_top [expr {[f gm XMPCP $c $t $i_top] * [dict get $ro XMPCP] * [_par [dict get $ro XMPOP] [dict get $ro XMPFP]]}]
-    set r_bot [expr {[f gm XMNCP $c $t $i_top] * [dict get $ro XMNCP] * [_par [dict get $ro XMNOP] [dict get $ro XMNFP]]}]
-    set r_o [_par $r_top $r_bot]
+    set r_top [stage::r_cascode [f gm XMPCP $c $t $i_top] [dict get $ro XMPCP] [dict get $ro XMPOP] [dict get $ro XMPFP]]
+    set r_bot [stage::r_cascode [f gm XMNCP $c $t $i_top] [dict get $ro XMNCP] [dict get $ro XMNOP] [dict get $ro XMNFP]]
+    set r_o [stage::par $r_top $r_bot]
     # caps of the bench: Cs = ncs units, Cf = ncf units, CMFB caps
     set np [net::params [file join [file dirname $benchfile] noise.spice] $vdd]
     set cu [net::mim [dict get $p wu] [dict get $p wu]]
     set cs [expr {[dict get $np ncs] * $cu}]; set cf [expr {[dict get $np ncf] * $cu}]
     set cc [net::mim [dict get $p wc] [dict get $p wc]]
     set cload [dict get $p cload]
-    set beta [expr {$cf / ($cs + $cf)}]
-    # each output, amplify phase: the load, Cf in series with the rest of
-    # the virtual ground, the CMFB sense cap and its phi2 partner
-    set c_eff [expr {$cload + $cf * (1 - $beta) + 2 * $cc}]
-    # vod = 4 g_s Ro vid (each output 2 g_s vid into Ro), vid = -beta vod
-    set a0 [expr {4 * $g_s * $r_o}]
-    set t0 [expr {$beta * $a0}]
-    set ugf [expr {$beta * 4 * $g_s / (2 * acos(-1) * $c_eff)}]
-    set tau [expr {1.0 / (2 * acos(-1) * $ugf)}]
+    set lp [stage::loop $g_s $r_o $cs $cf $cload $cc]
+    dict with lp {}
+    set c_eff $ceff
     set twin [dict get $p twin]
-    set settle [expr {$tau * log(1000.0)}]
     set settled [expr {$settle < $twin}]
     if {!$settled} { set settle $twin }
     # ---- periodic operation: the output reset switch (TG to vco) ----
     set tres [dict get $p tres]
     set r_sw [_tg_r $c $t $vdd $vco]
-    set r_rst [_par $r_sw $r_o]
+    set r_rst [stage::par $r_sw $r_o]
     set c_rst [expr {$cload + $cf + $cc}]
     set tau_sw [expr {$r_rst * $c_rst}]
     # each output relaxes from vco +- vod/2 through the TG, whose conductance
@@ -208,12 +193,12 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
     set gerr_static [expr {1.0 / (1 + $t0)}]
     set gerr [expr {(1 - (1 - $gerr_static) / (1 + $resid)) * 100}]
     # ---- noise ----
-    set noise [_noise $c $t $vdd $ip $i_ls $i_top $i_fix $i_mir $i_cm $g_s $gm1 $gm4 \
+    set noise [_noise $c $t $ip $i_ls $i_top $i_fix $i_mir $i_cm $g_s $gm1 $gm4 \
         $beta $ugf $cs $cf $c_rst $r_rst $gmb1 $gmb5]
     # ---- offset ----
     set off [_offset $c $t $ip $i_ls $i_top $i_fix $i_mir $i_cm $g_s $r_rst $resid $p $gm1 $gm4 $gmb1 $gmb5]
     # ---- PSRR ----
-    set psrr [_psrr $c $t $vdd $p $i_cm $c_eff $beta $ugf $g_s $r_top]
+    set psrr [_psrr $c $t $vdd $i_cm $c_eff]
     return [dict create corner $c temp_c $t vdd_v $vdd \
         supply_current_ua [expr {$i_sup * 1e6}] ip_ua [expr {$ip * 1e6}] i_ls_ua [expr {$i_ls * 1e6}] \
         i_top_ua [expr {$i_top * 1e6}] i_cm_ua [expr {$i_cm * 1e6}] \
@@ -228,7 +213,6 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
         {*}$noise {*}$off {*}$psrr]
 }
 
-proc asbuilt::_par {a b} { return [expr {$a * $b / ($a + $b)}] }
 
 # the bench's TG (nfet_01v8 + pfet_01v8, gates at VDD and 0) at node voltage
 # v, both plates at v: channel resistance at VDS = 0
@@ -278,7 +262,7 @@ proc asbuilt::_relax {c t vdd vco vod0 cap tt} {
 #   sqrt(2 kT (Cs + Cf)) / Cs, plus the outputs' noise held through the
 #   output switch (R = Rsw || Ro into c_rst): the OTA's output current noise
 #   S_Iod R / (4 C) + the switch's own 2 kT / C, times Cf / Cs.
-proc asbuilt::_noise {c t vdd ip i_ls i_top i_fix i_mir i_cm g_s gm1 gm4 beta ugf cs cf c_rst r_rst gmb1 gmb5} {
+proc asbuilt::_noise {c t ip i_ls i_top i_fix i_mir i_cm g_s gm1 gm4 beta ugf cs cf c_rst r_rst gmb1 gmb5} {
     set kt [dev::kt $t]
     # a path's current moves by a quad device's noise current times the
     # other device's share; a gpa move dv moves it by gm4 (gm1 + gmb1)/sum dv;
@@ -299,11 +283,8 @@ proc asbuilt::_noise {c t vdd ip i_ls i_top i_fix i_mir i_cm g_s gm1 gm4 beta ug
     }
     set s_out [expr {$s_iout / (16 * $g_s ** 2)}]
     set s_vid [expr {$s_quad + $s_ls + $s_out}]
-    set pi [expr {acos(-1)}]
-    set vod2 [expr {$s_vid / $beta ** 2 * $pi / 2 * $ugf}]
-    set gain [expr {$cs / $cf}]
-    set v_amp [expr {sqrt($vod2) / $gain}]
-    set v_ktc [expr {sqrt(2 * $kt * ($cs + $cf)) / $cs}]
+    set v_amp [stage::v_amp $s_vid $beta $ugf $cs $cf]
+    set v_ktc [stage::v_ktc $kt $cs $cf]
     set s_iod [expr {$s_vid * (4 * $g_s) ** 2}]
     set vod_rst2 [expr {$s_iod * $r_rst / (4 * $c_rst) + 2 * $kt / $c_rst}]
     set v_rst [expr {sqrt($v_ktc ** 2 + $vod_rst2 * ($cf / $cs) ** 2)}]
@@ -358,7 +339,7 @@ proc asbuilt::_offset {c t ip i_ls i_top i_fix i_mir i_cm g_s r_rst resid p gm1 
 # the CMFB node: dv = dVDD Cch / C_node, Cch = Cox W L / 2 per device side;
 # the CMFB sinks turn it into a CM current gm_cm dv, the CM loop holds the
 # output CM at dv gm_cm / (gm_cm + j w C). Referred by the differential gain.
-proc asbuilt::_psrr {c t vdd p i_cm c_eff beta ugf g_s r_top} {
+proc asbuilt::_psrr {c t vdd i_cm c_eff} {
     set gm_cm [expr {2 * [f gm XMNFP $c $t $i_cm]}]
     set db [psrr_cm $c $t $vdd $gm_cm $c_eff]
     return [dict create psrr_cm_db $db psrr_100k_db $db]

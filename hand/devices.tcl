@@ -40,11 +40,10 @@ namespace eval devices {
     variable mmkeys {samples s_w s_s g_w g_s svt2_raw sb2_raw avt_mvum abeta_pctum
         vt_clamped beta_clamped bias_err_v}
 }
-source [file join $devices::root tcl kit.tcl]
-source [file join $devices::root tcl pool.tcl]
+source [file join $devices::root tcl bench.tcl]
 
-proc devices::slurp {f} { set fh [open $f]; set s [read $fh]; close $fh; return $s }
-proc devices::spit {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh }
+proc devices::slurp {f} { return [spec::slurp $f] }
+proc devices::spit {f s} { bench::_write $f $s }
 proc devices::fmt {v} { return [format %.4g $v] }
 
 # The deck with its temperature line rewritten (negative numbers in
@@ -81,19 +80,8 @@ proc devices::parse {outfile} {
     return $recs
 }
 
-# What went wrong in an ngspice output: its first error line, then the tail.
-proc devices::diagnose {outfile {n 6}} {
-    if {![file exists $outfile]} { return "(no output file $outfile)" }
-    set lines [split [string trimright [slurp $outfile]] \n]
-    set first ""
-    foreach l $lines {
-        if {[regexp -nocase {error|could not find|fatal|unknown subckt|not found|singular|timestep too small} $l]} {
-            set first [string trim $l]; break
-        }
-    }
-    set s [expr {$first eq "" ? "no error line in the output" : "first error: $first"}]
-    return "$s\n  last lines:\n    [join [lrange $lines end-$n end] "\n    "]"
-}
+# what went wrong in an ngspice output: the bench driver's reading of it
+proc devices::diagnose {outfile} { return [bench::diagnose $outfile 6] }
 
 proc devices::_finite {v} {
     return [expr {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]}]
@@ -198,17 +186,13 @@ proc devices::run {args} {
     if {![regexp -line {^\.param\s.*\mwdev=(\S+)} $text -> wdev] || ![regexp -line {^\.param\s.*\mvds=(\S+)} $text -> vds]} {
         error "$deckfile: no `.param wdev=... vds=...`"
     }
-    set pdk [kit::pdk]
     set run [file normalize $o(-run)]
     file delete -force $run
     file mkdir $run
     set pool {}
     foreach c $o(-corners) {
         set d [file join $run $c]
-        file mkdir $d
-        # one thread per ngspice: ngspice ignores OMP_NUM_THREADS
-        spit [file join $d .spiceinit] "[slurp [file join $pdk libs.tech combined spinit]]\nset num_threads=1\n"
-        spit [file join $d corner.inc] ".lib [file join $pdk libs.tech combined sky130.lib.spice] $c\n"
+        bench::corner_folder $d $c
         spit [file join $d devices.spice] $text
         lappend pool [list $c $d "ngspice -b devices.spice"]
     }

@@ -186,7 +186,6 @@ proc dev::gmid {d w l c t id} {
 proc dev::gm {d w l c t id} { return [expr {abs($id) * [gmid $d $w $l $c $t $id]}] }
 proc dev::vdsat {d w l c t id} { return [_interp [rec $d $l $c $t] vdsat_v [ic $d $w $l $c $t $id]] }
 proc dev::va {d w l c t id} { return [_interp [rec $d $l $c $t] va_v [ic $d $w $l $c $t $id]] }
-proc dev::gds {d w l c t id} { return [expr {abs($id) / [va $d $w $l $c $t $id]}] }
 
 # Channel conductance at VDS = 0 of a switch with |VGS| and |VSB| (its
 # source at VSB from the bulk): the forward IC where the table's VGS plus

@@ -194,7 +194,7 @@ proc hand::sweep_for {runs recs recs_mc {cores ""}} {
         foreach c $corners {
             set ctx [bench::prepare -bench [dict get $pl bench] -set [dict get $pl set] -view [dict get $pl view] \
                 -samples [dict get $pl samples] -dut [file join $root cells ota.spice] \
-                -run [file join $runs hand_sweep ${plan}_$c] -only $c -cores $cores]
+                -run [file join $runs sims ${plan}_$c] -only $c -cores $cores]
             lappend ctxs [list $plan $ctx]
             foreach j [dict get $ctx pool] { lassign $j n dd cmd; lappend pool [list $plan/$c/$n $dd $cmd] }
         }
@@ -313,11 +313,11 @@ proc hand::sizing_text {des} {
 # The proposal's path current against vid (refs 3.1.1) at the corners that
 # bind, and its peak against a shift of the n gates' refresh level (the
 # input common mode of the quad)
-proc hand::peak_text {des} {
+proc hand::peak_text {des recs} {
     set l {}
     foreach pt {{tt 27 1.5} {sf -40 1.35} {fs 125 1.35}} {
         lassign $pt c t v
-        set r [proposal::point $des $c $t $v]
+        set r [_at $recs $c $t $v]
         set n [dict get $r nodes]
         set row [format "  %-18s I(vid) uA:" [pname $c $t $v]]
         foreach vd {0 0.05 0.1 0.15 0.2 0.3} {
@@ -365,7 +365,7 @@ proc hand::quotes {ab pr des} {
         dict set q ab_ugf_$k [format %.0f [dict get $r lg_dm_ugf_khz]]
     }
     foreach {k c t v} {ss ss -40 1.35 sf sf -40 1.35 tt tt 27 1.35} {
-        lassign [asbuilt::vic_window $c $t $v [proposal::knob headroom_mv]] w0 w5
+        lassign [vic_window $c $t $v] w0 w5
         dict set q ab_win_$k [expr {[llength $w0] ? [format "%.2f to %.2f V" {*}$w0] : "none"}]
     }
     dict set q ab_vic_tt [format %.2f [dict get [net::params [file join $hand::root bench sc_gain.spice] 1.35] vic]]
@@ -437,14 +437,24 @@ proc hand::quotes {ab pr des} {
     }
     return $q
 }
+# the built column's input common-mode windows at a point (saturated, 50 mV),
+# each point's scan done once per device table
+proc hand::vic_window {c t v} {
+    variable windows
+    set k [list $dev::file $c $t $v]
+    if {![info exists windows($k)]} {
+        set windows($k) [asbuilt::vic_window $c $t $v [proposal::knob headroom_mv]]
+    }
+    return $windows($k)
+}
 proc hand::_at {recs c t v} {
     foreach r $recs { if {[dict get $r corner] eq $c && [dict get $r temp_c] == $t && [dict get $r vdd_v] == $v} { return $r } }
     error "no point $c $t $v"
 }
-# a template with @name@ quotes: every name must exist, every quote used
+# a template with @name@ quotes: every name it quotes must be one the
+# analysis prints (quotes the template leaves unused are printed only)
 proc hand::render {template q} {
-    set s [net::slurp $template]
-    set miss {}
+    set s [spec::slurp $template]
     set out [regsub -all {@([a-z0-9_A-Z]+)@} $s {[hand::_q {\1}]}]
     variable _q $q
     set out [subst -nobackslashes -novariables $out]
@@ -479,7 +489,21 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     # the Monte Carlo points of the offset row
     set mcpts [spec::points [dict get [spec::plan mc_sc_gain] set]]
     set ab_mc [lmap r $ab { expr {[list [dict get $r corner] [spec::num [dict get $r temp_c]] [spec::num [dict get $r vdd_v]]] in $mcpts ? $r : [continue]} }]
-    lassign [hand::compare $o(-runs) $ab $ab_mc] lines fails
+    # the sweep's figures: the full plans when they are there (make sweep,
+    # make mc, make headroom), else only the points the comparison reads
+    set src $o(-runs)
+    set missing {}
+    foreach {name d} $hand::checks {
+        set plan [dict get $d plan]
+        set f [expr {$plan eq "headroom" ? [file join $src headroom headroom.csv] : [file join $src $plan figures.csv]}]
+        if {![file readable $f]} { lappend missing $f }
+    }
+    if {[llength $missing]} {
+        set src [file join $o(-runs) hand_sweep]
+        puts "\n(no [join [lsort -unique $missing] {, }]: running the points the comparison reads into $src)"
+        hand::sweep_for $src $ab $ab_mc
+    }
+    lassign [hand::compare $src $ab $ab_mc] lines fails
     puts "\n== hand against the sweep (as built): the hand figure at its worst point, the simulated one there"
     puts [join $lines \n]
     set des [proposal::size]
@@ -502,7 +526,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "  %.3f .. %.3f V at the tightest points; vco (VDD/2) %s" $lo $hi \
         [expr {[lsearch -not -exact [lmap r $pr {expr {[dict get $r vdd_v] / 2 >= [dict get $r out_lo_v] && [dict get $r vdd_v] / 2 <= [dict get $r out_hi_v]}}] 1] < 0 ? "inside it at every point" : "OUTSIDE it somewhere"}]]
     puts "\n== proposed column: peak class-A/B path current (refs 3.1.1) against the differential input and the n gates' level"
-    puts [hand::peak_text $des]
+    puts [hand::peak_text $des $pr]
     puts "\n== proposed column: noise excess (OTA white noise power over the quad's), Cf plate residue"
     foreach k {noise_excess cf_tau_ns} {
         set mx [hand::worst_of $pr $k max]
@@ -511,7 +535,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts "\n== as built: input common-mode window (vic with every device saturated / 50 mV), the bench's vic = VDD - 50 mV"
     foreach pt {{tt 27 1.5} {tt 27 1.35} {ss -40 1.35} {sf -40 1.35} {fs -40 1.35} {fs 125 1.35} {ff 125 1.65}} {
         lassign $pt c t v
-        lassign [asbuilt::vic_window $c $t $v [proposal::knob headroom_mv]] w0 w5
+        lassign [hand::vic_window $c $t $v] w0 w5
         puts [format "  %-18s saturated: %-16s 50 mV: %s" [hand::pname $c $t $v] \
             [expr {[llength $w0] ? [format "%.2f .. %.2f V" {*}$w0] : "none"}] [expr {[llength $w5] ? [format "%.2f .. %.2f V" {*}$w5] : "none"}]]
     }

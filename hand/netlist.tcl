@@ -8,9 +8,8 @@
 #   net::mim W L                 one cap_mim_m3_1 of W x L um, F
 
 if {[info commands net::devices] ne ""} return
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl spec.tcl]
 namespace eval net {}
-
-proc net::slurp {f} { set fh [open $f]; set s [read $fh]; close $fh; return $s }
 
 # SPICE lines with continuations joined, comments dropped
 proc net::lines {text} {
@@ -26,7 +25,7 @@ proc net::lines {text} {
 
 proc net::devices {file subckt} {
     set in 0; set devs [dict create]
-    foreach l [lines [slurp $file]] {
+    foreach l [lines [spec::slurp $file]] {
         if {[regexp -nocase "^\\s*\\.subckt\\s+$subckt\\s" $l]} { set in 1; continue }
         if {$in && [regexp -nocase {^\s*\.ends} $l]} { set in 0; break }
         if {!$in || ![regexp -nocase {^\s*(x\S+)\s+(.*)$} $l -> inst rest]} continue
@@ -61,7 +60,7 @@ proc net::num {s} {
 # evaluated here (one that uses a function of ngspice) is left out
 proc net::params {file vdd} {
     set ex [dict create]
-    foreach l [lines [slurp $file]] {
+    foreach l [lines [spec::slurp $file]] {
         if {![regexp -nocase {^\s*\.param\s+(.*)$} $l -> rest]} continue
         foreach {- k rhs} [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|\S+)} $rest] {
             dict set ex $k [string trim $rhs "{}"]
@@ -83,7 +82,7 @@ proc net::params {file vdd} {
 
 proc net::mim_density {} {
     set f [file join $::env(PDK_ROOT) sky130A libs.tech combined rescap res_typical__cap_typical__lin.spice]
-    set s [slurp $f]
+    set s [spec::slurp $f]
     if {![regexp {camimc\s*=\s*(\S+)} $s -> ca] || ![regexp {cpmimc\s*=\s*(\S+)} $s -> cp]} {
         error "$f: no camimc / cpmimc"
     }

@@ -49,6 +49,7 @@ set _here_pr [file dirname [file normalize [info script]]]
 source [file join $_here_pr ekv.tcl]
 source [file join $_here_pr netlist.tcl]
 source [file join $_here_pr asbuilt.tcl]
+source [file join $_here_pr stage.tcl]
 source [file join [file dirname $_here_pr] tcl spec.tcl]
 unset _here_pr
 
@@ -61,7 +62,6 @@ namespace eval proposal {
 }
 
 proc proposal::knob {k} { variable knobs; return [dict get $knobs $k] }
-proc proposal::pi {} { return [expr {acos(-1)}] }
 
 # the spec table's limit of a row (spec/spec.tcl), never typed here
 proc proposal::limit {row} { spec::load; return [spec::field $row limit] }
@@ -108,12 +108,11 @@ proc proposal::size {} {
     # ---- settling: tau, beta, GBW, g_s ----
     set tlim [expr {[limit settle_0p1pct_ns] * 1e-9}]
     set tau [expr {$tlim / [knob settle_margin] / log(1000.0)}]
-    set fu [expr {1.0 / (2 * [pi] * $tau)}]
-    set beta [expr {$cf / ($cs + $cf)}]
+    set fu [expr {1.0 / (2 * [stage::pi] * $tau)}]
     set wc [dict get $p wc]
     set cc [net::mim $wc $wc]
-    set ceff [expr {$cload + $cf * (1 - $beta) + 2 * $cc}]
-    set gs_min [expr {2 * [pi] * $ceff * $fu / (4 * $beta)}]
+    lassign [stage::beta_ceff $cs $cf $cload $cc] beta ceff
+    set gs_min [expr {2 * [stage::pi] * $ceff * $fu / (4 * $beta)}]
     dict set des settle [dict create tau $tau fu $fu beta $beta ceff $ceff gs_min $gs_min cc $cc wc $wc]
     # ---- input devices: L, W for IC at tt 27 C; Ip from the worst point ----
     # Ip in quarters of Iref, raised until the design's own loop UGF (the
@@ -282,38 +281,32 @@ proc proposal::point {des c t vdd {peak 1}} {
     foreach {r id} [list MPO $ifv MPF $ifix MPC $itop MNC $itop MNO $ifv MNF $ifix] {
         dict set ro $r [expr {[f va $des $r $c $t $id] / $id}]
     }
-    set r_top [expr {[f gm $des MPC $c $t $itop] * [dict get $ro MPC] * [_par [dict get $ro MPO] [dict get $ro MPF]]}]
-    set r_bot [expr {[f gm $des MNC $c $t $itop] * [dict get $ro MNC] * [_par [dict get $ro MNO] [dict get $ro MNF]]}]
-    set r_o [_par $r_top $r_bot]
+    set r_top [stage::r_cascode [f gm $des MPC $c $t $itop] [dict get $ro MPC] [dict get $ro MPO] [dict get $ro MPF]]
+    set r_bot [stage::r_cascode [f gm $des MNC $c $t $itop] [dict get $ro MNC] [dict get $ro MNO] [dict get $ro MNF]]
+    set r_o [stage::par $r_top $r_bot]
     set caps [dict get $des caps]; set st [dict get $des settle]
     set cs [dict get $caps cs]; set cf [dict get $caps cf]
-    set beta [expr {$cf / ($cs + $cf)}]
-    set ceff [expr {[dict get $des cload] + $cf * (1 - $beta) + 2 * [dict get $st cc]}]
-    set a0 [expr {4 * $g_s * $r_o}]
-    set t0 [expr {$beta * $a0}]
-    set ugf [expr {$beta * 4 * $g_s / (2 * [pi] * $ceff)}]
-    set tau [expr {1.0 / (2 * [pi] * $ugf)}]
-    set settle [expr {$tau * log(1000.0)}]
+    set lp [stage::loop $g_s $r_o $cs $cf [dict get $des cload] [dict get $st cc]]
+    dict with lp {}
     # auto-zero: no residue of the row before (the outputs are driven to the
     # virtual grounds by the OTA itself); the static error 1/T0 is left
     set gerr [expr {100.0 / (1 + $t0)}]
     # ---- noise: white; quad, FVF devices and their loop currents, outputs ----
     set s_quad [expr {2 * ([f sid $des M1 $c $t $ip] * ($gm4 / $sum) ** 2 \
-        + [f sid $des M4 $c $t $ip] * (($gm1 + $gmb1) / $sum) ** 2) / (2 * $g_s) ** 2 / $cpl ** 0}]
+        + [f sid $des M4 $c $t $ip] * (($gm1 + $gmb1) / $sum) ** 2) / (2 * $g_s) ** 2}]
     set s_iout 0.0
     foreach {r id} [list MPO $ifv MPA $ifv MNIB $ib MNO $ifv MNA $ifv MPIB $ib MPF $ifix MNF $ifix] {
         set s_iout [expr {$s_iout + 2 * [f sid $des $r $c $t $id]}]
     }
     set s_vid [expr {$s_quad + $s_iout / (16 * $g_s ** 2)}]
-    set gain [expr {$cs / $cf}]
-    set v_amp [expr {sqrt($s_vid / $beta ** 2 * [pi] / 2 * $ugf) / $gain}]
+    set v_amp [stage::v_amp $s_vid $beta $ugf $cs $cf]
     # the auto-zero sample: unity feedback (through the coupling cpl) into
     # CL + Cs + Cf + the CMFB caps
     set c_az [expr {[dict get $des cload] + $cs + $cf + 2 * [dict get $st cc]}]
-    set f_az [expr {$cpl * 4 * $g_s / (2 * [pi] * $c_az)}]
-    set v_az [expr {sqrt($s_vid * [pi] / 2 * $f_az) * ($cs + $cf) / $cs}]
+    set f_az [expr {$cpl * 4 * $g_s / (2 * [stage::pi] * $c_az)}]
+    set v_az [expr {sqrt($s_vid * [stage::pi] / 2 * $f_az) * ($cs + $cf) / $cs}]
     set kt [dev::kt $t]
-    set v_ktc [expr {sqrt(2 * $kt * ($cs + $cf)) / $cs}]
+    set v_ktc [stage::v_ktc $kt $cs $cf]
     set noise [expr {sqrt($v_amp ** 2 + $v_az ** 2 + $v_ktc ** 2)}]
     # without auto-zero the shift caps' refresh kT/C stays on the gates:
     # per side sqrt(kT/C) on the n gate and on the p gate, referred / 2 each
@@ -338,7 +331,7 @@ proc proposal::point {des c t vdd {peak 1}} {
     set r_az [expr {1.0 / ([dev::gds0 nfet_01v8_lvt [dict get $sw w] [dict get $sw l] $c $t [expr {$vdd - $vco}] $vco] \
                           + [dev::gds0 pfet_01v8_lvt [dict get $sw w] [dict get $sw l] $c $t $vco [expr {$vdd - $vco}]])}]
     set c_vg [expr {$cs + $cf + 2 * [dict get $des cshift] * $cpl}]
-    set az_ratio [expr {$r_az * $c_vg * 2 * [pi] * $f_az}]
+    set az_ratio [expr {$r_az * $c_vg * 2 * [stage::pi] * $f_az}]
     set qd 0.0
     foreach d {nfet_01v8_lvt pfet_01v8_lvt} {
         set svt [lindex [dev::_svt_sb $d [dict get $sw w] [dict get $sw l] $c $t] 0]
@@ -374,7 +367,6 @@ proc proposal::point {des c t vdd {peak 1}} {
         ipeak_ua [expr {$ipk * 1e6}] ipeak_ratio [expr {$ipk / $ip}] psrr_100k_db $psrr]
 }
 
-proc proposal::_par {a b} { return [expr {$a * $b / ($a + $b)}] }
 proc proposal::_r1 {w} { return [expr {max(0.42, ceil($w * 10) / 10.0)}] }
 
 # gate capacitance of a weak-inversion device: Cox W L (n - 1)/n plus the
@@ -387,16 +379,13 @@ proc proposal::_cgate {des r c t id} {
 }
 
 # path A's current with the n gate at VBN + vid/2 and the p gate at VGP - vid/2
+# (M1's bulk on its source: no body effect)
 proc proposal::path_i {des c t vbn vgp vd} {
     set ip [dict get $des ip]
-    set g1 [expr {$vbn + $vd / 2}]; set g4 [expr {$vgp - $vd / 2}]
-    set lo [expr {$ip * 1e-3}]; set hi [expr {$ip * 1e4}]
-    for {set i 0} {$i < 50} {incr i} {
-        set m [expr {sqrt($lo * $hi)}]
-        set sa [expr {$g4 + [vgs $des M4 $c $t $m]}]
-        if {$sa + [vgs $des M1 $c $t $m] < $g1} { set lo $m } else { set hi $m }
-    }
-    return [expr {sqrt($lo * $hi)}]
+    return [stage::solve_log [expr {$ip * 1e-3}] [expr {$ip * 1e4}] 50 [list apply {{des c t g1 g4 I} {
+        set sa [expr {$g4 + [proposal::vgs $des M4 $c $t $I]}]
+        expr {$g1 - $sa - [proposal::vgs $des M1 $c $t $I]}
+    }} $des $c $t [expr {$vbn + $vd / 2}] [expr {$vgp - $vd / 2}]]]
 }
 
 # Peak current of path A for a large vid (refs 3.1.1): the n gate rises by
@@ -404,19 +393,10 @@ proc proposal::path_i {des c t vbn vgp vd} {
 # current grows until M1 (drain at x_t, held by the FVF) or M4 (drain at
 # x_b) leaves saturation. Returned: the largest current with both saturated.
 proc proposal::_peak {des c t vdd x_t x_b vbn vgp} {
-    set ip [dict get $des ip]
-    set best $ip
+    set best [dict get $des ip]
     for {set k 1} {$k <= 60} {incr k} {
-        set vd [expr {$k * 0.01}]
-        set g1 [expr {$vbn + $vd / 2}]; set g4 [expr {$vgp - $vd / 2}]
-        set lo $ip; set hi [expr {$ip * 1e4}]
-        for {set i 0} {$i < 40} {incr i} {
-            set m [expr {sqrt($lo * $hi)}]
-            set sa [expr {$g4 + [vgs $des M4 $c $t $m]}]
-            if {$sa + [vgs $des M1 $c $t $m] < $g1} { set lo $m } else { set hi $m }
-        }
-        set i [expr {sqrt($lo * $hi)}]
-        set sa [expr {$g4 + [vgs $des M4 $c $t $i]}]
+        set i [path_i $des $c $t $vbn $vgp [expr {$k * 0.01}]]
+        set sa [expr {$vgp - $k * 0.005 + [vgs $des M4 $c $t $i]}]
         if {$x_t - $sa < [f vdsat $des M1 $c $t $i] || $sa - $x_b < [f vdsat $des M4 $c $t $i]} break
         set best $i
     }

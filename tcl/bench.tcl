@@ -85,6 +85,15 @@ proc bench::diagnose {outfile {n 8}} {
 
 proc bench::_write {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh }
 
+# A run folder for one ngspice of model corner CORNER (LIB: "" or "_mm"):
+# .spiceinit with one thread (ngspice ignores OMP_NUM_THREADS) and corner.inc
+proc bench::corner_folder {d corner {lib ""}} {
+    set pdk [kit::pdk]
+    file mkdir $d
+    _write [file join $d .spiceinit] "[spec::slurp [file join $pdk libs.tech combined spinit]]\nset num_threads=1\n"
+    _write [file join $d corner.inc] ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner$lib\n"
+}
+
 # split a list into at most n contiguous chunks of near-equal length
 proc bench::chunks {list n} {
     set len [llength $list]
@@ -172,16 +181,12 @@ proc bench::prepare {args} {
     set run [file normalize $o(-run)]
     file delete -force $run
     file mkdir $run
-    set pdk [kit::pdk]
     set lib [expr {$o(-samples) ? "_mm" : ""}]
     set pool {}
     foreach j $jobs {
         lassign $j name corner items
         set d [file join $run $name]
-        file mkdir $d
-        # one thread per ngspice: ngspice ignores OMP_NUM_THREADS
-        _write [file join $d .spiceinit] "[spec::slurp [file join $pdk libs.tech combined spinit]]\nset num_threads=1\n"
-        _write [file join $d corner.inc] ".lib [file join $pdk libs.tech combined sky130.lib.spice] $corner$lib\n"
+        corner_folder $d $corner $lib
         _write [file join $d dut.inc] ".include $dut\n"
         _write [file join $d $o(-bench).spice] [deck $benchfile \
             [lmap it $items {lindex $it 1}] [lmap it $items {lindex $it 2}] [lmap it $items {lindex $it 3}]]

@@ -177,4 +177,27 @@ test hand-12 {planted: the same table error moves the as-built headroom at sf -4
     expr {[lindex $after 2] < [lindex $before 2] - 0.05}
 } -result 1
 
+# the headroom bench with the OTA's input common mode at V (a scratch copy
+# of bench/headroom.spice); the least margin at tt 27 C 1.35 V
+proc headroom_at_vic {name v} {
+    set d [runfolder hand_vic_$name]
+    set text [spec::slurp [file join $::ROOT bench headroom.spice]]
+    if {![regsub -line {^\.param vic=.*$} $text ".param vic=$v" text]} { error "bench/headroom.spice: no .param vic line" }
+    spit $d/headroom.spice $text
+    set recs [headroom::run -benchfile $d/headroom.spice -run $d/run -set full -only tt]
+    set m 1e9
+    foreach r $recs {
+        if {[dict get $r temp_c] == 27 && [dict get $r vdd_v] == 1.35} { set m [expr {min($m, [dict get $r margin_mv])}] }
+    }
+    return $m
+}
+
+test hand-13 {independent: the as-built input common-mode window's low edge at tt 27 C 1.35 V against the headroom bench: 60 mV under it a device is in triode, 60 mV over it none is} -body {
+    lassign [hand::vic_window tt 27 1.35] w0 w5
+    set lo [lindex $w0 0]
+    set under [headroom_at_vic under [expr {$lo - 0.06}]]
+    set over [headroom_at_vic over [expr {$lo + 0.06}]]
+    list [expr {$under < 0}] [expr {$over >= 0}]
+} -result {1 1}
+
 cleanupTests

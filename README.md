@@ -274,8 +274,9 @@ sizes of `cells/ota.spice` and the values of the benches, and prints:
 - and renders `docs/design.md` from `hand/design.md.in`: the decision and
   its numbers, each quoted by name from what the analysis prints.
 
-`make hand` runs the sweep plans and the headroom bench it compares with
-when their figures are missing. `tests/hand.test` runs the analysis, runs
+`make hand` compares with the full sweep (`make sweep`, `make mc`, `make
+headroom`) when its figures are there; else it runs only the points the
+comparison reads, into `runs/hand_sweep`. `tests/hand.test` runs the analysis, runs
 only the sweep points the comparison reads (the model corners of the hand's
 worst points; the offset's Monte Carlo at 40 samples), holds every figure
 to its stated model error, plants gate cases 1 % past and inside each
