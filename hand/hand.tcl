@@ -102,17 +102,13 @@ proc hand::sim_at {runs plan col c t v {stat nominal}} {
     return [lindex $vals 0]
 }
 proc hand::_headroom_min {f c t v} {
-    set fh [open $f]; set hdr [split [gets $fh] ,]; set m ""
-    while {[gets $fh line] >= 0} {
-        set d [dict create]
-        foreach k $hdr x [split $line ,] { dict set d $k $x }
-        if {[dict get $d corner] ne $c || [dict get $d temp_c] != $t || [dict get $d vdd_v] != $v} continue
-        set mm [dict get $d margin_mv]
-        if {$m eq "" || $mm < [lindex $m 0]} { set m [list $mm [dict get $d device]] }
+    set m ""
+    foreach r [headroom::read $f] {
+        if {[dict get $r corner] ne $c || [dict get $r temp_c] != $t || [dict get $r vdd_v] != $v} continue
+        if {$m eq "" || [dict get $r margin_mv] < $m} { set m [dict get $r margin_mv] }
     }
-    close $fh
     if {$m eq ""} { error "$f has no point [pname $c $t $v]" }
-    return [lindex $m 0]
+    return $m
 }
 
 # The point each compared figure is read at: the hand's worst among the
