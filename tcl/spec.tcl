@@ -136,8 +136,8 @@ proc spec::moved_ok {unit brief limit} {
     }
 }
 
-# table_fixed TEXT: the milestone that fixed the table (tests/spec.test and
-# spec::history_gate read it); no limit moves after the version that says it
+# table_fixed TEXT: the milestone that fixed the table (tests/spec_history.test
+# and spec::history_gate read it); no limit moves after the version that says it
 proc spec::_table_fixed {text} { variable fixed_text; set fixed_text $text }
 proc spec::fixed_text {} { variable fixed_text; return [expr {[info exists fixed_text] ? $fixed_text : ""}] }
 
@@ -607,7 +607,8 @@ proc spec::limit_text {row} {
 
 # The history of the table's limits: every committed version of
 # spec/spec.tcl in REPO (oldest first), then the working tree's when it
-# differs from HEAD. Returns a list of {version {row limit ...}}. A shallow
+# differs from HEAD. Returns a list of {version fixed {row limit ...}},
+# fixed 1 when that version says table_fixed. A shallow
 # clone cannot show the history: that is an error, never a short history.
 proc spec::limit_history {repo {path spec/spec.tcl}} {
     if {[catch {exec git -C $repo rev-parse --is-shallow-repository} sh]} {
@@ -618,12 +619,12 @@ proc spec::limit_history {repo {path spec/spec.tcl}} {
     set out {}
     foreach sha $shas {
         if {$sha eq ""} continue
-        lappend out [list [string range $sha 0 9] [_limits_of [exec git -C $repo show $sha:$path]]]
+        lappend out [list [string range $sha 0 9] {*}[_limits_of [exec git -C $repo show $sha:$path]]]
     }
     set f [file join $repo $path]
     if {[file exists $f]} {
         set now [_limits_of [slurp $f]]
-        if {![llength $out] || [lindex $out end 1] ne $now} { lappend out [list "worktree" $now] }
+        if {![llength $out] || [lrange [lindex $out end] 1 end] ne $now} { lappend out [list "worktree" {*}$now] }
     }
     return $out
 }
@@ -634,8 +635,7 @@ proc spec::_limits_of {text} {
              proc table_fixed args { set ::fixed 1 }
              proc figure args {}; proc corners args {}; proc plan args {}}
     $i eval $text
-    set l [$i eval {set ::lim}]
-    if {[$i eval {set ::fixed}]} { lappend l @fixed 1 }
+    set l [list [$i eval {set ::fixed}] [$i eval {set ::lim}]]
     interp delete $i
     return $l
 }
@@ -647,9 +647,8 @@ proc spec::history_gate {history} {
     set moves [dict create]; set prev [dict create]; set fail {}
     set fixed ""
     foreach v $history {
-        lassign $v ver lims
+        lassign $v ver isfixed lims
         foreach {row lim} $lims {
-            if {$row eq "@fixed"} continue
             if {[dict exists $prev $row] && [dict get $prev $row] ne $lim} {
                 dict lappend moves $row "[dict get $prev $row] -> $lim in $ver"
                 if {$fixed ne ""} { lappend fail "$row: limit changed in $ver after the table was fixed in $fixed" }
@@ -657,7 +656,7 @@ proc spec::history_gate {history} {
             dict set prev $row $lim
         }
         # the version that fixes the table may carry the revisions itself
-        if {$fixed eq "" && [dict exists $lims @fixed]} { set fixed $ver }
+        if {$fixed eq "" && $isfixed} { set fixed $ver }
     }
     dict for {row m} $moves {
         if {[llength $m] > 1} { lappend fail "$row: limit changed [llength $m] times ([join $m {; }]): a limit moves once" }
