@@ -20,11 +20,11 @@ help: ## list the targets
 kit: ## check the process kit, every tool and Tcl package the flow and tests use (nokit: <what> if missing)
 	@$(TCLSH) tcl/kit.tcl
 
-refs: ## copy ../shared/refs and its INDEX.md into docs/refs, unchanged
-	@test -f $(SHARED)/refs/INDEX.md || { echo "no $(SHARED)/refs/INDEX.md"; exit 1; }
-	@mkdir -p docs/refs
-	cp $(SHARED)/refs/* docs/refs/
-	@for f in $(SHARED)/refs/*; do cmp -s "$$f" "docs/refs/$${f##*/}" || { echo "docs/refs/$${f##*/} differs"; exit 1; }; done
+refs: ## copy ../shared/references (the references and their INDEX.md) into docs/references, unchanged
+	@test -f $(SHARED)/references/INDEX.md || { echo "no $(SHARED)/references/INDEX.md"; exit 1; }
+	@mkdir -p docs/references
+	cp $(SHARED)/references/* docs/references/
+	@for f in $(SHARED)/references/*; do cmp -s "$$f" "docs/references/$${f##*/}" || { echo "docs/references/$${f##*/} differs"; exit 1; }; done
 
 devices: kit ## device table of the kit's devices at 5 corners x 3 temperatures -> hand/device_table.tcl (committed)
 	$(TCLSH) hand/devices.tcl -out hand/device_table.tcl -run $(RUNS)/devices

@@ -1,6 +1,6 @@
 * cmfb: the common-mode feedback of the CDS stage (bench/sc_gain.spice:
 * same caps, switches, load, reference current, input common mode, SC
-* CMFB after refs 000 section 3.3) hit by a common-mode step at its outputs
+* CMFB after Castello & Gray, "Low-Power Low-Voltage High Performance Switched-Capacitor Filter", section 3.3) hit by a common-mode step at its outputs
 * in the amplify phase, with no differential input.
 * Measures: cmfb_recovery_ns (row, stretch), cmfb_recovery_up_ns,
 * cmfb_recovery_dn_ns, cmfb_error_mv, cmfb_step_mv, cmfb_recovered,

@@ -12,7 +12,7 @@
 *  psrr_diff_db = 20 log10(gain_dm |v(vdd)| / |vod|)
 * Each is the ripple at the output referred to the input by the signal gain.
 *
-* Which one is "PSRR at 100 kHz" (BRIEF) for this column: the differential
+* Which one is "PSRR at 100 kHz" (the specification's row) for this column: the differential
 * one. The column hands vod to a differential ADC, so vod ripple is what
 * corrupts a sample. A matched circuit cancels it by symmetry: only
 * mismatch (the Monte Carlo samples: _mm models, setseed N; reset) gives

@@ -1,5 +1,5 @@
 * ota: fully differential class-A/B OTA, cross-coupled input stage
-* (Castello & Gray, shared/refs/000_*.txt section 3.1), fixed-bias cascodes.
+* (Castello & Gray, "Low-Power Low-Voltage High Performance Switched-Capacitor Filter", section 3.1), fixed-bias cascodes.
 *
 * Pins
 *   inp inn    differential input (input CM about VDD - 50 mV: see README)

@@ -1,6 +1,7 @@
 # asbuilt.tcl - hand analysis of the column as it is built today: the OTA of
 # cells/ota.spice (Castello & Gray's cross-coupled stage with source-follower
-# level shifters, refs 000 section 3.1, fixed-bias cascodes) in the CDS
+# level shifters, Castello & Gray, "Low-Power Low-Voltage High Performance Switched-Capacitor Filter",
+# section 3.1; fixed-bias cascodes) in the CDS
 # bench of bench/sc_gain.spice (mid-rail transmission-gate reset of the
 # outputs, virtual grounds reset to vic, no offset storage). Sizes and bench
 # values are read from those files; device figures from the device table.
@@ -251,7 +252,7 @@ proc asbuilt::_relax {c t vdd vco vod0 cap tt} {
 # White noise (thermal, 4kT n gamma gm per device; the 1/f part is left out,
 # see docs/design.md). Referred to the OTA's differential input vid:
 #  - quad M1..M4: a device's drain noise moves its path by gm_other/(gm1+gm4)
-#    of it; referred: S/(4 gm^2) each (Castello 3.2.1: power / 4);
+#    of it; referred: S/(4 gm^2) each (Castello & Gray, section 3.2.1: power / 4);
 #  - level shifters: M5, M8 move gpa by i/gm; the sink MB7 by i (1/gm5 + 1/gm8);
 #    referred: / 2 in voltage;
 #  - output devices: a current at one output is vid = i / (4 g_s);

@@ -306,7 +306,7 @@ proc hand::sizing_text {des} {
     return [join $l \n]
 }
 
-# The proposal's path current against vid (refs 3.1.1) at the corners that
+# The proposal's path current against vid (Castello & Gray, section 3.1.1) at the corners that
 # bind, and its peak against a shift of the n gates' refresh level (the
 # input common mode of the quad)
 proc hand::peak_text {des recs} {
@@ -333,8 +333,29 @@ proc hand::peak_text {des recs} {
 
 # ---------------------------------------------------------------- quotes
 # Every number docs/design.md quotes, by name, formatted as printed.
+# The model error each compared figure is held to, as a markdown table:
+# docs/design.md quotes it, so a tolerance that changes shows there
+proc hand::tolerance_table {} {
+    variable checks
+    set lines [list "| figure | sweep plan, column | worst taken | tolerance (hand against sweep) | what the model leaves out |" \
+        "|---|---|---|---|---|"]
+    foreach {name d} $checks {
+        lassign [dict get $d tol] kind x
+        set tol [switch -- $kind {
+            ratio { format "hand/sim within 1/%s .. %s" $x $x }
+            db    { format "abs(hand - sim) <= %s dB" $x }
+            mv    { format "abs(hand - sim) <= %s mV" $x }
+        }]
+        set worst [dict get $d worst]
+        if {[dict exists $d stat]} { append worst " of the Monte Carlo [dict get $d stat]" }
+        lappend lines "| $name | [dict get $d plan], [dict get $d col] | $worst | $tol | [dict get $d why] |"
+    }
+    return [join $lines \n]
+}
+
 proc hand::quotes {ab pr des} {
     set q [dict create]
+    dict set q hand_tolerances [tolerance_table]
     foreach row [spec::rows] {
         if {[spec::field $row kind] ne "binding"} continue
         dict set q lim_$row [spec::num [spec::field $row limit]]
@@ -521,7 +542,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set hi [tcl::mathfunc::min {*}[lmap r $pr {dict get $r out_hi_v}]]
     puts [format "  %.3f .. %.3f V at the tightest points; vco (VDD/2) %s" $lo $hi \
         [expr {[lsearch -not -exact [lmap r $pr {expr {[dict get $r vdd_v] / 2 >= [dict get $r out_lo_v] && [dict get $r vdd_v] / 2 <= [dict get $r out_hi_v]}}] 1] < 0 ? "inside it at every point" : "OUTSIDE it somewhere"}]]
-    puts "\n== proposed column: peak class-A/B path current (refs 3.1.1) against the differential input and the n gates' level"
+    puts "\n== proposed column: peak class-A/B path current (Castello & Gray, section 3.1.1) against the differential input and the n gates' level"
     puts [hand::peak_text $des $pr]
     puts "\n== proposed column: noise excess (OTA white noise power over the quad's), Cf plate residue"
     foreach k {noise_excess cf_tau_ns} {

@@ -1,5 +1,5 @@
 # proposal.tcl - the column on paper. Castello & Gray's cross-coupled
-# class-A/B stage (refs 000 section 3.1) kept, with three changes that the
+# class-A/B stage (Castello & Gray, "Low-Power Low-Voltage High Performance Switched-Capacitor Filter", section 3.1) kept, with three changes that the
 # device table forces at 1.35 V (docs/design.md says why, with the numbers
 # this file prints):
 #  - capacitor level shifters on all four gates of the quad instead of the
@@ -12,7 +12,7 @@
 #    paths' top node at VDD - (VDSAT + room) and the bottom node at VDSAT +
 #    room whatever the diode's VSG (the lvt pfet's VSG spans 0.0 to 0.7 V
 #    over the corners); the output cascodes share the FVF cascode bias.
-# The Senderowicz SC CMFB (refs 3.3) stays.
+# The Senderowicz SC CMFB (Castello & Gray, section 3.3) stays.
 #
 #   proposal::size                 the sizing, from the spec table and the
 #                                  device table: a design dict
@@ -23,7 +23,7 @@
 #   headroom_mv    the least VDS - VDSAT any device may have (issue 7)
 #   noise_margin   the noise limit over the designed noise
 #   ic_in_n/_p     the quad's inversion coefficients at tt 27 C, below
-#                  threshold (Castello 3.2: Iq about Ist/2); the nfet deeper
+#                  threshold (Castello & Gray, section 3.2: Iq about Ist/2); the nfet deeper
 #                  (it is small: the nfet's Isq is 7x the pfet's) so that
 #                  VGS1 + VSG4 fits between the refresh levels at 1.35 V, the
 #                  pfet shallower so that its gate cap stays well under the
@@ -388,7 +388,7 @@ proc proposal::path_i {des c t vbn vgp vd} {
     }} $des $c $t [expr {$vbn + $vd / 2}] [expr {$vgp - $vd / 2}]]]
 }
 
-# Peak current of path A for a large vid (refs 3.1.1): the n gate rises by
+# Peak current of path A for a large vid (Castello & Gray, section 3.1.1): the n gate rises by
 # vid/2 and the p gate falls by vid/2 from the refreshed levels; the path
 # current grows until M1 (drain at x_t, held by the FVF) or M4 (drain at
 # x_b) leaves saturation. Returned: the largest current with both saturated.

@@ -2,15 +2,15 @@
 # typed. tcl/spec.tcl reads it for the check, the unmet list and the report.
 #
 # row NAME {field value ...}
-#   unit    unit of the measured figure and of the limits
+#   unit    unit of the measured figure and of the limit
 #   kind    binding (gates CI and release) | stretch (printed, gates nothing)
 #   dir     max (figure <= limit) | min (figure >= limit) | none (print only)
-#   brief   the brief's figure (../shared/BRIEF.md), never edited
-#   brief_row  the row's text in the brief's table ("" for a row the brief
-#           names only in prose); tests/spec.test parses the brief with it
-#   limit   the limit in force; differs from brief only with a reason, once,
-#           by a factor of 2 at most (6 dB, 10 deg of phase margin)
-#   reason  the written engineering reason for a revised limit, else ""
+#   limit   the specification's figure (../shared/SPECIFICATION.md), in
+#           `unit`; it never moves: tests/spec.test holds it against the
+#           specification, tests/spec_history.test every committed version
+#   spec_row  the row's text in the specification's table ("" for a row the
+#           specification names only in prose); tests/spec.test finds the
+#           row by it
 #   bench   bench(es) that measure it (bench/NAME.spice), "" if none yet;
 #           a row with two benches is held on the worst of both
 #   stat    how the row's figure is formed from the figures files:
@@ -24,65 +24,59 @@
 #   what    one line: what the row means
 
 row supply_current_ua {
-    unit uA kind binding dir max brief 10 limit 10 reason "" bench sc_gain
+    unit uA kind binding dir max limit 10 bench sc_gain
     stat {nominal mean3sigma} sample ""
-    brief_row "supply current incl. CMFB"
+    spec_row "supply current incl. CMFB"
     what "supply current per column, CMFB and bias reference included (mean over the last CDS row)"
 }
 row gain_error_pct {
-    unit % kind binding dir max brief 1 limit 1 reason "" bench {sc_gain startup}
+    unit % kind binding dir max limit 1 bench {sc_gain startup}
     stat each sample ""
-    brief_row "CDS gain 4, gain error"
+    spec_row "CDS gain 4, gain error"
     what "CDS gain 4 (Cs/Cf): |gain/4 - 1|; sc_gain: gain from the last two rows (steps +-dvin) in periodic operation; startup: the first CDS row after each supply ramp"
 }
 row settle_0p1pct_ns {
-    unit ns kind binding dir max brief 2000 limit 2000 reason "" bench sc_gain
+    unit ns kind binding dir max limit 2000 bench sc_gain
     stat each sample ""
-    brief_row "settling to 0.1 % into 1 pF"
+    spec_row "settling to 0.1 % into 1 pF"
     what "settling of the last row to 0.1 % of its output step, from the step, 1 pF per output; not settled in the flat window = the window (a miss)"
 }
 row noise_in_uvrms {
-    unit uVrms kind binding dir max brief 300 limit 300 reason "" bench noise
+    unit uVrms kind binding dir max limit 300 bench noise
     stat each sample ""
-    brief_row "input-referred noise after CDS"
+    spec_row "input-referred noise after CDS"
     what "input-referred noise after CDS, one output sample: the amplify phase's noise (.noise) plus the charge the reset phase leaves on the virtual grounds when the early reset opens (switch kT/C and the OTA noise held on Cf), referred by the gain"
 }
 row offset_sigma_mv {
-    unit mV kind binding dir max brief 2 limit 2 reason "" bench sc_gain
+    unit mV kind binding dir max limit 2 bench sc_gain
     stat sigma sample offset_mv
-    brief_row "column offset after CDS (MC sigma)"
+    spec_row "column offset after CDS (MC sigma)"
     what "column offset after CDS, Monte Carlo sigma per point: output with no input step, referred to the input by the sample's gain"
 }
 row psrr_100k_db {
-    unit dB kind binding dir min brief 40 limit 40 reason "" bench psrr
+    unit dB kind binding dir min limit 40 bench psrr
     stat each sample ""
-    brief_row "PSRR at 100 kHz"
+    spec_row "PSRR at 100 kHz"
     what "power-supply rejection at 100 kHz, input-referred through the closed CDS loop: the worse of the common-mode output figure (every point) and the differential one (Monte Carlo samples)"
 }
 row swing_vppd {
-    unit Vppd kind stretch dir min brief 1.2 limit 1.2 reason "" bench swing
+    unit Vppd kind stretch dir min limit 1.2 bench swing
     stat each sample ""
-    brief_row ""
+    spec_row ""
     what "differential output swing at THD <= -60 dB"
 }
 row column_pitch_um {
-    unit um kind stretch dir none brief "" limit "" reason "" bench ""
+    unit um kind stretch dir none limit "" bench ""
     stat each sample ""
-    brief_row ""
+    spec_row ""
     what "column pitch of the laid-out column"
 }
 row cmfb_recovery_ns {
-    unit ns kind stretch dir none brief "" limit "" reason "" bench cmfb
+    unit ns kind stretch dir none limit "" bench cmfb
     stat each sample ""
-    brief_row ""
+    spec_row ""
     what "CMFB recovery time after a common-mode step"
 }
-
-# Milestone 1 fixed the table: the hand analysis (make hand, docs/design.md)
-# meets every binding row on paper at all 45 points with margin, so every
-# row stands at the brief's figure. From this version on no limit moves
-# (tests/spec_history.test reads the table's git history).
-table_fixed "Milestone 1: every binding row confirmed at the brief's figure by the hand analysis (docs/design.md section 4)"
 
 # Figures a bench prints beside the rows (columns of figures.csv that are
 # not rows): per-sample figures of sigma rows, and the figures a designer
@@ -237,7 +231,7 @@ figure cmfb_step_mv {
 # swing
 figure swing_thd_1p2_db {
     unit dB bench swing when each
-    what "THD of the differential output at 1.2 Vppd (the brief's swing)"
+    what "THD of the differential output at 1.2 Vppd (the specification's swing)"
 }
 figure swing_capped {
     unit 1/0 bench swing when each
@@ -265,7 +259,7 @@ figure startup_i_min_ua {
 # model load) per model corner; it loops over its points.
 #   corners NAME -cross {{corners} {temps} {supplies}}   every combination
 #   corners NAME -points {{corner temp vdd} ...}
-# full: the brief's 45 points. quick: the extremes that matter for this
+# full: the specification's 45 points. quick: the extremes that matter for this
 # column. mc: the Monte Carlo points.
 corners full  -cross {{tt ss ff sf fs} {-40 27 125} {1.35 1.5 1.65}}
 corners quick -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}

@@ -29,9 +29,11 @@ namespace eval spec {
     variable cornerset  ;# name -> list of points
     variable plans      ;# name -> dict
     variable planorder {}
-    variable fields {unit kind dir brief brief_row limit reason bench stat sample what}
+    variable fields {unit kind dir limit spec_row bench stat sample what}
     # the columns of figures.csv before the figures
     variable meta {view bench corner temp_c vdd_v seed}
+    # the specification's units in the table's: unit -> {table-unit factor}
+    variable units {us {ns 1000} ns {ns 1} uA {uA 1} % {% 1} uVrms {uVrms 1} mV {mV 1} dB {dB 1}}
 }
 
 # a finite number: Tcl takes NaN and Inf for doubles, a check must not
@@ -50,10 +52,9 @@ proc spec::load {{specfile ""} {unmetfile ""}} {
     if {$unmetfile eq ""} { set unmetfile [file join $root spec unmet.tcl] }
     array unset table; array unset unmet; array unset cornerset
     array unset aux; array unset plans
-    variable fixed_text; unset -nocomplain fixed_text
     set order {}; set auxorder {}; set planorder {}
     set i [interp create -safe]
-    foreach c {row figure corners plan table_fixed} { $i alias $c spec::_$c }
+    foreach c {row figure corners plan} { $i alias $c spec::_$c }
     $i eval [slurp $specfile]
     interp delete $i
     set i [interp create -safe]
@@ -105,41 +106,17 @@ proc spec::_row {name body} {
     if {($stat eq "sigma") != ([dict get $body sample] ne "")} {
         error "spec row '$name': a sigma row names its sample figure, and only a sigma row does"
     }
-    if {$dir ne "none"} {
-        set b [dict get $body brief]; set l [dict get $body limit]
-        if {![string is double -strict $b] || ![string is double -strict $l]} {
-            error "spec row '$name': brief and limit must be numbers"
-        }
-        if {$b != $l} {
-            if {[dict get $body reason] eq ""} {
-                error "spec row '$name': limit $l differs from brief $b without a reason"
-            }
-            if {![moved_ok [dict get $body unit] $b $l]} {
-                error "spec row '$name': limit $l moves more than allowed from brief $b"
-            }
-        }
+    # a limit is a number in the row's unit; a print-only row has none
+    set l [dict get $body limit]
+    if {$dir ne "none" && ![string is double -strict $l]} {
+        error "spec row '$name': limit '$l' is not a number"
+    }
+    if {$dir eq "none" && $l ne ""} {
+        error "spec row '$name': a print-only row (dir none) has no limit"
     }
     set table($name) $body
     lappend order $name
 }
-
-# A limit moves by a factor of 2 at most, 6 dB in dB, 10 degrees in deg.
-proc spec::moved_ok {unit brief limit} {
-    switch -- $unit {
-        dB  { return [expr {abs($limit - $brief) <= 6.0 + 1e-9}] }
-        deg { return [expr {abs($limit - $brief) <= 10.0 + 1e-9}] }
-        default {
-            if {$brief == 0 || $limit == 0 || ($brief < 0) != ($limit < 0)} { return 0 }
-            set r [expr {double($limit) / $brief}]
-            return [expr {$r <= 2.0 + 1e-12 && $r >= 0.5 - 1e-12}]
-        }
-    }
-}
-
-# table_fixed TEXT: the milestone that fixed the table (tests/spec_history.test
-# and spec::history_gate read it); no limit moves after the version that says it
-proc spec::_table_fixed {text} { variable fixed_text; set fixed_text $text }
-proc spec::fixed_text {} { variable fixed_text; return [expr {[info exists fixed_text] ? $fixed_text : ""}] }
 
 proc spec::_figure {name body} {
     variable aux; variable auxorder; variable table
@@ -593,22 +570,96 @@ proc spec::fmt {v} {
     return [format %.4g $v]
 }
 
-# Limit as printed: "<= 10 uA" plus the brief beside it when revised
+# Limit as printed: "<= 10 uA"
 proc spec::limit_text {row} {
     set dir [field $row dir]
     if {$dir eq "none"} { return "(print only)" }
     set op [expr {$dir eq "max" ? "<=" : ">="}]
-    set s "$op [field $row limit] [field $row unit]"
-    if {[field $row brief] != [field $row limit]} {
-        append s " (brief [field $row brief]: [field $row reason])"
+    return "$op [field $row limit] [field $row unit]"
+}
+
+# ---------------------------------------------------------------- the specification
+# ../shared/SPECIFICATION.md beside the project: the product's own text,
+# read by the tests, the history gate and the deliverables check
+proc spec::document_file {} {
+    variable root
+    return [file normalize [file join $root .. shared SPECIFICATION.md]]
+}
+
+# What the specification's text fixes, parsed from FILE: a dict
+#   binding      list of {text op value unit} of its binding table
+#   swing        {vpp thd_db} of its stretch line
+#   corners      {corners temps vdds} of its sweep line
+#   mc           {ci make} sample counts
+#   deliverables list of {id release what} of "Every deliverable, by name"
+# Each part must be there: a specification that cannot be read is an error.
+proc spec::document {{file ""}} {
+    if {$file eq ""} { set file [document_file] }
+    if {![file readable $file]} { error "no specification $file beside the project" }
+    set txt [slurp $file]
+    set d [dict create binding {} deliverables {}]
+    foreach line [split $txt \n] {
+        if {[regexp {^\|\s*([^|]+?)\s*\|\s*(<=|>=)\s*([-0-9.]+)\s*(\S+)\s*\|$} $line -> text op v unit]} {
+            dict lappend d binding [list $text $op $v $unit]
+        } elseif {[regexp {^\|\s*([a-z0-9_]+:[a-z0-9_]+)\s*\|\s*(\d+)\s*\|\s*(.*?)\s*\|$} $line -> id rel what]} {
+            dict lappend d deliverables [list $id $rel $what]
+        }
     }
-    return $s
+    set flat [regsub -all {\s+} $txt " "]
+    if {![regexp {Stretch[^:]*: ([0-9.]+) Vpp differential swing at THD <= (-?[0-9.]+) dB} $flat -> vpp thd]} {
+        error "$file: no stretch line (swing at THD) found"
+    }
+    dict set d swing [list $vpp $thd]
+    if {![regexp {corners ([a-z ]+?) x ([-0-9/]+) °C x ([0-9./]+) V} $flat -> cs ts vs]} {
+        error "$file: no corner line found"
+    }
+    dict set d corners [list $cs [split $ts /] [split $vs /]]
+    if {![regexp {Monte Carlo: (\d+) fixed-seed samples in CI, (\d+) by `make mc`} $flat -> nci nmc]} {
+        error "$file: no Monte Carlo line found"
+    }
+    dict set d mc [list $nci $nmc]
+    if {[llength [dict get $d binding]] < 1} { error "$file: no binding table found" }
+    if {[llength [dict get $d deliverables]] < 1} { error "$file: no deliverables table found" }
+    return $d
+}
+
+# Every row of the table with the specification's figure for it: a dict
+# row -> {dir limit unit} (limit "" for a print-only row). A binding row is
+# found by its spec_row text in the binding table, the swing row in the
+# stretch line. Errors on a row the specification cannot place.
+proc spec::document_limits {doc} {
+    variable units
+    set out [dict create]
+    foreach r [rows] {
+        set text [field $r spec_row]
+        if {$text ne ""} {
+            set hit [lsearch -all -inline -index 0 -exact [dict get $doc binding] $text]
+            if {[llength $hit] != 1} { error "row $r: '$text' is [llength $hit] times in the specification's table" }
+            lassign [lindex $hit 0] - op v unit
+            if {![dict exists $units $unit]} { error "row $r: unknown unit '$unit' in the specification" }
+            lassign [dict get $units $unit] tu k
+            dict set out $r [list [expr {$op eq "<=" ? "max" : "min"}] [expr {$v * $k}] $tu]
+        } elseif {$r eq "swing_vppd"} {
+            dict set out $r [list min [lindex [dict get $doc swing] 0] Vppd]
+        } else {
+            # the specification names it with no figure: printed only
+            dict set out $r [list none "" [field $r unit]]
+        }
+    }
+    return $out
+}
+
+# Does a typed limit L equal the specification's figure W (both "" for a
+# print-only row)? Numbers compare to 1e-9 relative.
+proc spec::same_limit {l w} {
+    if {$w eq "" || $l eq ""} { return [expr {$l eq $w}] }
+    if {![string is double -strict $l]} { return 0 }
+    return [expr {abs($l - $w) <= 1e-9 * abs($w)}]
 }
 
 # The history of the table's limits: every committed version of
 # spec/spec.tcl in REPO (oldest first), then the working tree's when it
-# differs from HEAD. Returns a list of {version fixed {row limit ...}},
-# fixed 1 when that version says table_fixed. A shallow
+# differs from HEAD. Returns a list of {version {row limit ...}}. A shallow
 # clone cannot show the history: that is an error, never a short history.
 proc spec::limit_history {repo {path spec/spec.tcl}} {
     if {[catch {exec git -C $repo rev-parse --is-shallow-repository} sh]} {
@@ -619,47 +670,43 @@ proc spec::limit_history {repo {path spec/spec.tcl}} {
     set out {}
     foreach sha $shas {
         if {$sha eq ""} continue
-        lappend out [list [string range $sha 0 9] {*}[_limits_of [exec git -C $repo show $sha:$path]]]
+        lappend out [list [string range $sha 0 9] [_limits_of [exec git -C $repo show $sha:$path]]]
     }
     set f [file join $repo $path]
     if {[file exists $f]} {
         set now [_limits_of [slurp $f]]
-        if {![llength $out] || [lrange [lindex $out end] 1 end] ne $now} { lappend out [list "worktree" {*}$now] }
+        if {![llength $out] || [lindex $out end 1] ne $now} { lappend out [list "worktree" $now] }
     }
     return $out
 }
+# the {row limit ...} of one version's text (older versions carry commands
+# the table no longer has: read and ignored)
 proc spec::_limits_of {text} {
     set i [interp create -safe]
-    $i eval {set ::lim {}; set ::fixed 0
+    $i eval {set ::lim {}
              proc row {name body} { lappend ::lim $name [dict get $body limit] }
-             proc table_fixed args { set ::fixed 1 }
+             proc table_fixed args {}
              proc figure args {}; proc corners args {}; proc plan args {}}
     $i eval $text
-    set l [list [$i eval {set ::fixed}] [$i eval {set ::lim}]]
+    set l [$i eval {set ::lim}]
     interp delete $i
     return $l
 }
-# A row's limit moves once at most: a row whose limit differs from the
-# version before in more than one version fails; so does a row whose limit
-# moved back (that is a second move). Once a version says `table_fixed`
-# (milestone 1), no limit moves in a later one. Returns the failures.
-proc spec::history_gate {history} {
-    set moves [dict create]; set prev [dict create]; set fail {}
-    set fixed ""
+# Every limit of every version is the specification's figure (WANT: row ->
+# limit, from spec::document_limits): a version that held another figure,
+# eased or tightened, or a row the specification does not have, fails.
+# Returns the failures.
+proc spec::history_gate {history want} {
+    set fail {}
     foreach v $history {
-        lassign $v ver isfixed lims
+        lassign $v ver lims
         foreach {row lim} $lims {
-            if {[dict exists $prev $row] && [dict get $prev $row] ne $lim} {
-                dict lappend moves $row "[dict get $prev $row] -> $lim in $ver"
-                if {$fixed ne ""} { lappend fail "$row: limit changed in $ver after the table was fixed in $fixed" }
+            if {![dict exists $want $row]} {
+                lappend fail "$row: in version $ver, not a row of the specification"
+            } elseif {![same_limit $lim [dict get $want $row]]} {
+                lappend fail "$row: limit '$lim' in version $ver; the specification's is '[dict get $want $row]'"
             }
-            dict set prev $row $lim
         }
-        # the version that fixes the table may carry the revisions itself
-        if {$fixed eq "" && $isfixed} { set fixed $ver }
-    }
-    dict for {row m} $moves {
-        if {[llength $m] > 1} { lappend fail "$row: limit changed [llength $m] times ([join $m {; }]): a limit moves once" }
     }
     return $fail
 }

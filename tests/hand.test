@@ -25,6 +25,25 @@ test hand-2 {a template quoting a figure the analysis does not print is refused}
     hand::render $d/t.md.in [hand::quotes $AB $PR $DES]
 } -returnCodes error -match glob -result {*@pr_nokit@*}
 
+test hand-14 {planted in a scratch copy of hand/hand.tcl: every tolerance of hand::checks doubled (ratio 1.3 -> 2.6, 40 mV -> 80 mV, ...) changes docs/design.md's rendering; one tolerance alone does too} -body {
+    set txt [spec::slurp [file join $ROOT hand hand.tcl]]
+    regexp {\n    variable checks \{.*?\n    \}\n} $txt block
+    set saved $hand::checks
+    set out {}
+    foreach which {all one} {
+        set n 0
+        set edited [regsub -all {tol \{(ratio|db|mv) ([0-9.]+)\}} $block "tol {\\1 \[expr {2 * \\2}\]}" new]
+        if {$which eq "one"} {
+            set edited [regsub {tol \{ratio 1\.3\}} $block {tol {ratio 1.31}} new]
+        }
+        namespace eval hand [subst -nobackslashes -novariables $new]
+        set q [hand::quotes $AB $PR $DES]
+        set hand::checks $saved
+        lappend out $edited [expr {[hand::render [file join $ROOT hand design.md.in] $q] eq [spec::slurp [file join $ROOT docs design.md]]}]
+    }
+    set out
+} -result {8 0 1 0}
+
 # the sweep the comparison reads, run here at the model corners it needs
 kit_or_fail
 set RUNS [runfolder hand_sweep]

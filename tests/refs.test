@@ -1,18 +1,21 @@
-# refs.test - docs/refs is an unchanged copy of ../shared/refs made by
-# `make refs`, with its index.
+# refs.test - docs/references is an unchanged copy of ../shared/references
+# made by `make refs`, with its index; nothing cites a reference by file.
 source [file join [file dirname [info script]] common.tcl]
 
-set SHARED [file normalize [file join $ROOT .. shared refs]]
+set SHARED [file normalize [file join $ROOT .. shared references]]
 
-test refs-1 {docs/refs holds INDEX.md and every reference, byte for byte} -body {
+test refs-1 {docs/references holds INDEX.md and every reference, byte for byte, and nothing else} -body {
     if {![file isdirectory $SHARED]} { error "no $SHARED beside the project" }
     set out {}
     foreach f [lsort [glob -directory $SHARED -tails *]] {
-        set a [file join $ROOT docs refs $f]
+        set a [file join $ROOT docs references $f]
         if {![file exists $a]} { lappend out "missing $f"; continue }
         set fa [open $a rb]; set fb [open $SHARED/$f rb]
         if {[read $fa] ne [read $fb]} { lappend out "differs $f" }
         close $fa; close $fb
+    }
+    foreach f [glob -nocomplain -directory [file join $ROOT docs references] -tails *] {
+        if {![file exists $SHARED/$f]} { lappend out "extra $f" }
     }
     set out
 } -result {}
@@ -20,7 +23,26 @@ test refs-1 {docs/refs holds INDEX.md and every reference, byte for byte} -body 
 test refs-2 {make refs copies by command and leaves the copy unchanged} -body {
     if {![file isdirectory $SHARED]} { error "no $SHARED beside the project" }
     set st [catch {exec make -C $ROOT --no-print-directory refs SHARED=[file dirname $SHARED] 2>@1} out]
-    list $st [exec git -C $ROOT status --porcelain -- docs/refs]
+    list $st [exec git -C $ROOT status --porcelain -- docs/references]
 } -result {0 {}}
+
+# Project files outside the copies: no reference by file name or number,
+# no word of the documents the project left behind
+proc git_grep {args} {
+    # git grep exits 1 when nothing matches
+    if {[catch {exec git -C $::ROOT grep -n -I {*}$args} out]} { return {} }
+    return [split $out \n]
+}
+proc words_of_project {} {
+    git_grep -i -E {brief|\mhelpers?\M|\mreviews?\M|\mthe lead\M|\m00[0-9]_[*0-9a-f]|refs/|\mrefs? [0-9]} \
+        -- . {:!docs/references/*} {:!tests/refs.test}
+}
+test refs-3 {no project file names a reference by file name or number, or speaks of a brief, helpers or reviews} -body {
+    words_of_project
+} -result {}
+
+test refs-4 {the project reads the specification and the references where they now live: no file reads ../shared/BRIEF.md or ../shared/refs} -body {
+    git_grep -E {shared/(BRIEF|refs\M)} -- . {:!tests/refs.test}
+} -result {}
 
 cleanupTests

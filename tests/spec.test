@@ -1,69 +1,72 @@
-# spec.test - the specification table against the brief, and the rules of
-# the table and of the unmet list.
+# spec.test - the table against the specification (../shared/SPECIFICATION.md):
+# its limits, units and corner sets; the rules of the table and of the
+# unmet list.
 source [file join [file dirname [info script]] common.tcl]
 
 set SPEC  [file join $ROOT spec spec.tcl]
 set UNMET [file join $ROOT spec unmet.tcl]
-set BRIEF [file normalize [file join $ROOT .. shared BRIEF.md]]
+set DOC   [spec::document_file]
 
-# the brief's binding table: list of {text op value unit}
-proc brief_table {} {
-    if {![file readable $::BRIEF]} { error "no $::BRIEF beside the project" }
-    set out {}
-    foreach line [split [spec::slurp $::BRIEF] \n] {
-        if {[regexp {^\|\s*([^|]+?)\s*\|\s*(<=|>=)\s*([-0-9.]+)\s*(\S+)\s*\|$} $line -> text op v unit]} {
-            lappend out [list $text $op $v $unit]
-        }
-    }
-    if {[llength $out] < 6} { error "brief table not found in $::BRIEF ([llength $out] rows parsed)" }
-    return $out
-}
-# the brief's units against the table's: factor from brief unit to table unit
-set UNITS {us {ns 1000} ns {ns 1} uA {uA 1} % {% 1} uVrms {uVrms 1} mV {mV 1} dB {dB 1}}
-
-test spec-1 {every row of the brief is in the table, binding and stretch} -body {
+test spec-1 {every row of the specification is in the table, binding and stretch} -body {
     spec::load
     set out {}
     foreach r [spec::rows] { lappend out $r [spec::field $r kind] }
     set out
 } -result {supply_current_ua binding gain_error_pct binding settle_0p1pct_ns binding noise_in_uvrms binding offset_sigma_mv binding psrr_100k_db binding swing_vppd stretch column_pitch_um stretch cmfb_recovery_ns stretch}
 
-test spec-2 {the table's brief figures, directions and units are the brief's table, parsed from BRIEF.md} -body {
+test spec-2 {the table's limits, directions and units are the specification's table, parsed from SPECIFICATION.md; every line of it is one binding row} -body {
     spec::load
+    set doc [spec::document $DOC]
+    set want [spec::document_limits $doc]
     set bad {}; set seen {}
-    foreach b [brief_table] {
-        lassign $b text op v unit
-        set rows [lmap r [spec::rows] {expr {[spec::field $r brief_row] eq $text ? $r : [continue]}}]
-        if {[llength $rows] != 1} { lappend bad "brief row '$text': [llength $rows] table rows"; continue }
-        set r [lindex $rows 0]; lappend seen $r
-        if {![dict exists $::UNITS $unit]} { lappend bad "$r: unknown brief unit $unit"; continue }
-        lassign [dict get $::UNITS $unit] tu k
-        if {[spec::field $r unit] ne $tu} { lappend bad "$r: unit [spec::field $r unit], brief $unit" }
-        if {abs([spec::field $r brief] - $v * $k) > 1e-9 * abs($v * $k)} { lappend bad "$r: brief [spec::field $r brief], BRIEF.md $v $unit" }
-        if {[spec::field $r dir] ne [expr {$op eq "<=" ? "max" : "min"}]} { lappend bad "$r: dir [spec::field $r dir], brief $op" }
-        if {[spec::field $r kind] ne "binding"} { lappend bad "$r: not binding" }
-    }
     foreach r [spec::rows] {
-        if {[spec::field $r kind] eq "binding" && $r ni $seen} { lappend bad "$r: binding but not in the brief's table" }
+        lassign [dict get $want $r] dir lim unit
+        if {[spec::field $r dir] ne $dir} { lappend bad "$r: dir [spec::field $r dir], specification $dir" }
+        if {![spec::same_limit [spec::field $r limit] $lim]} { lappend bad "$r: limit [spec::field $r limit], specification $lim" }
+        if {[spec::field $r unit] ne $unit} { lappend bad "$r: unit [spec::field $r unit], specification $unit" }
+        if {[spec::field $r spec_row] ne ""} {
+            lappend seen [spec::field $r spec_row]
+            if {[spec::field $r kind] ne "binding"} { lappend bad "$r: in the binding table, not binding" }
+        } elseif {[spec::field $r kind] eq "binding"} { lappend bad "$r: binding but not in the specification's table" }
     }
-    list [llength $seen] $bad
-} -result {6 {}}
+    set lines [lmap b [dict get $doc binding] {lindex $b 0}]
+    list [llength $lines] [expr {[lsort $seen] eq [lsort $lines]}] $bad
+} -result {6 1 {}}
 
-test spec-3 {the stretch rows are the brief's: swing 1.2 Vpp at THD <= -60 dB, pitch, CMFB recovery} -body {
-    spec::load
-    set txt [regsub -all {\s+} [spec::slurp $::BRIEF] " "]
-    regexp {Stretch[^:]*: ([0-9.]+) Vpp differential swing at THD <= (-?\d+) dB; column pitch; CMFB recovery time} $txt -> swing thd
-    list $swing $thd [spec::field swing_vppd brief] [spec::field swing_vppd unit] [spec::field swing_vppd dir] \
-        [string match "*THD <= $thd dB*" [spec::field swing_vppd what]]
-} -result {1.2 -60 1.2 Vppd min 1}
+# a scratch copy of the specification with one edit
+proc doc_edit {old new} {
+    set d [runfolder spec_doc]
+    set t [spec::slurp $::DOC]
+    if {[string first $old $t] < 0} { error "doc_edit: '$old' not in the specification" }
+    spit $d/SPECIFICATION.md [string map [list $old $new] $t]
+    return $d/SPECIFICATION.md
+}
 
-test spec-4 {corner set full is the brief's 45 points; Monte Carlo 40 in CI, 500 by make mc} -body {
+test spec-20 {planted in a scratch copy of the specification: a figure changed (10 uA -> 10.1 uA, 2 us -> 2.02 us, 40 dB -> 40.1 dB) is seen as another limit; a row's text changed leaves a row unplaced} -body {
     spec::load
-    set txt [regsub -all {\s+} [spec::slurp $::BRIEF] " "]
-    regexp {corners ([a-z ]+?) x ([-0-9/]+) °C x ([0-9./]+) V} $txt -> cs ts vs
+    set out {}
+    foreach {old new row} {{<= 10 uA} {<= 10.1 uA} supply_current_ua {<= 2 us} {<= 2.02 us} settle_0p1pct_ns {>= 40 dB} {>= 40.1 dB} psrr_100k_db} {
+        set lim [lindex [dict get [spec::document_limits [spec::document [doc_edit $old $new]]] $row] 1]
+        lappend out $row [spec::same_limit [spec::field $row limit] $lim]
+    }
+    lappend out [catch {spec::document_limits [spec::document [doc_edit {| PSRR at 100 kHz |} {| PSRR at 1 kHz |}]]} e] $e
+} -result {supply_current_ua 0 settle_0p1pct_ns 0 psrr_100k_db 0 1 {row psrr_100k_db: 'PSRR at 100 kHz' is 0 times in the specification's table}}
+
+test spec-3 {the stretch rows are the specification's: swing 1.2 Vpp at THD <= -60 dB, pitch, CMFB recovery} -body {
+    spec::load
+    lassign [dict get [spec::document $DOC] swing] swing thd
+    list $swing $thd [spec::field swing_vppd limit] [spec::field swing_vppd unit] [spec::field swing_vppd dir] \
+        [string match "*THD <= $thd dB*" [spec::field swing_vppd what]] \
+        [spec::field column_pitch_um dir] [spec::field cmfb_recovery_ns dir]
+} -result {1.2 -60 1.2 Vppd min 1 none none}
+
+test spec-4 {corner set full is the specification's 45 points; Monte Carlo 40 in CI, 500 by make mc} -body {
+    spec::load
+    set doc [spec::document $DOC]
+    lassign [dict get $doc corners] cs ts vs
     set want {}
-    foreach c $cs { foreach t [split $ts /] { foreach v [split $vs /] { lappend want [list $c $t $v] } } }
-    regexp {Monte Carlo: (\d+) fixed-seed samples in CI, (\d+) by `make mc`} $txt -> nci nmc
+    foreach c $cs { foreach t $ts { foreach v $vs { lappend want [list $c $t $v] } } }
+    lassign [dict get $doc mc] nci nmc
     regexp -line {^MC_N\s*\?=\s*(\d+)} [spec::slurp [file join $::ROOT Makefile]] -> mcn
     list [llength $want] [expr {[lsort $want] eq [lsort [spec::points full]]}] \
         [lsort -unique [lmap p [spec::plan_select @mc] {expr {[dict get [spec::plan $p] samples] == $nci}}]] \
@@ -115,35 +118,15 @@ proc load_row {body} {
     if {[catch {spec::load $d/spec.tcl $::CASES/unmet_empty.tcl} err]} { return $err }
     return ok
 }
-proc row_body {unit brief limit reason} {
-    return [list unit $unit kind binding dir max brief $brief limit $limit reason $reason \
-        bench "" stat each sample "" brief_row "" what "x"]
+proc row_body {dir limit args} {
+    return [list unit uA kind binding dir $dir limit $limit spec_row "" \
+        bench "" stat each sample "" what "x" {*}$args]
 }
 
-test spec-6 {a limit equal to the brief needs no reason; a different one needs one} -body {
-    list [load_row [row_body uA 10 10 ""]] [load_row [row_body uA 10 12 ""]] [load_row [row_body uA 10 12 "why"]]
-} -match glob -result {ok {*differs from brief 10 without a reason} ok}
-
-test spec-7 {a limit moves by a factor of 2 at most: boundaries both ways} -body {
-    lmap l {20 20.2 5 4.95} { string match ok [load_row [row_body uA 10 $l "why"]] }
-} -result {1 0 1 0}
-
-test spec-8 {a dB limit moves by 6 dB at most, a degree limit by 10 deg} -body {
-    list {*}[lmap l {34 46 33.9 46.1} { string match ok [load_row [row_body dB 40 $l "why"]] }] \
-         {*}[lmap l {50 70 49.5 70.5} { string match ok [load_row [row_body deg 60 $l "why"]] }]
-} -result {1 1 0 0 1 1 0 0}
-
-test spec-9 {a limit moved more than a factor of 2 is refused (case file)} -body {
-    spec::load $CASES/spec_moved_too_far.tcl $CASES/unmet_empty.tcl
-} -returnCodes error -match glob -result {*moves more than allowed*}
-
-test spec-10 {a limit moved without a written reason is refused (case file)} -body {
-    spec::load $CASES/spec_no_reason.tcl $CASES/unmet_empty.tcl
-} -returnCodes error -match glob -result {*without a reason*}
-
-test spec-11 {dB limits move by 6 dB at most (case file)} -body {
-    spec::load $CASES/spec_db_moved.tcl $CASES/unmet_empty.tcl
-} -returnCodes error -match glob -result {*psrr_1m_db*moves more than allowed*}
+test spec-6 {a row is its fields and no more: a revised-limit reason is refused; a limit is a number, a print-only row has none} -body {
+    list [load_row [row_body max 10]] [load_row [row_body max 12 reason "why"]] \
+        [load_row [row_body max ten]] [load_row [list {*}[row_body none 5] kind stretch]]
+} -result {ok {spec row 'r': unknown field 'reason'} {spec row 'r': limit 'ten' is not a number} {spec row 'r': a print-only row (dir none) has no limit}}
 
 test spec-12 {a row typed twice is refused} -body {
     spec::load $CASES/spec_twice.tcl $CASES/unmet_empty.tcl
@@ -152,11 +135,6 @@ test spec-12 {a row typed twice is refused} -body {
 test spec-13 {the unmet list holds binding rows only} -body {
     spec::load $SPEC $CASES/unmet_stretch.tcl
 } -returnCodes error -match glob -result {*stretch row 'swing_vppd'*}
-
-test spec-14 {a revised limit is printed with the brief's figure beside it} -body {
-    spec::load $CASES/spec_db_allowed.tcl $CASES/unmet_empty.tcl
-    spec::limit_text psrr_100k_db
-} -result {>= 34 dB (brief 40: one stage, no cascode on the mirror)}
 
 test spec-15 {an unmet entry names its worst value and point, or says not measured} -body {
     set d [runfolder spec_unmet]

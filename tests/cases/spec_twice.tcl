@@ -1,3 +1,3 @@
 # case: one row typed twice
-row gain_error_pct {unit % kind binding dir max brief 1 limit 1 reason "" bench sc_gain stat each sample "" brief_row "" what "a"}
-row gain_error_pct {unit % kind binding dir max brief 1 limit 1 reason "" bench sc_gain stat each sample "" brief_row "" what "b"}
+row gain_error_pct {unit % kind binding dir max limit 1 spec_row "" bench sc_gain stat each sample "" what "a"}
+row gain_error_pct {unit % kind binding dir max limit 1 spec_row "" bench sc_gain stat each sample "" what "b"}

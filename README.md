@@ -2,10 +2,12 @@
 
 A Tcl verification kit for low-supply image-sensor column readout on SKY130
 (sky130A), proved on our own column: a fully differential class-A/B OTA with
-the cross-coupled input stage of Castello & Gray (docs/refs/000_*.txt,
-section 3.1), used as a CDS gain stage (Cs/Cf = 4) for an imager on a
-1.35-1.65 V rail at -40..125 C. The product and its table are in
-`../shared/BRIEF.md`; the tool notes in `../shared/FLOW.md`.
+the cross-coupled input stage of Castello & Gray ("Low-Power Low-Voltage
+High Performance Switched-Capacitor Filter", section 3.1), used as a CDS
+gain stage (Cs/Cf = 4) for an imager on a 1.35-1.65 V rail at -40..125 C.
+The product, its table and every deliverable by name are in
+`../shared/SPECIFICATION.md`; the tool notes in `../shared/FLOW.md`; the
+references in `docs/references/` (cite them by title and section).
 
 ## Set-up on a fresh machine
 
@@ -37,7 +39,7 @@ one per step, per ngspice and per test; nothing a tool writes lands in git.
 | `tests/` | tcltest files, `cases/` (written here), `fixtures/` (tool output) |
 | `hand/` | milestone 1's hand analysis: `devices.spice` + `devices.tcl` make `device_table.tcl` (committed, `make devices`); `ekv.tcl` reads it; `asbuilt.tcl` (the column as built), `proposal.tcl` (the column on paper), `hand.tcl` (`make hand`), `design.md.in` (the template of `docs/design.md`) |
 | `docs/design.md` | the topology decision with its numbers, rendered by `make hand` (no typed figure) |
-| `docs/refs/` | unchanged copy of `../shared/refs`, made by `make refs` |
+| `docs/references/` | unchanged copy of `../shared/references` and its index, made by `make refs` |
 
 ## The CDS bench: periodic operation
 
@@ -123,7 +125,7 @@ inductors.
 
 ## Sweeps, Monte Carlo and the check
 
-Corner sets live in `spec/spec.tcl`: `full` = the brief's 45 points (tt ss
+Corner sets live in `spec/spec.tcl`: `full` = the specification's 45 points (tt ss
 ff sf fs x -40/27/125 C x 1.35/1.5/1.65 V), `quick` = tt 27 C 1.5 V, ss -40 C
 1.35 V, sf -40 C 1.35 V, fs 125 C 1.65 V, `mc` = the same four points (sf -40 C
 1.35 V is where the differential PSRR is worst). A plan of `spec/spec.tcl`
@@ -166,9 +168,10 @@ The check (`tcl/check.tcl`, rules in `tcl/spec.tcl`):
 - a binding miss not in `spec/unmet.tcl` fails; a listed row now met fails
   (stale list); a listed row whose named point does not miss, or whose named
   worst is off the measured worst by more than 25 % (20 log10 1.25 = 1.94 dB
-  for a dB row), fails (out of date). A limit
-  moves once, with a written reason, by a factor of 2 at most (6 dB, 10 deg);
-  the brief's figure is printed beside it. Stretch rows gate nothing.
+  for a dB row), fails (out of date). Stretch rows gate nothing. Every
+  limit is the specification's figure and never moves:
+  `tests/spec_history.test` holds every committed version of `spec/spec.tcl`
+  against it.
 
 Independent figures (`tests/signoff.test`): supply current against an `.op`
 of the same deck at all 45 points (within 3 %), gain against `.ac` of the
@@ -284,10 +287,9 @@ tolerance (ratio both ways, dB, mV), checks that `docs/design.md` is the
 rendering, and plants a device-table error (the lvt pfet's VT 100 mV up)
 that turns the proposal's headroom verdict at sf -40 C 1.35 V.
 `tests/devices.test` regenerates the table's sf corner byte for byte and
-holds the table against `.op` of other sizes. `tests/spec_history.test`:
-the table was fixed at milestone 1 (`table_fixed` in `spec/spec.tcl`); it
-reads the git history of `spec/spec.tcl` and fails when a row's limit moves
-in more than one version, or at all after the version that fixed it.
+holds the table against `.op` of other sizes. Each tolerance of the
+comparison is quoted in section 6 of `docs/design.md`, so that a change of
+one shows as a rendering that differs (`tests/hand.test`).
 
 What misses today, where and why: `make unmet` (the list), `make check`,
 and section 1 of `docs/design.md`.

@@ -51,8 +51,9 @@ leaves (Cs + Cf)/Cs Vos = 11.18 mV, over the 2 mV row.
 Keep Castello & Gray's cross-coupled class-A/B quad, its cascoded mirrors
 and the SC CMFB; change what does not fit:
 
-1. **Capacitor level shifters on all four gates** (refs 3.1: the batteries
-   made constant). Each gate is coupled to its virtual ground by a
+1. **Capacitor level shifters on all four gates** (Castello & Gray,
+   "Low-Power Low-Voltage High Performance Switched-Capacitor Filter",
+   section 3.1: the batteries made constant). Each gate is coupled to its virtual ground by a
    268 fF MIM and refreshed in the first part of reset (phi1a):
    the n gates to vbn, the p gates to vgp, from a replica path at Iref. The
    battery costs no headroom and no noise, and the gates' levels are free of
@@ -90,7 +91,7 @@ With these the paths' common source has a window of at least 365 mV
 every device of the OTA keeps at least 67 mV of VDS - VDSAT at all 45
 points (least: MNO at sf 125C 1.35V); the replica's devices keep
 52 mV (MRS at ss -40C 1.35V). The peak class-A/B current of a
-path (Castello 3.1.1: until M1 or M4 leaves saturation) is at least
+path (Castello & Gray, section 3.1.1: until M1 or M4 leaves saturation) is at least
 41 x the quiescent current (fs 125C 1.35V).
 
 ## 3. Sizing
@@ -130,9 +131,9 @@ analysis prints (limit over worst, worst over limit for a min row):
 | offset sigma | <= 2 mV | 0.55 mV | sf -40C 1.35V | x3.66 |
 | PSRR 100 kHz (CM path) | >= 40 dB | 54.0 dB | ff -40C 1.35V | +14.0 dB |
 
-So every row is confirmed at the brief's figure; none is revised, and
-`spec/spec.tcl` says `table_fixed` (milestone 1): from here no limit moves
-(`tests/spec_history.test` reads the table's git history).
+So every row is confirmed at the specification's figure. No limit moves,
+ever: `tests/spec_history.test` holds every version of `spec/spec.tcl` in
+the git history against the specification's figures.
 
 ## 5. What the hand does not settle (issue 8 checks it in simulation)
 
@@ -146,3 +147,21 @@ So every row is confirmed at the brief's figure; none is revised, and
 - The followers' local loops and the replica's loop: stability and their
   settling within phi1a.
 - 1/f noise: left out here; auto-zero cancels it below the row rate.
+
+## 6. How far the hand is trusted
+
+`make hand` and `tests/hand.test` hold each figure below, at the hand's
+worst point among the points where its model holds, against the sweep at
+the same point; outside its tolerance the hand fails. Each tolerance is the
+analysis's stated model error, from what the model leaves out:
+
+| figure | sweep plan, column | worst taken | tolerance (hand against sweep) | what the model leaves out |
+|---|---|---|---|---|
+| supply_current_ua | sc_gain, supply_current_ua | max | hand/sim within 1/1.3 .. 1.3 | mirrors by W/L at their VDS (the table's VA); the paths' current from the battery balance |
+| headroom_mv | headroom, margin_mv | min | abs(hand - sim) <= 40 mV | node voltages from the table's VGS with body and finger-width effects; a device short of room sits at VDS 0 |
+| lg_dm_ugf_khz | loopgain, lg_dm_ugf_khz | min | hand/sim within 1/1.5 .. 1.5 | UGF = beta 4 G/(2 pi C_eff), G the path's transconductance (body of M1, follower gain of M5); Cin and the output junctions left out |
+| settle_0p1pct_ns | sc_gain, settle_0p1pct_ns | max | hand/sim within 1/1.5 .. 1.5 | single-pole settling tau ln 1000 at the hand UGF; no slewing, no doublet, no residue of the reset |
+| gain_error_pct | sc_gain, gain_error_pct | max | hand/sim within 1/2 .. 2 | each output relaxing alone through the mid-rail TG (weak inversion: 20 mV of VT is 2x in R) for the reset time; static error 1/T0 |
+| noise_in_uvrms | noise, noise_in_uvrms | max | hand/sim within 1/1.5 .. 1.5 | white noise only (4kT n gamma gm), single-pole bands; the reset part through the TG's R at vco |
+| offset_sigma_mv | mc_sc_gain, offset_mv | max of the Monte Carlo sigma | hand/sim within 1/1.5 .. 1.5 | the table's Pelgrom figures per device with the hand referrals; the reset's gain 4 G R_rst and residue |
+| psrr_100k_db | psrr, psrr_cm_db | min | abs(hand - sim) <= 10 dB | one coupling path (the CMFB phi2 switches' channel charge into the CMFB node) with Cox W L / 2 per device: a factor of 3 |
