@@ -4,18 +4,19 @@
 # Extracts RUN_DIR/ota.mag with Magic (signoff/lvs_extract.tcl) into
 # RUN_DIR/ota_lvs.spice, compares it with the subckt ota of REF_NETLIST using
 # netgen and the sky130A setup, and reads the verdict from the report and the
-# JSON (netgen exits 0 even when LVS fails).  Pass only if:
+# JSON (netgen exits 0 even when LVS fails) with lvs::verdict of
+# signoff/lvs_verdict.tcl.  Pass only if:
 #   report: "Final result: Circuits match uniquely." and no
 #           "Property errors were found."
 #   JSON, last entry (top cell): empty badnets and badelements, no
-#           properties, equal device counts, equal net counts, equal pin sets.
+#           properties, equal device counts, equal net counts, equal pin sets
+#           (and no unmatched row in the report's pin table).
 # Prints "lvs = match" or "lvs = mismatch" plus one "reason: ..." line per
 # failed check, writes the same to RUN_DIR/lvs.txt, exits 1 on mismatch or
 # tool failure.
 
-package require json
-
 set here [file dirname [file normalize [info script]]]
+source [file join $here lvs_verdict.tcl]
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh lvs.tcl RUN_DIR REF_NETLIST"; exit 2
 }
@@ -77,54 +78,9 @@ if {![file exists $rpt] || ![file exists $jsn]} {
     lappend reasons "netgen wrote no report/json, see netgen.log"; done
 }
 
-# ---- verdict from the report
+# ---- verdict from the report and the JSON (signoff/lvs_verdict.tcl)
 set fh [open $rpt]; set report [read $fh]; close $fh
-if {![string match "*Final result: Circuits match uniquely.*" $report]} {
-    set fr "no final result"
-    regexp -line {Final result:.*$} $report fr
-    lappend reasons "report: $fr"
-}
-if {[string match "*Property errors were found.*" $report]} {
-    lappend reasons "report: Property errors were found."
-}
-
-# ---- verdict from the JSON (last entry is the top cell)
 set fh [open $jsn]; set jtxt [read $fh]; close $fh
-if {[catch {set js [::json::json2dict $jtxt]} err] || ![llength $js]} {
-    lappend reasons "json unreadable"; done
-}
-set top [lindex $js end]
-if {[dict exists $top name] && [lindex [dict get $top name] 0] ne $cell} {
-    lappend reasons "json: last entry is [dict get $top name], not $cell"
-}
-foreach k {badnets badelements} {
-    if {![dict exists $top $k]} {
-        lappend reasons "json: no $k entry"
-    } elseif {[llength [dict get $top $k]]} {
-        lappend reasons "json: $k = [dict get $top $k]"
-    }
-}
-if {[dict exists $top properties] && [llength [dict get $top properties]]} {
-    lappend reasons "json: property mismatches: [dict get $top properties]"
-}
-proc devcount {l} {
-    set d [dict create]
-    foreach e $l { dict incr d [lindex $e 0] [lindex $e 1] }
-    return [lsort -stride 2 -index 0 $d]
-}
-if {![dict exists $top devices] || ![dict exists $top nets] || ![dict exists $top pins]} {
-    lappend reasons "json: devices/nets/pins missing"
-} else {
-    lassign [dict get $top devices] d1 d2
-    set c1 [devcount $d1]; set c2 [devcount $d2]
-    if {$c1 ne $c2} { lappend reasons "devices: layout {$c1} vs reference {$c2}" }
-    lassign [dict get $top nets] n1 n2
-    if {$n1 != $n2} { lappend reasons "nets: layout $n1 vs reference $n2" }
-    lassign [dict get $top pins] p1 p2
-    if {[lsort $p1] ne [lsort $p2]} {
-        lappend reasons "pins: layout {[lsort $p1]} vs reference {[lsort $p2]}"
-    }
-    set ndev 0; foreach {k v} $c1 { incr ndev $v }
-    puts stderr "layout: $ndev devices ($c1), $n1 nets, pins [lsort $p1]"
-}
+lappend reasons {*}[lvs::verdict $report $jtxt $cell]
+if {[set s [lvs::summary $jtxt]] ne ""} { puts stderr $s }
 done

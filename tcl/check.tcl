@@ -4,7 +4,10 @@
 #                                                        on any CI failure
 #   tclsh tcl/check.tcl -runs DIR                        the same on every plan's
 #                                                        DIR/<plan>/figures.csv
-#   tclsh tcl/check.tcl -unmet                           print the unmet list
+#   tclsh tcl/check.tcl -unmet                           print the unmet list (rows
+#                                                        and unbuilt items); exit 1
+#                                                        when the map of deliverables
+#                                                        fails against the specification
 #
 # Rules: the files together must cover every plan of spec/spec.tcl (each
 # view, each point of its corner set, every Monte Carlo seed 1..M, every
@@ -24,15 +27,43 @@ source [file join $here spec.tcl]
 
 namespace eval check {}
 
-proc check::unmet_text {} {
-    set lines [list "unmet list (spec/unmet.tcl): [llength [spec::unmet_rows]] row(s); no release while it holds a row"]
-    foreach r [spec::unmet_rows] {
+# The ONE unmet list: the binding rows that miss (spec/unmet.tcl), then
+# every deliverable of the specification not yet built (spec/deliverables.tcl),
+# with its release and what the specification counts as built (DOC:
+# spec::document), then what stands in the way of the release.
+proc check::unmet_text {doc} {
+    set rows [spec::unmet_rows]
+    set items [spec::unbuilt]
+    set lines [list "unmet list: [llength $rows] binding row(s) that miss (spec/unmet.tcl), [llength $items] item(s) not built (spec/deliverables.tcl); empty only when all are met and built"]
+    foreach r $rows {
         set w [spec::unmet_get $r worst]
         set ws [expr {$w eq "none" ? "not measured" : "worst [spec::fmt $w] [spec::field $r unit] at [spec::unmet_get $r at]"}]
         set why [regsub -all {\s+} [string trim [spec::unmet_get $r why]] " "]
-        lappend lines [format "  %-18s %-14s %s: %s" $r [spec::limit_text $r] $ws $why]
+        set n [llength [spec::unmet_get $r attempts]]
+        set reach [expr {[spec::out_of_reach $r] ? " [out of reach: analysis and $n attempts]" : ($n ? " [$n attempt(s) recorded]" : "")}]
+        lappend lines [format "  %-18s %-14s %s%s: %s" $r [spec::limit_text $r] $ws $reach $why]
+        foreach a [spec::unmet_get $r attempts] {
+            lappend lines [format "  %-18s   attempt: %s -> %s %s" "" [regsub -all {\s+} [string trim [dict get $a changed]] " "] [spec::fmt [dict get $a reached]] [spec::field $r unit]]
+        }
     }
+    set what [dict create]
+    foreach d [dict get $doc deliverables] { dict set what [lindex $d 0] [lindex $d 2] }
+    foreach id $items {
+        set b [spec::deliverable $id]
+        set w [expr {[dict exists $what $id] ? [dict get $what $id] : "(not in the specification)"}]
+        lappend lines [format "  %-26s release %s  %s; not built: %s" $id [dict get $b release] $w [dict get $b missing]]
+    }
+    lassign [spec::release_blockers] brows bitems
+    lappend lines "release [spec::release]: [release_verdict]"
     return [join $lines \n]
+}
+
+# "not released: N rows unmet, M items unbuilt" (rows not out of reach,
+# items of this release or an earlier one), or "releasable"
+proc check::release_verdict {} {
+    lassign [spec::release_blockers] rows items
+    if {![llength $rows] && ![llength $items]} { return "releasable" }
+    return "not released: [llength $rows] rows unmet, [llength $items] items unbuilt"
 }
 
 # Returns {text failures verdicts}. A file that cannot be read (bad header,
@@ -75,12 +106,20 @@ proc check::run {files} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {spec::load} err]} { puts "spec table error: $err"; exit 1 }
-    if {$argv eq "-unmet"} { puts [check::unmet_text]; exit 0 }
+    if {$argv eq "-unmet"} {
+        # the list, and the map of deliverables held against the specification
+        if {[catch {spec::document} doc]} { puts "specification error: $doc"; exit 1 }
+        puts [check::unmet_text $doc]
+        set f [spec::deliverables_gate $doc]
+        foreach x $f { puts "FAIL $x" }
+        exit [expr {[llength $f] > 0}]
+    }
     if {[lindex $argv 0] eq "-runs" && [llength $argv] == 2} { set argv [spec::plan_files [lindex $argv 1]] }
     if {![llength $argv]} { puts stderr "usage: tclsh tcl/check.tcl FIGURES.csv ... | -runs DIR | -unmet"; exit 2 }
     lassign [check::run $argv] text fails
     puts $text
-    puts [check::unmet_text]
+    if {[catch {spec::document} doc]} { puts "specification error: $doc"; exit 1 }
+    puts [check::unmet_text $doc]
     if {[llength $fails]} {
         foreach f $fails { puts "FAIL $f" }
         puts "check = fail ([llength $fails])"

@@ -8,8 +8,13 @@
 # and point per view, the 45-point table of every row, the loop gain per
 # point, the extracted and Monte Carlo tables, the check and the unmet
 # list; writes RUNS/signoff.txt. The last line is
-#   signoff = pass                          every check passes, unmet list empty
-#   signoff = not released: N rows unmet    every check passes, N rows listed (exit 2)
+#   signoff = pass                          every check passes, unmet list empty (or
+#                                           only rows out of reach, with their
+#                                           analysis and three attempts)
+#   signoff = not released: N rows unmet, M items unbuilt
+#                                           every check passes; N listed rows not
+#                                           shown out of reach, M deliverables of
+#                                           this release not built (exit 2)
 #   signoff = FAIL (...)                    a step or a check failed (exit 1)
 
 set here [file dirname [file normalize [info script]]]
@@ -92,6 +97,42 @@ proc keyval {f} {
     return $d
 }
 
+# The steps' files: one line per step (DRC, LVS, PEX) and the list of the
+# steps that fail; a step fails on a missing file or key too.  DRC fails on
+# either deck's count alone.  Returns {lines bad}.
+proc report::steps {runs} {
+    set out {}; set bad {}
+    foreach {step f keys} {
+        DRC drc/drc.txt {drc_magic_errors drc_klayout_errors}
+        LVS lvs/lvs.txt {lvs}
+        PEX pex/pex.txt {pex pex_devices pex_caps pex_resistors}
+    } {
+        if {![file exists $runs/$f]} {
+            lappend out [format "%-4s not run (no %s)" $step $f]; lappend bad "$step not run"; continue
+        }
+        set d [keyval $runs/$f]
+        set parts {}
+        foreach k $keys {
+            set v [expr {[dict exists $d $k] ? [dict get $d $k] : "missing"}]
+            lappend parts "$k = $v"
+            dict set d $k $v
+        }
+        lappend out [format "%-4s %s" $step [join $parts {, }]]
+        if {$step eq "DRC" && ([dict get $d drc_magic_errors] ne "0" || [dict get $d drc_klayout_errors] ne "0")} {
+            lappend bad "DRC errors"
+        }
+        if {$step eq "LVS" && [dict get $d lvs] ne "match"} {
+            lappend bad "LVS mismatch"
+            foreach line [split [spec::slurp $runs/$f] \n] { if {[string match reason:* $line]} { lappend out "     $line" } }
+        }
+        if {$step eq "PEX" && [dict get $d pex] ni {rc c}} { lappend bad "PEX failed" }
+    }
+    return [list $out $bad]
+}
+
+# sourced (by a test), only the procs above
+if {!([info exists argv0] && [file normalize $argv0] eq [file normalize [info script]])} return
+
 set runs [file normalize [lindex $argv 0]]
 set report $runs/signoff.txt
 # never leave an old report behind
@@ -100,31 +141,8 @@ spec::load
 set out {}; set bad {}
 lappend out "eddy-readout sign-off: cell ota ([clock format [clock seconds] -format %Y-%m-%d])"
 lappend out ""
-foreach {step f keys} {
-    DRC drc/drc.txt {drc_magic_errors drc_klayout_errors}
-    LVS lvs/lvs.txt {lvs}
-    PEX pex/pex.txt {pex pex_devices pex_caps pex_resistors}
-} {
-    if {![file exists $runs/$f]} {
-        lappend out [format "%-4s not run (no %s)" $step $f]; lappend bad "$step not run"; continue
-    }
-    set d [keyval $runs/$f]
-    set parts {}
-    foreach k $keys {
-        set v [expr {[dict exists $d $k] ? [dict get $d $k] : "missing"}]
-        lappend parts "$k = $v"
-        dict set d $k $v
-    }
-    lappend out [format "%-4s %s" $step [join $parts {, }]]
-    if {$step eq "DRC" && ([dict get $d drc_magic_errors] ne "0" || [dict get $d drc_klayout_errors] ne "0")} {
-        lappend bad "DRC errors"
-    }
-    if {$step eq "LVS" && [dict get $d lvs] ne "match"} {
-        lappend bad "LVS mismatch"
-        foreach line [split [spec::slurp $runs/$f] \n] { if {[string match reason:* $line]} { lappend out "     $line" } }
-    }
-    if {$step eq "PEX" && [dict get $d pex] ni {rc c}} { lappend bad "PEX failed" }
-}
+lassign [report::steps $runs] steplines bad
+lappend out {*}$steplines
 # the layout's width stands for the column pitch (stretch row, printed)
 set pitch ""
 if {[file exists $runs/layout/ota_size.txt]} {
@@ -184,17 +202,25 @@ foreach p [spec::plan_select @mc] {
 lassign [check::run $files] text fails
 lappend out $text
 lappend out ""
-lappend out [check::unmet_text]
+# the unmet list: rows and unbuilt items, the map held against the specification
+if {[catch {spec::document} doc]} {
+    lappend fails "specification: $doc"
+} else {
+    lappend out [check::unmet_text $doc]
+    lappend fails {*}[spec::deliverables_gate $doc]
+}
 foreach f $fails { lappend out "FAIL $f" }
-set nun [llength [spec::unmet_rows]]
+set verdict [check::release_verdict]
 if {[llength $fails] || [llength $bad]} {
     lappend out "signoff = FAIL ([join [concat $bad $fails] {; }])"
     set rc 1
-} elseif {$nun} {
-    lappend out "signoff = not released: $nun rows unmet"
+} elseif {$verdict ne "releasable"} {
+    lappend out "signoff = $verdict"
     set rc 2
 } else {
-    lappend out "signoff = pass"
+    # every row met, or out of reach with its analysis and three attempts
+    set oor [llength [spec::unmet_rows]]
+    lappend out [expr {$oor ? "signoff = pass ($oor rows out of reach, listed with their analysis and attempts)" : "signoff = pass"}]
     set rc 0
 }
 set text [join $out \n]

@@ -13,6 +13,11 @@
 #   spec::coverage RECORDS                  CI failures of a figures set's
 #                                           coverage (plan, points, columns)
 #   spec::gate VERDICTS                     CI failures of the verdicts
+#   spec::deliverables / deliverable ID     the map of spec/deliverables.tcl
+#   spec::deliverables_gate DOC             CI failures of the map
+#   spec::release_blockers                  {rows items} in the way of the release
+#   spec::document ?FILE?                   what the specification's text fixes
+#   spec::limit_history / history_gate      every version's limits against it
 #
 # A record is a dict: view bench corner temp_c vdd_v seed figures {name value ...}
 
@@ -45,14 +50,22 @@ proc spec::slurp {f} {
     set fh [open $f]; set s [read $fh]; close $fh; return $s
 }
 
-proc spec::load {{specfile ""} {unmetfile ""}} {
+proc spec::load {{specfile ""} {unmetfile ""} {delivfile ""}} {
     variable root; variable table; variable order; variable unmet; variable cornerset
     variable aux; variable auxorder; variable plans; variable planorder
+    variable deliv; variable delivorder; variable release
     if {$specfile eq ""} { set specfile [file join $root spec spec.tcl] }
     if {$unmetfile eq ""} { set unmetfile [file join $root spec unmet.tcl] }
+    if {$delivfile eq ""} { set delivfile [file join $root spec deliverables.tcl] }
     array unset table; array unset unmet; array unset cornerset
-    array unset aux; array unset plans
-    set order {}; set auxorder {}; set planorder {}
+    array unset aux; array unset plans; array unset deliv
+    set order {}; set auxorder {}; set planorder {}; set delivorder {}
+    unset -nocomplain release
+    set i [interp create -safe]
+    foreach c {deliverable release} { $i alias $c spec::_$c }
+    $i eval [slurp $delivfile]
+    interp delete $i
+    if {![info exists release]} { error "$delivfile: no `release N` (the release the sign-off is for)" }
     set i [interp create -safe]
     foreach c {row figure corners plan} { $i alias $c spec::_$c }
     $i eval [slurp $specfile]
@@ -133,13 +146,18 @@ proc spec::_figure {name body} {
     lappend auxorder $name
 }
 
+# unmet ROW -worst V|none -at POINT -why TEXT ?-analysis TEXT -attempts LIST?
+# A row out of reach (the only kind that may stand at a release) carries
+# the analysis that explains it and its recorded design attempts, each a
+# dict {changed TEXT reached FIGURE}: what was changed, the figure (in the
+# row's unit) it reached.
 proc spec::_unmet {name args} {
     variable unmet
     if {[info exists unmet($name)]} { error "unmet list names '$name' twice" }
-    if {[llength $args] % 2} { error "unmet $name: want -worst V -at POINT -why TEXT" }
-    set d [dict create]
+    if {[llength $args] % 2} { error "unmet $name: want -worst V -at POINT -why TEXT ?-analysis TEXT -attempts LIST?" }
+    set d [dict create analysis "" attempts {}]
     foreach {k v} $args {
-        if {$k ni {-worst -at -why}} { error "unmet $name: unknown option '$k'" }
+        if {$k ni {-worst -at -why -analysis -attempts}} { error "unmet $name: unknown option '$k'" }
         dict set d [string range $k 1 end] $v
     }
     foreach k {worst at why} {
@@ -149,7 +167,118 @@ proc spec::_unmet {name args} {
     if {$w ne "none" && ![string is double -strict $w]} {
         error "unmet $name: -worst '$w' is neither a number nor none (not measured)"
     }
+    set k 0
+    foreach a [dict get $d attempts] {
+        incr k
+        if {[llength $a] % 2 || [lsort [dict keys $a]] ne {changed reached}} {
+            error "unmet $name: attempt $k wants {changed TEXT reached FIGURE}, not '$a'"
+        }
+        if {[string trim [dict get $a changed]] eq "" || ![is_number [dict get $a reached]]} {
+            error "unmet $name: attempt $k: what was changed, and the figure it reached as a number"
+        }
+    }
     set unmet($name) $d
+}
+
+# deliverable ID {release N built yes files {...} tests {...}}
+# deliverable ID {release N built no needs {...} missing TEXT}
+proc spec::_deliverable {id body} {
+    variable deliv; variable delivorder
+    if {[info exists deliv($id)]} { error "deliverable '$id' typed twice" }
+    if {![regexp {^[a-z0-9_]+:[a-z0-9_]+$} $id]} { error "deliverable '$id': an id is kind:name" }
+    if {[llength $body] % 2} { error "deliverable '$id': odd field list" }
+    if {![dict exists $body built] || [dict get $body built] ni {yes no}} {
+        error "deliverable '$id': built yes or built no"
+    }
+    set want [expr {[dict get $body built] eq "yes" ? {release built files tests} : {release built needs missing}}]
+    if {[lsort [dict keys $body]] ne [lsort $want]} {
+        error "deliverable '$id': want fields [join $want {, }], have [join [dict keys $body] {, }]"
+    }
+    if {![string is integer -strict [dict get $body release]]} { error "deliverable '$id': release is a number" }
+    foreach f [lrange $want 2 end] {
+        if {[string trim [dict get $body $f]] eq ""} { error "deliverable '$id': $f is empty" }
+    }
+    set deliv($id) $body
+    lappend delivorder $id
+}
+proc spec::_release {n} {
+    variable release
+    if {![string is integer -strict $n] || $n < 1} { error "release '$n': want a number >= 1" }
+    set release $n
+}
+proc spec::release {} { variable release; return $release }
+proc spec::deliverables {} { variable delivorder; return $delivorder }
+proc spec::deliverable {id} {
+    variable deliv
+    if {![info exists deliv($id)]} { error "no deliverable '$id'" }
+    return $deliv($id)
+}
+proc spec::unbuilt {} {
+    lmap id [deliverables] { expr {[dict get [deliverable $id] built] eq "no" ? $id : [continue]} }
+}
+
+# every tcltest name of the suite (tests/*.test under ROOT)
+proc spec::suite_tests {{root ""}} {
+    if {$root eq ""} { set root $::spec::root }
+    set names {}
+    foreach f [glob -nocomplain -directory [file join $root tests] *.test] {
+        foreach {- n} [regexp -all -line -inline {^test\s+(\S+)\s} [slurp $f]] { lappend names $n }
+    }
+    return [lsort -unique $names]
+}
+
+# The map of deliverables against the specification (DOC: spec::document)
+# and the project under ROOT. Returns the CI failures.
+proc spec::deliverables_gate {doc {root ""}} {
+    if {$root eq ""} { set root $::spec::root }
+    set fail {}
+    set tests [suite_tests $root]
+    set want [dict create]
+    foreach d [dict get $doc deliverables] {
+        lassign $d id rel what
+        dict set want $id $rel
+        if {$id ni [deliverables]} { lappend fail "$id: an id of the specification missing from the map (spec/deliverables.tcl)" }
+    }
+    foreach id [deliverables] {
+        set b [deliverable $id]
+        if {![dict exists $want $id]} { lappend fail "$id: not an id of the specification"; continue }
+        if {[dict get $b release] != [dict get $want $id]} {
+            lappend fail "$id: release [dict get $b release] in the map, [dict get $want $id] in the specification"
+        }
+        if {[dict get $b built] eq "yes"} {
+            foreach f [dict get $b files] {
+                if {![file exists [file join $root $f]]} { lappend fail "$id: built, but its file $f is missing" }
+            }
+            foreach t [dict get $b tests] {
+                if {$t ni $tests} { lappend fail "$id: built, but its test $t is not in the suite" }
+            }
+        } else {
+            set have 1
+            foreach n [dict get $b needs] {
+                if {[string first / $n] >= 0 ? ![file exists [file join $root $n]] : $n ni $tests} { set have 0 }
+            }
+            if {$have} { lappend fail "$id: listed as not built, but all it waits for is there ([join [dict get $b needs] {, }]): prove it and mark it built" }
+        }
+    }
+    return $fail
+}
+
+# Is an unmet row out of reach: its best figure, the analysis that explains
+# it and at least three recorded design attempts? Only such a row may stand
+# at a release.
+proc spec::out_of_reach {row} {
+    variable unmet
+    set d $unmet($row)
+    return [expr {[dict get $d worst] ne "none" && [string trim [dict get $d analysis]] ne ""
+                  && [llength [dict get $d attempts]] >= 3}]
+}
+# What stands in the way of the release (spec::release): {rows items},
+# the unmet rows not out of reach and the unbuilt ids of this release or
+# an earlier one
+proc spec::release_blockers {} {
+    set rows [lmap r [unmet_rows] { expr {[out_of_reach $r] ? [continue] : $r} }]
+    set items [lmap id [unbuilt] { expr {[dict get [deliverable $id] release] <= [release] ? $id : [continue]} }]
+    return [list $rows $items]
 }
 
 proc spec::_corners {name how list} {

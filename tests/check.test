@@ -176,6 +176,45 @@ test check-11 {Monte Carlo seeds must be 1..M with M >= the plan's samples; a po
     list [fails_of $drop] [fails_of $gap] [fails_of $twice]
 } -result {{{plan mc_sc_gain: sch ss -40C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc_psrr: sch tt 27C 1.5V: seeds are not 1..39}} {{plan pex_sc_gain: pex tt 27C 1.5V: a point (or seed) twice}}}
 
+test check-20 {a Monte Carlo seed gap with 40 or more samples left fails at that point alone: 41 seeds with seed 17 missing at one point} -body {
+    set n [dict get [spec::plan mc_psrr] samples]
+    set recs [base_records]
+    # one more sample at every point of mc_psrr, so that a gap leaves n
+    set extra {}
+    foreach r $recs {
+        if {[dict get $r plan] eq "mc_psrr" && [dict get $r seed] == $n} { dict set r seed [expr {$n + 1}]; lappend extra $r }
+    }
+    set recs [concat $recs $extra]
+    set full [fails_of $recs]
+    set gap [lsearch -all -inline -not -glob $recs {*bench psrr corner ss temp_c -40 vdd_v 1.35 seed 17 *}]
+    list $n $full [fails_of $gap]
+} -result {40 {} {{plan mc_psrr: sch ss -40C 1.35V: seeds are not 1..40}}}
+
+test check-21 {a figure its bench owes, empty at one point only (one sample of one plan's file), fails naming that point first; the file is refused whole} -body {
+    set files [write_case empty [base_records]]
+    set f [lsearch -inline -glob $files */mc_sc_gain.csv]
+    set lines [split [spec::slurp $f] \n]
+    set col [lsearch [split [lindex $lines 0] ,] offset_mv]
+    set i [lsearch -glob $lines {sch,sc_gain,sf,-40,1.35,23,*}]
+    set cells [split [lindex $lines $i] ,]
+    lset cells $col ""
+    lset lines $i [join $cells ,]
+    spit $f [join $lines \n]
+    spec::load $SPEC $CASES/unmet_empty.tcl
+    lassign [check::run $files] text fails
+    # the file is refused whole: its plan is then missing, and the row it held
+    list [expr {$i + 1}] [lindex $fails 0] [lrange $fails 1 end]
+} -match glob -result {104 {*mc_sc_gain.csv line 104: offset_mv = '' is not a number (sch sf -40C 1.35V seed 23)} {{plan mc_sc_gain: view sch (Monte Carlo, bench sc_gain) missing from the figures} {offset_sigma_mv: not measured and not in the unmet list}}}
+
+test check-22 {coverage held on records: a figure owed missing from one record only fails at that record alone} -body {
+    spec::load $SPEC $CASES/unmet_empty.tcl
+    set recs [lmap r [base_records] {dict remove $r plan}]
+    set i [lsearch -glob $recs {*bench noise corner fs temp_c 125 vdd_v 1.65 seed 0 *}]
+    set r [lindex $recs $i]
+    dict unset r figures noise_ktc_in_uvrms
+    list [spec::coverage $recs] [spec::coverage [lreplace $recs $i $i $r]]
+} -result {{} {{plan noise: sch fs 125C 1.65V: bench noise ran but gave no figure noise_ktc_in_uvrms}}}
+
 test check-12 {figures of a point outside every plan fail} -body {
     set extra [dict create plan pex_sc_gain view pex bench sc_gain corner ff temp_c 27 vdd_v 1.5 seed 0 \
         figures [dict get [lindex [base_records] 0] figures]]
@@ -215,13 +254,14 @@ test check-15 {tcl/check.tcl exits 1 on a miss not listed and 0 on the passing c
     # the CLI reads the committed unmet list: hold the passing case against
     # an empty list by a scratch copy of the project
     set d [runfolder check_cli]
-    file mkdir $d/spec $d/tcl
-    file copy $ROOT/spec/spec.tcl $d/spec/
-    file copy $CASES/unmet_empty.tcl $d/spec/unmet.tcl
-    foreach f {spec.tcl check.tcl} { file copy $ROOT/tcl/$f $d/tcl/ }
-    lassign [run_script $d/tcl/check.tcl {*}$good] st1 out1
+    file mkdir $d/p/spec $d/p/tcl $d/shared
+    file copy $ROOT/spec/spec.tcl $ROOT/spec/deliverables.tcl $d/p/spec/
+    file copy $CASES/unmet_empty.tcl $d/p/spec/unmet.tcl
+    file copy [spec::document_file] $d/shared/
+    foreach f {spec.tcl check.tcl} { file copy $ROOT/tcl/$f $d/p/tcl/ }
+    lassign [run_script $d/p/tcl/check.tcl {*}$good] st1 out1
     set bad [write_case cli_bad [setfig [base_records] "sch fs 125 1.65 0" settle_0p1pct_ns 2100]]
-    lassign [run_script $d/tcl/check.tcl {*}$bad] st2 out2
+    lassign [run_script $d/p/tcl/check.tcl {*}$bad] st2 out2
     list $st1 [lindex [split $out1 \n] end] $st2 [lsearch -inline -glob [split $out2 \n] FAIL*]
 } -result {0 {check = pass} 1 {FAIL settle_0p1pct_ns: MISS 2100 ns (limit 2000 ns, at sch fs 125C 1.65V) and not in the unmet list}}
 

@@ -214,7 +214,7 @@ test signoff-12 {the report: every check passes, the unmet list holds rows: not 
     lassign [run_script [file join $ROOT tcl report.tcl] $D] st out
     set n [llength [spec::unmet_rows]]
     list $st [lindex [split $out \n] end] [lindex [split [string trim [spec::slurp $D/signoff.txt]] \n] end]
-} -match glob -result {2 {signoff = not released: * rows unmet} {signoff = not released: * rows unmet}}
+} -match glob -result {2 {signoff = not released: * rows unmet, * items unbuilt} {signoff = not released: * rows unmet, * items unbuilt}}
 
 test signoff-13 {a failed step leaves a FAIL report, never the old one} -body {
     kit_or_fail
