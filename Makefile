@@ -59,7 +59,7 @@ pex: layout ## flat RC extraction, then every bench on it at the quick set (plan
 check: ## hold every plan's figures (or FIGURES=...) against spec/spec.tcl; fails on a miss not listed
 	$(TCLSH) tcl/check.tcl $(CHECK_IN)
 
-signoff: ## the main job: sweep, drc, lvs, pex, mc, then the report; pass only with an empty unmet list
+signoff: ## the main job: sweep, drc, lvs, pex, mc, then the report; pass only when nothing stands in the way of the release
 	rm -f $(RUNS)/signoff.txt
 	$(MAKE) --no-print-directory sweep drc lvs pex mc
 	$(TCLSH) tcl/report.tcl $(RUNS)
@@ -70,7 +70,7 @@ faults: kit ## plant the faults in scratch copies; fails unless every check catc
 test: ## the tcltest suite; ends with "N passed, N failed"
 	$(TCLSH) tests/all.tcl
 
-unmet: ## print the unmet list
+unmet: ## print the unmet list: binding rows that miss, deliverables not built; fails when the map disagrees with the specification
 	@$(TCLSH) tcl/check.tcl -unmet
 
 bench-speed: kit ## time the 45-point sweep: one ngspice per corner against one per point (not a test)

@@ -33,7 +33,8 @@ one per step, per ngspice and per test; nothing a tool writes lands in git.
 | `bench/loopgain.spice`, `noise.spice`, `psrr.spice`, `cmfb.spice`, `swing.spice`, `startup.spice` | the other benches (below); `noise_tran.spice`, `psrr_tran.spice`: their transient checks |
 | `layout/ota.tcl` | Magic Tcl layout of the OTA (kit device generators, tap rings, ports) |
 | `spec/spec.tcl` | the specification table, figures, corner sets and plans; each figure typed once |
-| `spec/unmet.tcl` | the ONE list of binding rows not yet met, with worst value and point; CI prints it |
+| `spec/unmet.tcl` | the binding rows not yet met, with worst value and point (and, for a row out of reach, its analysis and attempts) |
+| `spec/deliverables.tcl` | every deliverable of the specification by id, with the files and tests that prove it built, or what it waits for; with `spec/unmet.tcl` the ONE unmet list CI prints |
 | `tcl/` | `kit` (nokit check), `bench` (sweep driver), `check`, `report`, `faults`, `bench_speed` |
 | `signoff/` | `layout`, `drc` (Magic + KLayout), `lvs` (Magic + netgen), `pex` (Magic RC) |
 | `tests/` | tcltest files, `cases/` (written here), `fixtures/` (tool output) |
@@ -186,11 +187,45 @@ worst value and point on the schematic, extracted and under Monte Carlo, the
 45-point table of every row (corner and temperature by supply, misses
 marked), the loop gain per point, every extracted bench at the quick set,
 Monte Carlo means and sigmas, the check and the unmet list, into
-`runs/signoff.txt`. Its last line is `signoff = pass`
-only when every check passes and the unmet list is empty; with rows listed it
-is `signoff = not released: N rows unmet` (exit 2); a failed step or check is
-`signoff = FAIL (...)` (exit 1). A step that fails stops the run and leaves
-no report.
+`runs/signoff.txt`. Its last line is `signoff = pass` only when every check
+passes and nothing stands in the way of the release; else
+`signoff = not released: N rows unmet, M items unbuilt` (exit 2), or
+`signoff = FAIL (...)` (exit 1) when a step or check failed. A step that
+fails stops the run and leaves no report. The report also says DRC FAIL on
+either deck's count alone (`tests/report.test`); the LVS verdict
+(`signoff/lvs_verdict.tcl`) fails on each of its terms alone: the final
+result, property errors, bad nets, bad elements, property mismatches, the
+device count of one type, the net count, the pin sets or an unmatched row of
+the pin table (`tests/lvs.test`, each term planted alone in a real netgen
+report of a clean match, and real netlist edits).
+
+## The unmet list and the release
+
+`make unmet` (CI prints it first) is the ONE unmet list:
+
+- every binding row that misses (`spec/unmet.tcl`), with its worst value and
+  point; `make check` holds it against the figures (a miss not listed fails,
+  a listed row now met fails, a listed worst 25 % off fails);
+- every deliverable of the specification's "Every deliverable, by name" not
+  yet built and proved, with its release, the specification's words and
+  what is missing (`spec/deliverables.tcl`). A built id names the files
+  that are it and the tests that prove it; `make unmet` (and
+  `tests/unmet.test`) fails when an id of the specification is missing from
+  the map or the map names one it lacks, when a release differs, when a
+  built id's file is missing or its test is not in the suite, and when an id
+  listed as not built has everything it waits for (stale). Sign-off steps
+  count only for the whole column, a fault only as the specification words
+  it: today the layout, DRC, LVS and PEX of the OTA alone do not count;
+- the release verdict: `not released: N rows unmet, M items unbuilt`, N the
+  listed rows not out of reach, M the unbuilt items of this release (`release
+  1` in `spec/deliverables.tcl`; the next release's items are listed, and
+  wait for it).
+
+A row may stand at a release only out of reach: its best figure (`-worst`),
+the analysis that explains it (`-analysis`) and at least three recorded
+design attempts (`-attempts {{changed TEXT reached FIGURE} ...}`: what was
+changed, the figure it reached). Two attempts keep it in the way
+(`tests/unmet.test`).
 
 `make faults` (and `make test`) plants faults in scratch copies: a met2
 spacing cut in the layout script (both DRC decks), the net gpa opened in the
@@ -291,5 +326,5 @@ holds the table against `.op` of other sizes. Each tolerance of the
 comparison is quoted in section 6 of `docs/design.md`, so that a change of
 one shows as a rendering that differs (`tests/hand.test`).
 
-What misses today, where and why: `make unmet` (the list), `make check`,
+What misses today, where and why: `make unmet` (the list: rows and unbuilt items), `make check`,
 and section 1 of `docs/design.md`.
