@@ -1,9 +1,11 @@
 * sc_gain: the OTA in a closed-loop SC gain-of-4 CDS stage (Cs/Cf = 4),
-* SC common-mode feedback (refs 000 section 3.3), 1 pF on each output,
+* SC common-mode feedback (Castello & Gray, "Low-Power Low-Voltage High
+* Performance Switched-Capacitor Filter", section 3.3), 1 pF on each output,
 * in periodic operation: ncyc reset/sample/amplify cycles (rows), the
 * pixel step alternating in sign row to row; the last row is measured.
 * Measures: supply_current_ua, gain_error_pct, settle_0p1pct_ns (every
-* point); offset_mv (Monte Carlo samples only: a second run with no step).
+* point); offset_mv (Monte Carlo samples only: a second run with no step)
+* and offset_draw_ppm, the proof that both runs saw the same mismatch draw.
 *
 * Run from a run folder that holds corner.inc (model .lib line; the _mm
 * sections for Monte Carlo) and dut.inc (the OTA netlist: schematic or
@@ -133,7 +135,7 @@ clb outn 0 {cload}
 * ---------------- probes ----------------
 .save v(outp) v(outn) v(vina) v(vinb) v(vdd) i(vdd)
 * timing handed to the control section (one place for each figure)
-.csparam tcyc={tcyc} tres={tres} tsig={tsig} twin={twin} tflat={tflat}
+.csparam tcyc={tcyc} tres={tres} tearly={tearly} tsig={tsig} twin={twin} tflat={tflat}
 .csparam ncyc={ncyc} ncyc_off={ncyc_off} dvin0={dvin0}
 .control
 * set points: tcl/bench.tcl rewrites these three lines per corner; seed 0
@@ -154,6 +156,9 @@ let t_offrow = (ncyc_off - 1) * tcyc
 let t_off1 = t_offrow + tres + tsig + twin
 let t_off0 = t_off1 - tflat
 let t_offstop = ncyc_off * tcyc
+* the first reset up to the opening of phi1e and phi0: no pixel step yet,
+* so the circuit and its stimulus are the same in the gain and offset runs
+let t_draw = tres - tearly
 * the CDS input of the last row: +dvin0 in even rows, -dvin0 in odd ones
 let sgn_last = 1 - 2 * ((ncyc - 1) - 2 * floor((ncyc - 1) / 2))
 let k = 0
@@ -185,6 +190,8 @@ while k < npt
   * 10 ns print step (also the largest time step): settling moved by 1 ns
   * of 1707 ns and the gain by 4e-5 against 2 ns, at 45 % of the run time
   tran 10n $&t_stop
+  * the gain run's plot: the offset run reads its first reset current
+  set plot_gain = $curplot
   let vod = v(outp) - v(outn)
   echo "point temp_c = $tnow vdd_v = $vnow seed = $snow"
   * the supply really applied, read back for the driver
@@ -231,6 +238,7 @@ while k < npt
     * output of the last row referred to the input by this sample's gain
     * the gain lives in the plot of the first run: keep it in a variable
     set gain_row = "$&gain"
+    meas tran idraw_row avg i(vdd) from=0 to=$&t_draw
     alterparam dvin = 0
     setseed $snow
     reset
@@ -240,6 +248,14 @@ while k < npt
     meas tran vod_off avg vod from=$&t_off0 to=$&t_off1
     let offset_mv = vod_off / $gain_row * 1e3
     echo "offset_mv = $&offset_mv"
+    * the same draw in both runs: a quantity the draw fixes and the step
+    * cannot reach, the mean supply current of the first reset, read in
+    * both runs and compared at full precision (from the gain run's plot,
+    * not a printed copy); a different draw moves it by about the
+    * sample-to-sample spread, and the driver refuses it (tcl/bench.tcl)
+    meas tran idraw_off avg i(vdd) from=0 to=$&t_draw
+    let offset_draw_ppm = (idraw_off / {$plot_gain}.idraw_row - 1) * 1e6
+    echo "offset_draw_ppm = $&offset_draw_ppm"
   end
   echo "end point"
   setplot const

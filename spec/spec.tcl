@@ -88,6 +88,10 @@ figure offset_mv {
     unit mV bench sc_gain when mc
     what "column offset after CDS of one Monte Carlo sample (offset_sigma_mv is its sigma)"
 }
+figure offset_draw_ppm {
+    unit ppm bench sc_gain when mc
+    what "offset run against gain run of one Monte Carlo sample: relative difference of the mean supply current of the first reset, before any pixel step; 0 when both runs saw the same mismatch draw; tcl/bench.tcl refuses a sample past its tolerance"
+}
 figure gain {
     unit V/V bench sc_gain when each
     what "CDS gain of the last two rows (ideal 4)"

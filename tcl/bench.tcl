@@ -195,9 +195,61 @@ proc bench::prepare {args} {
     return [dict create opts [array get o] run $run jobs $jobs pool $pool]
 }
 
+# offset_draw_ppm (bench/sc_gain.spice): the mean supply current of the
+# first reset, before any pixel step, in the offset run of a Monte Carlo
+# sample against its gain run. Measured at the 4 mc points, seeds 1-6: the
+# same draw reads 0 exactly (24 of 24: the first reset is the same
+# simulation bit for bit); the offset run on the next draw (the second
+# setseed left out) reads |34 000| to |150 000| ppm, rms 83 000 (that
+# current's sample-to-sample sigma is 7-12 %). 10 ppm is 3400x under the
+# smallest of those; a different draw lands inside it about once in 10^4.
+namespace eval bench { variable draw_tol_ppm 10 }
+
+# The driver's checks of one reported point, in one place: reported at the
+# planned temperature, supply and seed; every figure a number; the supply
+# the deck applied (vdd_applied_v) within 1 mV of the one asked; every
+# figure the bench owes present; a Monte Carlo offset run on the mismatch
+# draw of its gain run (|offset_draw_ppm| <= draw_tol_ppm).
+# PT: the planned {corner temp vdd seed}; REC: the record bench::parse read;
+# OWED: the figures owed here. Returns {errors figures}: each error names
+# the point; the figures that are numbers.
+proc bench::point_check {pt rec owed} {
+    variable draw_tol_ppm
+    lassign $pt c t v s
+    set at "$c ${t}C ${v}V seed $s"
+    set rt [dict get $rec temp_c]; set rv [dict get $rec vdd_v]; set rs [dict get $rec seed]
+    if {![spec::is_number $rt] || ![spec::is_number $rv] || ![string is integer -strict $rs]
+        || $rt != $t || $rv != $v || $rs != $s} {
+        return [list [list "$at: planned, ngspice reported ${rt}C ${rv}V seed $rs"] {}]
+    }
+    set errs {}
+    set figs [dict get $rec figures]
+    dict for {k val} $figs {
+        if {![spec::is_number $val]} {
+            lappend errs "$at: $k = '$val' is not a number"
+            dict unset figs $k
+        }
+    }
+    # the applied supply is owed by every deck, whatever the table declares
+    if {"vdd_applied_v" ni $owed} { lappend owed vdd_applied_v }
+    foreach f $owed {
+        if {![dict exists [dict get $rec figures] $f]} { lappend errs "$at: no figure $f" }
+    }
+    # the supply the deck really applied must be the one asked for
+    if {[dict exists $figs vdd_applied_v] && abs([dict get $figs vdd_applied_v] - $v) > 1e-3} {
+        lappend errs "$at: asked for $v V, the deck applied [dict get $figs vdd_applied_v] V"
+    }
+    # the offset run must see the draw the gain run saw
+    if {[dict exists $figs offset_draw_ppm] && abs([dict get $figs offset_draw_ppm]) > $draw_tol_ppm} {
+        lappend errs "$at: the offset run saw another mismatch draw than the gain run (offset_draw_ppm = [dict get $figs offset_draw_ppm], more than $draw_tol_ppm)"
+    }
+    return [list $errs $figs]
+}
+
 # Read the ngspice outputs of a prepared run (ST: pool status by job
-# name), hold each against what was planned, write RUN/figures.csv.
-# Returns the records; an error lists every job that went wrong.
+# name), hold each point against what was planned (bench::point_check),
+# write RUN/figures.csv.
+# Returns the records; an error lists every job and point that went wrong.
 proc bench::collect {ctx st} {
     array set o [dict get $ctx opts]
     set run [dict get $ctx run]
@@ -217,27 +269,14 @@ proc bench::collect {ctx st} {
             lappend errs "$name: [llength $items] points planned, [llength $recs] reported; [diagnose $out]"
             continue
         }
+        set bad 0
         foreach r $recs it $items {
             lassign $it c t v s
-            if {[dict get $r temp_c] != $t || [dict get $r vdd_v] != $v || [dict get $r seed] != $s} {
-                lappend errs "$name: planned $c ${t}C ${v}V seed $s, ngspice reported [dict get $r temp_c]C [dict get $r vdd_v]V seed [dict get $r seed]"
+            lassign [point_check $it $r $rows] perr figs
+            if {[llength $perr]} {
+                foreach e $perr { lappend errs "$name: $e" }
+                set bad 1
                 continue
-            }
-            set figs [dict get $r figures]
-            dict for {k val} $figs {
-                if {![spec::is_number $val]} {
-                    lappend errs "$name ${t}C ${v}V seed $s: $k = '$val' is not a number; [diagnose $out]"
-                    dict unset figs $k
-                }
-            }
-            # the supply the deck really applied must be the one asked for
-            if {![dict exists $figs vdd_applied_v] || abs([dict get $figs vdd_applied_v] - $v) > 1e-3} {
-                lappend errs "$name: asked for $v V, deck applied [expr {[dict exists $figs vdd_applied_v] ? [dict get $figs vdd_applied_v] : {nothing}}]; [diagnose $out]"
-            }
-            foreach row $rows {
-                if {![dict exists $figs $row]} {
-                    lappend errs "$name ${t}C ${v}V seed $s: no figure $row; [diagnose $out]"
-                }
             }
             # keep what the table knows of this bench: its rows and figures;
             # of a check bench the table does not name (a scratch .op deck),
@@ -253,6 +292,8 @@ proc bench::collect {ctx st} {
             lappend byjob [dict create view $o(-view) bench $o(-bench) corner $c \
                 temp_c $t vdd_v $v seed $s figures $keep]
         }
+        # what ngspice said, once per job
+        if {$bad} { lappend errs "$name: [diagnose $out]" }
     }
     if {[llength $errs]} { error "bench $o(-bench) failed:\n[join $errs \n]" }
     # set order, seeds ascending: the same file whatever the split

@@ -1,6 +1,10 @@
 # bench.test - the CDS bench (periodic operation) and its driver: set
 # points, parsing, error reports, and the bench's own measurement code run
-# on a synthetic waveform of known gain and time constant.
+# on a synthetic waveform of known gain and time constant; the driver's
+# per-point checks (bench::point_check), each with one bad point planted:
+# a Monte Carlo offset run on another mismatch draw than its gain run, a
+# supply applied 1.01 mV off (0.99 mV passes), a point reported at another
+# temperature or supply, a figure that is not a number, an owed row missing.
 source [file join [file dirname [info script]] common.tcl]
 
 set BENCH [file join $ROOT bench sc_gain.spice]
@@ -132,5 +136,184 @@ test bench-12 {Monte Carlo: one ngspice per corner per worker, the mismatch (_mm
     list $njobs [lmap r $recs {dict get $r seed}] [string trim [spec::slurp $d/run/fs_1/corner.inc]] \
         [regexp -line {^compose seeds values 1 2$} [spec::slurp $d/run/fs_1/sc_gain.spice]]
 } -match glob -result {8 {1 2 3 1 2 3 1 2 3 1 2 3} {.lib */sky130.lib.spice fs_mm} 1}
+
+# ---------------------------------------------------------------- the driver's per-point checks
+set OTA   [file join $ROOT cells ota.spice]
+set PSRR  [file join $ROOT bench psrr.spice]
+
+# TEXT with each {old new} of MAP applied; each old text must be there
+# exactly once (a planted edit that misses fails the test)
+proc edit {txt map} {
+    foreach {old new} $map {
+        set n 0; set i 0
+        while {[set j [string first $old $txt $i]] >= 0} { incr n; set i [expr {$j + 1}] }
+        if {$n != 1} { error "planted: '$old' found $n times" }
+        set txt [string map [list $old $new] $txt]
+    }
+    return $txt
+}
+# a scratch copy of FILE with MAP applied (see edit)
+proc planted {file map out} {
+    spit $out [edit [spec::slurp $file] $map]
+    return $out
+}
+# the points an error of the driver names ("tt 27C 1.65V seed 0"), once each
+proc named {err} {
+    lsort -unique [regexp -all -inline {[a-z]+ -?[0-9.]+C [0-9.]+V seed [0-9]+(?=: )} $err]
+}
+# how many per-point findings an error holds (one line each)
+proc findings {err} { regexp -all -line {^\S+: [a-z]+ -?[0-9.]+C [0-9.]+V seed [0-9]+: } $err }
+
+# Several driver runs in one pool of 2 ngspice: RUNS = list of {name bench
+# deck dir {driver options}} on the OTA; returns name -> {0 records} or
+# {1 error of the driver}
+proc gate_pool {runs} {
+    set pool {}; set ctxs [dict create]
+    foreach r $runs {
+        lassign $r name bench deck dir opts
+        set ctx [bench::prepare -benchfile $deck -bench $bench -dut $::OTA -run $dir -cores 2 {*}$opts]
+        dict set ctxs $name $ctx
+        foreach j [dict get $ctx pool] {
+            lassign $j jn jd cmd
+            lappend pool [list $name/$jn $jd $cmd]
+        }
+    }
+    set st [pool::run $pool 2]
+    set out [dict create]
+    dict for {name ctx} $ctxs {
+        set mine [dict create]
+        foreach j [dict get $ctx jobs] { dict set mine [lindex $j 0] [dict get $st $name/[lindex $j 0]] }
+        dict set out $name [list [catch {bench::collect $ctx $mine} res] $res]
+    }
+    return $out
+}
+# bench/psrr.spice with the supply of single set points moved after the
+# deck's own set-up: CASES = {temp vdd applied ...}; the other points untouched
+proc psrr_vdd {out cases} {
+    set ins ""
+    foreach {t v a} $cases { append ins "  if t_now = $t and v_now = $v\n    alter vdd dc = $a\n  end\n" }
+    planted $::PSRR [list "  option temp = \$tnow\n  op\n" "  option temp = \$tnow\n$ins  op\n"] $out
+}
+# The planted decks of the draw and supply checks, in one pool of 2 (five
+# ngspice), run once for the tests that read them:
+#   draw_same   bench/sc_gain.spice, seed 1 at tt 27 C 1.5 V
+#   draw_other  the same with the offset run's `setseed` removed: its reset
+#               draws the next sample
+#   vdd_plus    psrr, 9 tt points, the supply 1.01 mV high at 27 C 1.65 V only
+#   vdd_minus   1.01 mV low at 125 C 1.35 V only
+#   vdd_inside  0.99 mV high at 27 C 1.65 V and 0.99 mV low at 125 C 1.35 V
+proc gate_runs {} {
+    global GATES
+    if {[info exists GATES]} { return $GATES }
+    set d [runfolder bench_gates]
+    set other [planted $::BENCH [list "    alterparam dvin = 0\n    setseed \$snow\n    reset\n" \
+        "    alterparam dvin = 0\n    reset\n"] $d/sc_gain_other.spice]
+    set mc {-set quick -only tt -seeds {1}}
+    set full {-set full -only tt}
+    set GATES [gate_pool [list \
+        [list draw_same  sc_gain $::BENCH $d/draw_same $mc] \
+        [list draw_other sc_gain $other   $d/draw_other $mc] \
+        [list vdd_plus   psrr [psrr_vdd $d/psrr_plus.spice {27 1.65 1.65101}] $d/vdd_plus $full] \
+        [list vdd_minus  psrr [psrr_vdd $d/psrr_minus.spice {125 1.35 1.34899}] $d/vdd_minus $full] \
+        [list vdd_inside psrr [psrr_vdd $d/psrr_inside.spice {27 1.65 1.65099 125 1.35 1.34901}] $d/vdd_inside $full]]]
+    return $GATES
+}
+
+test bench-15 {Monte Carlo: the offset run of the real deck sees the draw of its gain run (seed 1, tt 27 C 1.5 V): offset_draw_ppm within the tolerance, the sample accepted} -body {
+    kit_or_fail
+    lassign [dict get [gate_runs] draw_same] code res
+    if {$code} { return $res }
+    set f [dict get [lindex $res 0] figures]
+    puts "  same draw: offset_draw_ppm = [dict get $f offset_draw_ppm] (tolerance $bench::draw_tol_ppm ppm), offset_mv = [dict get $f offset_mv]"
+    list [llength $res] [dict get [lindex $res 0] seed] \
+        [expr {abs([dict get $f offset_draw_ppm]) <= $bench::draw_tol_ppm}] [spec::is_number [dict get $f offset_mv]]
+} -result {1 1 1 1}
+
+test bench-16 {Monte Carlo: an offset run on another draw (a scratch deck without its second setseed) is refused, naming the point and the seed, by the draw check alone} -body {
+    kit_or_fail
+    lassign [dict get [gate_runs] draw_other] code res
+    set ppm [expr {[regexp {another mismatch draw than the gain run \(offset_draw_ppm = (\S+),} $res -> x] ? $x : "none"}]
+    puts "  other draw: offset_draw_ppm = $ppm"
+    list $code [named $res] [findings $res] [expr {$ppm ne "none" && abs($ppm) > 100 * $bench::draw_tol_ppm}]
+} -result {1 {{tt 27C 1.5V seed 1}} 1 1}
+
+test bench-17 {the draw check at its tolerance: |offset_draw_ppm| 1.01x refused, 0.99x accepted, each sign} -body {
+    set tol $bench::draw_tol_ppm
+    set owed [spec::owed sc_gain 1]
+    set out {}
+    foreach k {1.01 -1.01 0.99 -0.99} {
+        set f [dict create]
+        foreach o $owed { dict set f $o 1.0 }
+        dict set f vdd_applied_v 1.5
+        dict set f offset_draw_ppm [expr {$k * $tol}]
+        lassign [bench::point_check {tt 27 1.5 1} [dict create temp_c 27 vdd_v 1.5 seed 1 figures $f] $owed] errs
+        lappend out [named [join $errs \n]]
+    }
+    list [expr {"offset_draw_ppm" in $owed}] {*}$out
+} -result {1 {{tt 27C 1.5V seed 1}} {{tt 27C 1.5V seed 1}} {} {}}
+
+test bench-18 {a deck that applies 1.01 mV more than asked at one point (psrr, 9 tt points in one ngspice) is refused naming only that point} -body {
+    kit_or_fail
+    lassign [dict get [gate_runs] vdd_plus] code res
+    list $code [named $res] [findings $res] [regexp {tt 27C 1.65V seed 0: asked for 1.65 V, the deck applied 1.65101 V} $res]
+} -result {1 {{tt 27C 1.65V seed 0}} 1 1}
+
+test bench-19 {a deck that applies 1.01 mV less than asked at one point is refused naming only that point} -body {
+    kit_or_fail
+    lassign [dict get [gate_runs] vdd_minus] code res
+    list $code [named $res] [findings $res] [regexp {tt 125C 1.35V seed 0: asked for 1.35 V, the deck applied 1.34899 V} $res]
+} -result {1 {{tt 125C 1.35V seed 0}} 1 1}
+
+test bench-20 {a supply 0.99 mV off, high at one point and low at another, is accepted; the figures carry the offsets applied} -body {
+    kit_or_fail
+    lassign [dict get [gate_runs] vdd_inside] code res
+    if {$code} { return $res }
+    lmap r $res {
+        expr {round(([dict get $r figures vdd_applied_v] - [dict get $r vdd_v]) * 1e5)}
+    }
+} -result {0 0 0 0 0 99 -99 0 0}
+
+# bench::collect on an ngspice output written here (tests/cases): the tt
+# points of the full set of bench psrr as the driver plans them, MAP
+# planted in a scratch copy; no ngspice. Returns {0 records} or {1 error}.
+proc collect_case {name map} {
+    set d [runfolder bench_collect_$name]
+    set items {}
+    foreach p [spec::points full] {
+        lassign $p c t v
+        if {$c eq "tt"} { lappend items [list $c $t $v 0] }
+    }
+    file mkdir $d/tt
+    planted $::CASES/collect_psrr_tt.txt $map $d/tt/tt.out
+    set ctx [dict create opts {-bench psrr -samples 0 -view sch -set full -only tt} run $d \
+        jobs [list [list tt tt $items]] pool {}]
+    list [catch {bench::collect $ctx {tt 0}} res] $res
+}
+
+test bench-21 {the crafted psrr output as printed: all 9 points accepted} -body {
+    lassign [collect_case clean {}] code res
+    if {$code} { return $res }
+    list [llength $res] [lsort -unique [lmap r $res {dict size [dict get $r figures]}]]
+} -result {9 4}
+
+test bench-22 {a point reported at another temperature than planned (125.01 for 125 C) is refused, naming only that point} -body {
+    lassign [collect_case temp {"point temp_c = 125 vdd_v = 1.5 seed = 0" "point temp_c = 125.01 vdd_v = 1.5 seed = 0"}] code res
+    list $code [named $res] [findings $res] [regexp {planned, ngspice reported 125.01C 1.5V seed 0} $res]
+} -result {1 {{tt 125C 1.5V seed 0}} 1 1}
+
+test bench-23 {a point reported at another supply than planned (1.349 for 1.35 V) is refused, naming only that point} -body {
+    lassign [collect_case supply {"point temp_c = -40 vdd_v = 1.35 seed = 0" "point temp_c = -40 vdd_v = 1.349 seed = 0"}] code res
+    list $code [named $res] [findings $res] [regexp {planned, ngspice reported -40C 1.349V seed 0} $res]
+} -result {1 {{tt -40C 1.35V seed 0}} 1 1}
+
+test bench-24 {a figure that is not a number at one point is refused, naming only that point} -body {
+    lassign [collect_case nan {"psrr_cm_db = 60.2009\n" "psrr_cm_db = nan\n"}] code res
+    list $code [named $res] [findings $res] [regexp {tt 27C 1.5V seed 0: psrr_cm_db = 'nan' is not a number} $res]
+} -result {1 {{tt 27C 1.5V seed 0}} 1 1}
+
+test bench-25 {an owed row missing at one point is refused, naming only that point} -body {
+    lassign [collect_case missing {"psrr_100k_db = 59.1305\n" ""}] code res
+    list $code [named $res] [findings $res] [regexp {tt -40C 1.65V seed 0: no figure psrr_100k_db} $res]
+} -result {1 {{tt -40C 1.65V seed 0}} 1 1}
 
 cleanupTests

@@ -66,7 +66,11 @@ in the next. The last row is measured:
 - Monte Carlo samples run a second transient of the same sample (same seed)
   with no step in any of its 4 rows: `offset_mv` = the last row's output
   referred to the input by the sample's gain; the offset row gates on its
-  sigma. Where the reset leaves much of a row (ss -40 C 1.35 V) 4 rows are
+  sigma. Both runs read the mean supply current of the first reset, before
+  any pixel step (`offset_draw_ppm`): the same draw reads 0 exactly, the
+  next draw 34 000 to 150 000 ppm; the driver refuses a sample past 10 ppm
+  (`tests/bench.test`), so the offset of one draw is never divided by the
+  gain of another. Where the reset leaves much of a row (ss -40 C 1.35 V) 4 rows are
   not yet the periodic state (8 rows moved single samples by up to half);
   at tt 27 C 1.5 V they are within 8 % of it.
 
