@@ -159,6 +159,11 @@ the row's unit, then the figures declared in `spec/spec.tcl` with `figure`
 (`offset_mv`, `gain`, `lg_dm_pm_deg`, ...). A bench owes every row that names
 it and every figure declared for it (`when each`: every point; `when mc`:
 Monte Carlo samples only); the driver refuses a run that leaves one out.
+Its checks of each point live in one place (`bench::point_check`): the point
+reported at the planned temperature, supply and seed; every figure a number;
+the supply the deck really applied within 1 mV of the one asked; every
+figure owed; a Monte Carlo offset run on its gain run's draw. Each is shown
+to refuse one point alone, just past its limit (`tests/bench.test`).
 
 The check (`tcl/check.tcl`, rules in `tcl/spec.tcl`):
 - coverage: the files together hold every plan of `spec/spec.tcl` (each
