@@ -141,22 +141,6 @@ test bench-12 {Monte Carlo: one ngspice per corner per worker, the mismatch (_mm
 set OTA   [file join $ROOT cells ota.spice]
 set PSRR  [file join $ROOT bench psrr.spice]
 
-# TEXT with each {old new} of MAP applied; each old text must be there
-# exactly once (a planted edit that misses fails the test)
-proc edit {txt map} {
-    foreach {old new} $map {
-        set n 0; set i 0
-        while {[set j [string first $old $txt $i]] >= 0} { incr n; set i [expr {$j + 1}] }
-        if {$n != 1} { error "planted: '$old' found $n times" }
-        set txt [string map [list $old $new] $txt]
-    }
-    return $txt
-}
-# a scratch copy of FILE with MAP applied (see edit)
-proc planted {file map out} {
-    spit $out [edit [spec::slurp $file] $map]
-    return $out
-}
 # the points an error of the driver names ("tt 27C 1.65V seed 0"), once each
 proc named {err} {
     lsort -unique [regexp -all -inline {[a-z]+ -?[0-9.]+C [0-9.]+V seed [0-9]+(?=: )} $err]
@@ -164,35 +148,21 @@ proc named {err} {
 # how many per-point findings an error holds (one line each)
 proc findings {err} { regexp -all -line {^\S+: [a-z]+ -?[0-9.]+C [0-9.]+V seed [0-9]+: } $err }
 
-# Several driver runs in one pool of 2 ngspice: RUNS = list of {name bench
-# deck dir {driver options}} on the OTA; returns name -> {0 records} or
-# {1 error of the driver}
+# Several driver runs in one pool of 2 ngspice (pool_runs): RUNS = list
+# of {name bench deck dir {driver options}} on the OTA; returns name -> {0
+# records} or {1 error of the driver}
 proc gate_pool {runs} {
-    set pool {}; set ctxs [dict create]
-    foreach r $runs {
+    pool_runs [lmap r $runs {
         lassign $r name bench deck dir opts
-        set ctx [bench::prepare -benchfile $deck -bench $bench -dut $::OTA -run $dir -cores 2 {*}$opts]
-        dict set ctxs $name $ctx
-        foreach j [dict get $ctx pool] {
-            lassign $j jn jd cmd
-            lappend pool [list $name/$jn $jd $cmd]
-        }
-    }
-    set st [pool::run $pool 2]
-    set out [dict create]
-    dict for {name ctx} $ctxs {
-        set mine [dict create]
-        foreach j [dict get $ctx jobs] { dict set mine [lindex $j 0] [dict get $st $name/[lindex $j 0]] }
-        dict set out $name [list [catch {bench::collect $ctx $mine} res] $res]
-    }
-    return $out
+        list $name [list -benchfile $deck -bench $bench -dut $::OTA -run $dir {*}$opts]
+    }]
 }
 # bench/psrr.spice with the supply of single set points moved after the
 # deck's own set-up: CASES = {temp vdd applied ...}; the other points untouched
 proc psrr_vdd {out cases} {
     set ins ""
     foreach {t v a} $cases { append ins "  if t_now = $t and v_now = $v\n    alter vdd dc = $a\n  end\n" }
-    planted $::PSRR [list "  option temp = \$tnow\n  op\n" "  option temp = \$tnow\n$ins  op\n"] $out
+    scratch_edit $::PSRR [list "  option temp = \$tnow\n  op\n" "  option temp = \$tnow\n$ins  op\n"] $out
 }
 # The planted decks of the draw and supply checks, in one pool of 2 (five
 # ngspice), run once for the tests that read them:
@@ -206,7 +176,7 @@ proc gate_runs {} {
     global GATES
     if {[info exists GATES]} { return $GATES }
     set d [runfolder bench_gates]
-    set other [planted $::BENCH [list "    alterparam dvin = 0\n    setseed \$snow\n    reset\n" \
+    set other [scratch_edit $::BENCH [list "    alterparam dvin = 0\n    setseed \$snow\n    reset\n" \
         "    alterparam dvin = 0\n    reset\n"] $d/sc_gain_other.spice]
     set mc {-set quick -only tt -seeds {1}}
     set full {-set full -only tt}
@@ -284,7 +254,7 @@ proc collect_case {name map} {
         if {$c eq "tt"} { lappend items [list $c $t $v 0] }
     }
     file mkdir $d/tt
-    planted $::CASES/collect_psrr_tt.txt $map $d/tt/tt.out
+    scratch_edit $::CASES/collect_psrr_tt.txt $map $d/tt/tt.out
     set ctx [dict create opts {-bench psrr -samples 0 -view sch -set full -only tt} run $d \
         jobs [list [list tt tt $items]] pool {}]
     list [catch {bench::collect $ctx {tt 0}} res] $res

@@ -35,3 +35,49 @@ proc run_script {args} {
     return [list 0 $out]
 }
 proc spit {f s} { set fh [open $f w]; puts -nonewline $fh $s; close $fh }
+# TEXT with each {old new} of MAP applied; each old text must be there
+# exactly once (a planted edit that misses fails the test, never passes)
+proc edit_text {txt map} {
+    foreach {old new} $map {
+        set n 0; set i 0
+        while {[set j [string first $old $txt $i]] >= 0} { incr n; set i [expr {$j + 1}] }
+        if {$n != 1} { error "planted: '$old' found $n times" }
+        set txt [string map [list $old $new] $txt]
+    }
+    return $txt
+}
+# a scratch copy OUT of FILE with MAP applied (see edit_text); returns OUT
+proc scratch_edit {file map out} {
+    if {[catch {edit_text [spec::slurp $file] $map} txt]} { error "$file: $txt" }
+    spit $out $txt
+    return $out
+}
+# Several driver runs in one pool of 2 ngspice (a run of one model corner
+# leaves a core idle): RUNS = list of {name {bench::prepare options}};
+# returns name -> {0 records} or {1 the driver's error}
+proc pool_runs {runs} {
+    set pool {}; set ctxs [dict create]
+    foreach r $runs {
+        lassign $r name opts
+        set ctx [bench::prepare -cores 2 {*}$opts]
+        dict set ctxs $name $ctx
+        foreach j [dict get $ctx pool] {
+            lassign $j jn jd cmd
+            lappend pool [list $name/$jn $jd $cmd]
+        }
+    }
+    set st [pool::run $pool 2]
+    set out [dict create]
+    dict for {name ctx} $ctxs {
+        set mine [dict create]
+        foreach j [dict get $ctx jobs] { dict set mine [lindex $j 0] [dict get $st $name/[lindex $j 0]] }
+        dict set out $name [list [catch {bench::collect $ctx $mine} res] $res]
+    }
+    return $out
+}
+# the records of a pool_runs result, or the driver's error
+proc pool_records {res name} {
+    lassign [dict get $res $name] code recs
+    if {$code} { error $recs }
+    return $recs
+}

@@ -73,15 +73,6 @@ proc parse_direct {outfile} {
     }
     return $out
 }
-# a scratch copy of FILE with OLD replaced by NEW, OLD there exactly once
-proc planted {file old new out} {
-    set txt [spec::slurp $file]
-    set n 0; set i 0
-    while {[set j [string first $old $txt $i]] >= 0} { incr n; set i [expr {$j + 1}] }
-    if {$n != 1} { error "planted: '$old' found $n times in $file" }
-    spit $out [string map [list $old $new] $txt]
-    return $out
-}
 
 # The direct deck (tests/cases/headroom_direct.spice in a scratch copy of
 # the bench) for the worst nfet and the worst pfet of the base run, at the
@@ -188,7 +179,7 @@ test headroom-5 {a failed ngspice run: error names the corner and ngspice's firs
     set d [runfolder headroom_fail]
     # the bench without its model library: every kit device is unknown
     # (fails before a model load)
-    set bf [planted $::BENCHF ".include corner.inc\n" "" $d/headroom.spice]
+    set bf [scratch_edit $::BENCHF [list ".include corner.inc\n" ""] $d/headroom.spice]
     lassign [run_script $::HR -set quick -only tt -run $d/run -benchfile $bf -cores 1] st out
     list $st [regexp {corner tt: ngspice exit 1; first error: [^\n]*unknown subckt} $out]
 } -result {2 1}
@@ -244,8 +235,8 @@ proc fault_compare {frecs devices} {
 test headroom-7 {planted fault: XM1 at a quarter width moves XM1 up and XMPA down at every point, path B not at all, and the worst margin where XMPA is the worst; run = read of its CSV} -body {
     kit_or_fail
     set d [runfolder headroom_fault]
-    set dut [planted $::OTA "XM1   pda   inp   sa   vss  sky130_fd_pr__nfet_01v8_lvt W=14 " \
-        "XM1   pda   inp   sa   vss  sky130_fd_pr__nfet_01v8_lvt W=3.5 " $d/ota_xm1_quarter.spice]
+    set dut [scratch_edit $::OTA [list "XM1   pda   inp   sa   vss  sky130_fd_pr__nfet_01v8_lvt W=14 " \
+        "XM1   pda   inp   sa   vss  sky130_fd_pr__nfet_01v8_lvt W=3.5 "] $d/ota_xm1_quarter.spice]
     set frecs [headroom::run -dut $dut -set quick -run $d/run -cores 2]
     set res7 {}; set moved {}
     foreach x [fault_compare $frecs {xm1 xmpa xm2 xmpb}] {

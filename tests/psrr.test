@@ -5,7 +5,8 @@
 # the same figures, so the transient deck runs through the driver as
 # `-benchfile bench/psrr_tran.spice -bench psrr`.
 # Planted edits in scratch copies show that the comparisons see a factor of
-# 2, min taken for max, and an asymmetric OTA.
+# 2, min taken for max, and an asymmetric OTA. A synthetic OTA of set
+# supply coupling puts each figure 0.1 dB either side of the row's limit.
 source [file join [file dirname [info script]] common.tcl]
 
 spec::load
@@ -13,31 +14,15 @@ set AC  [file join $ROOT bench psrr.spice]
 set TR  [file join $ROOT bench psrr_tran.spice]
 set OTA [file join $ROOT cells ota.spice]
 
-# several runs of bench psrr in one pool of 2 ngspice (a one-corner run
-# leaves a core idle): RUNS = list of {name deck dut dir {driver options}};
-# returns name -> (records by point, see by_point)
+# several runs of bench psrr in one pool of 2 ngspice (pool_runs): RUNS =
+# list of {name deck dut dir {driver options}}; returns name -> (records by
+# point, see by_point)
 proc psrr_pool {runs} {
-    set pool {}; set ctxs [dict create]
-    foreach r $runs {
+    set res [pool_runs [lmap r $runs {
         lassign $r name deck dut dir opts
-        set ctx [bench::prepare -benchfile $deck -bench psrr -dut $dut -run $dir -cores 2 {*}$opts]
-        dict set ctxs $name $ctx
-        foreach j [dict get $ctx pool] {
-            lassign $j jn jd cmd
-            lappend pool [list $name/$jn $jd $cmd]
-        }
-    }
-    set st [pool::run $pool 2]
-    set out [dict create]
-    dict for {name ctx} $ctxs {
-        set mine [dict create]
-        foreach j [dict get $ctx jobs] {
-            set jn [lindex $j 0]
-            dict set mine $jn [dict get $st $name/$jn]
-        }
-        dict set out $name [by_point [bench::collect $ctx $mine]]
-    }
-    return $out
+        list $name [list -benchfile $deck -bench psrr -dut $dut -run $dir {*}$opts]
+    }]]
+    dict map {name -} $res { by_point [pool_records $res $name] }
 }
 # records as a dict "corner temp vdd seed" -> figures
 proc by_point {recs} {
@@ -46,19 +31,6 @@ proc by_point {recs} {
         dict set out [list [dict get $r corner] [dict get $r temp_c] [dict get $r vdd_v] [dict get $r seed]] \
             [dict get $r figures]
     }
-    return $out
-}
-# a scratch copy of FILE with each {old new} of MAP applied; each old text
-# must be there exactly once (a planted edit that misses fails the test)
-proc planted {file map out} {
-    set txt [spec::slurp $file]
-    foreach {old new} $map {
-        set n 0; set i 0
-        while {[set j [string first $old $txt $i]] >= 0} { incr n; set i [expr {$j + 1}] }
-        if {$n != 1} { error "planted: '$old' found $n times in $file" }
-        set txt [string map [list $old $new] $txt]
-    }
-    spit $out $txt
     return $out
 }
 proc fig {figs name} { expr {[dict exists $figs $name] ? [dict get $figs $name] : "none"} }
@@ -158,10 +130,10 @@ test psrr-5 {planted: the ripple doubled keeps the dB (linear, normalised by the
     kit_or_fail
     set d [runfolder psrr5]
     set k {tt 27 1.5 0}
-    set f2 [planted $TR {{arip=1m} {arip=2m}} $d/rip2.spice]
-    set fg [planted $TR {{let psrr_gain_dm = } {let psrr_gain_dm = 2 * }} $d/gain2.spice]
+    set f2 [scratch_edit $TR {{arip=1m} {arip=2m}} $d/rip2.spice]
+    set fg [scratch_edit $TR {{let psrr_gain_dm = } {let psrr_gain_dm = 2 * }} $d/gain2.spice]
     # the .ac deck: a supply ac magnitude of 2 gives the same figure
-    set fa [planted $AC {{alter vdd acmag = 1} {alter vdd acmag = 2}} $d/ac2.spice]
+    set fa [scratch_edit $AC {{alter vdd acmag = 1} {alter vdd acmag = 2}} $d/ac2.spice]
     set runs {}
     foreach {name deck} [list base $TR rip2 $f2 gain2 $fg ac1 $AC ac2 $fa] {
         lappend runs [list $name $deck $::OTA $d/$name {-set quick -only tt}]
@@ -177,11 +149,11 @@ test psrr-5 {planted: the ripple doubled keeps the dB (linear, normalised by the
 test psrr-6 {planted asymmetry: one output mirror device (XMNOP) 10 % wider makes the nominal differential figure finite, and .ac and transient agree on it within 1 dB; the symmetric OTA (tt) stays above 100 dB} -body {
     kit_or_fail
     set d [runfolder psrr6]
-    set asym [planted $OTA {{XMNOP yp    ndb   vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=2}
+    set asym [scratch_edit $OTA {{XMNOP yp    ndb   vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8 L=2}
                             {XMNOP yp    ndb   vss  vss  sky130_fd_pr__nfet_01v8_lvt W=8.8 L=2}} $d/ota_asym.spice]
     # print the differential figure at nominal points too
-    set acn [planted $AC {{.param diff_nominal=0} {.param diff_nominal=1}} $d/psrr_dn.spice]
-    set trn [planted $TR {{.param diff_nominal=0} {.param diff_nominal=1}} $d/psrr_tran_dn.spice]
+    set acn [scratch_edit $AC {{.param diff_nominal=0} {.param diff_nominal=1}} $d/psrr_dn.spice]
+    set trn [scratch_edit $TR {{.param diff_nominal=0} {.param diff_nominal=1}} $d/psrr_tran_dn.spice]
     set res [psrr_pool [list [list tr $trn $asym $d/tr {-set quick}] [list ac $acn $asym $d/ac {-set quick}] \
                              [list sym $acn $::OTA $d/sym {-set quick -only tt}]]]
     set ac [dict get $res ac]; set tr [dict get $res tr]; set sym [dict get $res sym]
@@ -196,5 +168,56 @@ test psrr-6 {planted asymmetry: one output mirror device (XMNOP) 10 % wider make
     }
     lappend out [expr {[dict get $sym {tt 27 1.5 0} psrr_diff_db] > 100}]
 } -result {1 1 1 1 1}
+
+# The row against its limit, one figure at a time: a synthetic OTA
+# (tests/cases/ota_synth_psrr.spice) whose common-mode and differential
+# supply coupling are set, in the real deck on a Monte Carlo sample (seed
+# 1: both figures printed). Its couplings are .param lines that hang on
+# the deck's supply, so one run holds the three cases (-set full -only tt:
+# each at three temperatures): target dB {cm diff} by supply.
+set PSRR_CASES {
+    1.35 {39.9 40.1}
+    1.5  {40.1 39.9}
+    1.65 {40.1 40.1}
+}
+test psrr-7 {the row just past its limit, each figure alone (synthetic OTA, real deck, Monte Carlo seed 1): CM 0.1 dB under 40 dB with the differential 0.1 dB over fails and the row is the CM figure; differential under, CM over fails and the row is the differential one; both 0.1 dB over passes; the CM figure is 20 log10(gain / kcm) as set} -body {
+    kit_or_fail
+    set d [runfolder psrr_limit]
+    set lim [spec::field psrr_100k_db limit]
+    # nominal gain Cs/Cf = 4: |vocm| = kcm, |vod| = 2 kd per volt of ripple
+    set kc {}; set kd {}
+    dict for {v t} $PSRR_CASES {
+        lassign $t tc td
+        lappend kc [format %.6g [expr {4 / 10 ** ($tc / 20.0)}]]
+        lappend kd [format %.6g [expr {2 / 10 ** ($td / 20.0)}]]
+    }
+    set p {}
+    foreach n {kcm_syn kd_syn} ks [list $kc $kd] {
+        lassign $ks k1 k2 k3
+        lappend p "$n={vddv < 1.4 ? $k1 : (vddv < 1.6 ? $k2 : $k3)}"
+    }
+    spit $d/dut.spice ".param [join $p { }] a_syn=1e6\n[spec::slurp $::CASES/ota_synth_psrr.spice]"
+    lassign [bench::run -bench psrr -dut $d/dut.spice -run $d/run -set full -only tt -seeds 1 -cores 2] recs
+    show synth [by_point $recs]
+    set by [dict create]
+    foreach r $recs {
+        set f [dict get $r figures]
+        set v [dict get $r vdd_v]
+        lassign [dict get $PSRR_CASES $v] tc td
+        set i [lsearch -exact [dict keys $PSRR_CASES] $v]
+        lassign [lmap n {psrr_cm_db psrr_diff_db psrr_100k_db psrr_gain_dm} {dict get $f $n}] cm df row g
+        set hand [expr {20 * log10($g / [lindex $kc $i])}]
+        # landed where set; the deck's referral; the row the worse; its
+        # verdict; the figures under the limit
+        set ok [list [expr {abs($cm - $tc) < 0.02 && abs($df - $td) < 0.02}] [expr {abs($cm - $hand) < 1e-3}] \
+            [expr {$row == min($cm, $df)}] [spec::meets psrr_100k_db $row] \
+            [concat [expr {$cm < $lim ? "cm" : ""}] [expr {$df < $lim ? "diff" : ""}]]]
+        puts [format "psrr-7 %s C %s V: set cm %.1f diff %.1f dB; read cm %s diff %s row %s (hand cm %.4f): %s" \
+            [dict get $r temp_c] $v $tc $td $cm $df $row $hand $ok]
+        dict lappend by $v $ok
+    }
+    set verdict [dict get [spec::verdicts $recs] psrr_100k_db]
+    list [dict map {s oks} $by {lsort -unique $oks}] [dict get $verdict status] [dict get $verdict misses]
+} -result {{1.35 {{1 1 1 0 cm}} 1.5 {{1 1 1 0 diff}} 1.65 {{1 1 1 1 {}}}} miss 6}
 
 cleanupTests

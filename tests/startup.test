@@ -3,7 +3,8 @@
 # and its current at the end of the first reset: the bench's measurement
 # code on a synthetic OTA of known gain and current, a bias with no
 # start-up path planted in a copy of the OTA, and the ramps read back from
-# the deck's own supply waveform. The real column's 45 points are held
+# the deck's own supply waveform; each ramp alone just past and just
+# inside the gain-error row's limit. The real column's 45 points are held
 # against .ac and .op in tests/signoff.test (signoff-15, -16), on the
 # sweep that file runs anyway.
 source [file join [file dirname [info script]] common.tcl]
@@ -119,5 +120,82 @@ test startup-6 {the ramps really are 100 ns, 10 us and 1 ms; reset held through 
     }
     set out
 } -result {3 1 1 1 1 1 1 1 1 1}
+
+# One ramp just past the gain-error row's limit, the other two inside it:
+# the row is the worst ramp's figure, held as a miss; the same ramp just
+# inside passes. The synthetic OTA's per-ramp gains are .param lines that
+# hang on the deck's supply, so one ngspice holds three cases: at 1.35 V
+# the 100 ns ramp is the one off, at 1.5 V the 10 us ramp, at 1.65 V the
+# 1 ms ramp (-set full -only tt: each case at three temperatures). Signed
+# gain errors in %, per supply {100ns 10us 1ms}; both signs of g - 4 are
+# met, the passing ramps sit at 0.97..0.99 % (a row that took the wrong
+# ramp, or the mean, would show).
+set LIMIT_CASES {
+    past {
+        1.35 {1.01 -0.99 0.98}
+        1.5  {0.99 -1.01 -0.98}
+        1.65 {-0.99 0.98 1.01}
+    }
+    inside {
+        1.35 {-0.99 0.98 -0.97}
+        1.5  {-0.98 0.99 0.97}
+        1.65 {0.97 -0.98 -0.99}
+    }
+}
+# the .param line of a case: gsyn_X = 4 (1 + e/100) by supply
+proc limit_params {bysup} {
+    set p {}
+    foreach x {a b c} k {0 1 2} {
+        lassign [lmap v [dict keys $bysup] {format %.6g [expr {4 * (1 + [lindex [dict get $bysup $v] $k] / 100.0)}]}] g1 g2 g3
+        lappend p "gsyn_$x={vddv < 1.4 ? $g1 : (vddv < 1.6 ? $g2 : $g3)}"
+    }
+    return ".param [join $p { }] isyn_a=5u isyn_b=5u isyn_c=5u tau_syn=200n"
+}
+# several runs of the bench in one pool of 2 ngspice (pool_runs): RUNS =
+# list of {name dut dir {driver options}}; returns name -> records
+proc startup_pool {runs} {
+    set res [pool_runs [lmap r $runs {
+        lassign $r name dut dir opts
+        list $name [list -bench startup -dut $dut -run $dir {*}$opts]
+    }]]
+    dict map {name -} $res { pool_records $res $name }
+}
+
+test startup-7 {one ramp past the gain-error row's limit: each ramp in turn 1.01 % off (the other two at 0.98-0.99 %) makes the row that ramp's figure, a miss by the check rules; the same ramp 0.99 % off (the others under it) makes it that figure, met} -body {
+    kit_or_fail
+    set d [runfolder startup_limit]
+    set runs {}
+    dict for {side bysup} $LIMIT_CASES {
+        spit $d/$side.spice "[limit_params $bysup]\n[spec::slurp $::CASES/ota_synth_startup.spice]"
+        lappend runs [list $side $d/$side.spice $d/$side {-set full -only tt}]
+    }
+    set res [startup_pool $runs]
+    set lim [spec::field gain_error_pct limit]
+    set ramps {startup_gerr_100ns_pct startup_gerr_10us_pct startup_gerr_1ms_pct}
+    set out {}
+    dict for {side bysup} $LIMIT_CASES {
+        set recs [dict get $res $side]
+        set bad {}
+        foreach r $recs {
+            set f [dict get $r figures]
+            set want [lmap e [dict get $bysup [dict get $r vdd_v]] {expr {abs($e)}}]
+            set got [lmap n $ramps {dict get $f $n}]
+            set row [dict get $f gain_error_pct]
+            # the ramp the case puts off
+            set k [lsearch -exact -real $want [tcl::mathfunc::max {*}$want]]
+            puts [format "startup-7 %-6s %s C %s V: ramps %s %%, row %s %%, meets %d" $side \
+                [dict get $r temp_c] [dict get $r vdd_v] $got $row [spec::meets gain_error_pct $row]]
+            foreach g $got w $want { if {abs($g - $w) > 1e-3} { lappend bad "[dict get $r vdd_v] V: read $got, set $want" } }
+            if {$row != [lindex $got $k]} { lappend bad "[dict get $r vdd_v] V: row $row, not ramp $k ([lindex $got $k])" }
+            if {[spec::meets gain_error_pct $row] != ($side eq "inside")} { lappend bad "[dict get $r vdd_v] V: row $row against $lim" }
+            foreach g $got i {0 1 2} {
+                if {$i != $k && ![spec::meets gain_error_pct $g]} { lappend bad "[dict get $r vdd_v] V: ramp $i $g misses too" }
+            }
+        }
+        set v [dict get [spec::verdicts $recs] gain_error_pct]
+        lappend out [llength $recs] [dict get $v status] [dict get $v misses] $bad
+    }
+    set out
+} -result {9 miss 9 {} 9 met 0 {}}
 
 cleanupTests
