@@ -75,8 +75,11 @@ test unmet-5 {make unmet prints every binding row of the list, then every unbuil
         set rel [dict get [spec::deliverable $id] release]
         expr {[llength [lsearch -all -regexp $lines "^  [string map {: \\:} $id]\\s+release $rel\\s"]] == 1}
     }]
-    list $st [lsort -unique $rows] [lsort -unique $items] [llength [spec::unbuilt]] [lindex $lines end]
-} -match glob -result {0 1 1 27 {release 1: not released: 6 rows unmet, 23 items unbuilt}}
+    # the counts of the verdict, from the list itself
+    set now [lmap id [spec::unbuilt] {expr {[dict get [spec::deliverable $id] release] <= [spec::release] ? $id : [continue]}}]
+    set want "release [spec::release]: not released: [llength [spec::unmet_rows]] rows unmet, [llength $now] items unbuilt"
+    list $st [lsort -unique $rows] [lsort -unique $items] [expr {[lindex $lines end] eq $want}] [lindex $lines end]
+} -match glob -result {0 1 1 1 *}
 
 test unmet-6 {make unmet fails when the map fails against the specification (scratch project with an id removed)} -body {
     set d [runfolder unmet_cli]
