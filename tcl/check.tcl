@@ -53,7 +53,6 @@ proc check::unmet_text {doc} {
         set w [expr {[dict exists $what $id] ? [dict get $what $id] : "(not in the specification)"}]
         lappend lines [format "  %-26s release %s  %s; not built: %s" $id [dict get $b release] $w [dict get $b missing]]
     }
-    lassign [spec::release_blockers] brows bitems
     lappend lines "release [spec::release]: [release_verdict]"
     return [join $lines \n]
 }
