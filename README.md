@@ -287,6 +287,19 @@ and, on a later run of the same suite, 17 min 21 s on 2 cores (`taskset -c 0,1`;
 run), and 7 min 28 s to 9 min 25 s on 8; `make signoff
 MC_N=40` 3 min 31 s on 8 cores, `make signoff` (500 samples) 8 min 14 s.
 
+With the specification's gates of issue 13 (the LVS terms, the driver's
+per-point checks, the single-item cases, the unmet list of deliverables),
+`.ci/run` on a clean clone took 48 min 29 s on 2 cores (`taskset -c 0,1`,
+212 passed). The host was slower that day: the commit before those tests
+took 44 min 26 s on the same cores the same day (163 passed), and test
+files that did not change ran 2 to 2.5 times their times above
+(cmfb.test 55 to 76 s over four runs against 30.2 s, loopgain.test 68 s
+against 30.1 s, signoff.test 1122 s against 8 to 10.5 min). The new tests
+cost about 4 minutes of it: bench.test 166 s against 154 s, psrr.test 175 s
+against 147 s, startup.test 84 s against 65 s, lvs.test 3 s, the rest
+under a second each. Test files that run one ngspice at a time leave the
+second core idle (74 min of CPU in 48.5 min on 2 cores).
+
 ## Hand analysis (milestone 1)
 
 `make devices` characterises the kit's devices into `hand/device_table.tcl`
