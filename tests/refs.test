@@ -37,7 +37,7 @@ proc words_of_project {} {
     git_grep -i -E {b[r]ief|\mhelpers?\M|\mreviews?\M|\mthe lead\M|\m00[0-9]_[*0-9a-f]|refs/|\mrefs? [0-9]} \
         -- . {:!docs/references/*} {:!tests/refs.test}
 }
-test refs-3 {no project file names a reference by file name or number, or speaks of anything but the specification (the words of the hook: the old document's name, helpers, reviews, a lead)} -body {
+test refs-3 {no project file names a reference by file name or number, or carries a word the project never uses (the pattern below)} -body {
     words_of_project
 } -result {}
 
