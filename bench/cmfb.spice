@@ -108,9 +108,7 @@ xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 * reference
 .subckt cds outp outn vcmfb ibias vina vinb vic vco phi0 phi0b phi1e phi1eb
 + phi1 phi1b phi2 phi2b vdd vss
-xota gpo gn outp outn vcmfb ibias vdd vss ota
-* trnoise: 0 in the sweep, see bench/sc_gain.spice
-vtrn gpo gp dc 0
+xota gp gn outp outn vcmfb ibias vdd vss ota
 * sampling caps Cs (4 units) from the pixel lines to the virtual grounds
 xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
 xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}

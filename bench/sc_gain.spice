@@ -44,15 +44,6 @@
 * rows, so that a residue of the offset itself reaches the same state)
 .param ncyc=4 ncyc_off=4
 .param iref=0.25u cload=1p
-* transient noise at the OTA input (vtrn below): white density trn_en
-* (V/sqrt(Hz)), a Gaussian draw every trn_dt (trrandom: its draws follow
-* setseed, trnoise's do not), sized from trn_en_nv of bench/noise.spice as
-* bench/noise_tran.spice does. 0 in the sweep: settling to 0.1 % is a
-* deterministic spec (a 0.6 mV band against about 1.3 mVrms of output
-* noise at tt), and the gain and offset are means; noise has its own row.
-* At 0 the draw interval is 1 s, so the source adds no time steps.
-.param trn_en=0 trn_dt=10n
-.param trn_na={trn_en/sqrt(2*trn_dt)} trn_nt={trn_en > 0 ? trn_dt : 1}
 
 * ---------------- sources ----------------
 vdd  vdd 0 {vddv}
@@ -93,9 +84,7 @@ xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 .ends tg
 
 * ---------------- DUT and its SC network ----------------
-* vtrn: the transient noise source in series with the OTA's inp pin
-vtrn gpo gp dc 0 trrandom(2 {trn_nt} 0 {trn_na} 0)
-xota gpo gn outp outn vcmfb ibias vdd vss ota
+xota gp gn outp outn vcmfb ibias vdd vss ota
 * sampling caps Cs (4 units) from the pixel lines to the virtual grounds
 xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
 xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}

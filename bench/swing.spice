@@ -109,9 +109,7 @@ xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
 .ends tg
 
 * ---------------- DUT and its SC network ----------------
-xota gpo gn outp outn vcmfb ibias vdd vss ota
-* trnoise: 0 in the sweep, see bench/sc_gain.spice
-vtrn gpo gp dc 0
+xota gp gn outp outn vcmfb ibias vdd vss ota
 * sampling caps Cs (4 units) from the pixel lines to the virtual grounds
 xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
 xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}

@@ -38,7 +38,7 @@ proc cmsynth {name tau_up tau_dn err} {
 }
 proc near {x want tol} { expr {abs($x - $want) <= $tol * abs($want)} }
 
-test cmfb-1 {bench shape: the pulse is in the amplify phase of the last row, the flat window ends before the next reset, 1 % band, vtrn in series with inp} -body {
+test cmfb-1 {bench shape: the pulse is in the amplify phase of the last row, the flat window ends before the next reset, 1 % band, the OTA on the virtual grounds, no noise source} -body {
     set txt [spec::slurp $BENCH]
     set tres [bench_param tres]; set tsig [bench_param tsig]; set twin [bench_param twin]
     set tno [bench_param tno]; set tedge [bench_param tedge]
@@ -47,8 +47,8 @@ test cmfb-1 {bench shape: the pulse is in the amplify phase of the last row, the
         [expr {$tsig > 2 * ($tedge + $tno)}] \
         [expr {$tres + $tsig + $twin <= $tcyc - $tno - $tedge}] \
         [regexp -line {^\s*let band = abs\(step\) \* 0\.01$} $txt] \
-        [regexp -line {^xota gpo gn outp outn vcmfb ibias vdd vss ota$} $txt] \
-        [regexp -line {^vtrn gpo gp dc 0$} $txt] [expr {[bench_param ncyc] >= 4}]
+        [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt] \
+        [expr {![regexp -line {^vtrn } $txt]}] [expr {[bench_param ncyc] >= 4}]
 } -result {1 1 1 1 1 1 1}
 
 test cmfb-2 {a CM time constant of 300 ns: recovery tau ln(100) within 2 % for either polarity; the error and the step by hand} -body {

@@ -159,9 +159,12 @@ test noise-6 {reset sample: row-to-row rms of a periodic transient with white vt
     set sc [spec::slurp [file join $ROOT bench sc_gain.spice]]
     set sc [string range $sc 0 [expr {[string first "\n.control" $sc]}]]
     set m 0
-    foreach {re to} {{\mncyc=\d+} ncyc=120 {\mdvin0=\S+} dvin0=0 {\mdvin=\S+} dvin=0
-                     {\mtwin=\S+} twin=1u {\mtrn_en=0} trn_en=XXn {\mtrn_dt=\S+} trn_dt=20n} {
-        incr m [regsub -line $re $sc [string map [list XX $en] $to] sc]
+    # white noise of density en at the OTA's inp pin: a Gaussian draw every
+    # 20 ns of sigma en / sqrt(2 dt) (trrandom: one-sided density 2 sigma^2 dt)
+    set na [expr {$en * 1e-9 / sqrt(2 * 20e-9)}]
+    foreach {re to} [list {\mncyc=\d+} ncyc=120 {\mdvin0=\S+} dvin0=0 {\mdvin=\S+} dvin=0 {\mtwin=\S+} twin=1u \
+                         {^xota gp gn } "vtrn gpo gp dc 0 trrandom(2 20n 0 $na 0)\nxota gpo gn "] {
+        incr m [regsub -line $re $sc $to sc]
     }
     spit $d/rows.spice "$sc[spec::slurp [file join $CASES noise_rows.spice]]"
     lassign [bench::run -bench noise_rows -benchfile $d/rows.spice -dut $OTA -run $d/rrun \
@@ -173,14 +176,12 @@ test noise-6 {reset sample: row-to-row rms of a periodic transient with white vt
     list $n1 $n2 $m [expr {abs($rms / $pred - 1) < 0.20}]
 } -result {1 1 6 1}
 
-# The transient benches carry the noise source at the OTA input, off in
-# the sweep (trn_en = 0), with the draw interval long when off (no steps).
-test noise-5 {sc_gain: vtrn in series with the OTA's inp pin, trn_en = 0, no draws when off} -body {
+# The sweep's transient benches carry no noise source: settling to 0.1 %
+# is a deterministic figure (a 0.6 mV band against about 1.3 mVrms of
+# output noise at tt), the gain and offset are means; noise has its row.
+test noise-5 {sc_gain: no noise source in the sweep's deck, the OTA's inp pin on the virtual ground} -body {
     set txt [spec::slurp [file join $ROOT bench sc_gain.spice]]
-    list [regexp -line {^vtrn gpo gp dc 0 trrandom\(2 \{trn_nt\} 0 \{trn_na\} 0\)$} $txt] \
-        [regexp -line {^xota gpo gn outp outn vcmfb ibias vdd vss ota$} $txt] \
-        [regexp -line {^\.param trn_en=0 } $txt] \
-        [regexp -line {trn_nt=\{trn_en > 0 \? trn_dt : 1\}} $txt]
-} -result {1 1 1 1}
+    list [regexp -line {^vtrn } $txt] [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt]
+} -result {0 1}
 
 cleanupTests

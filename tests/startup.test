@@ -15,13 +15,13 @@ spec::load
 
 proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
 
-test startup-1 {the deck: three set-point lines, the three ramps in figure order, vtrn in series with inp} -body {
+test startup-1 {the deck: three set-point lines, the three ramps in figure order, the OTA on the virtual grounds, no noise source} -body {
     set txt [spec::slurp $BENCH]
     set d [bench::deck $BENCH {27 -40} {1.5 1.35} {0 0}]
     list [regexp -all -line {^compose (temps_c|vdds_v|seeds) } $d] \
         [regexp -line {^compose tramps values 100n 10u 1m$} $txt] \
-        [regexp -line {^xota gpo gn outp outn vcmfb ibias vdd vss ota$} $txt] \
-        [regexp -line {^vtrn gpo gp dc 0$} $txt] \
+        [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt] \
+        [expr {![regexp -line {^vtrn } $txt]}] \
         [lsort [spec::owed startup 0]]
 } -result {3 1 1 1 {gain_error_pct startup_gerr_100ns_pct startup_gerr_10us_pct startup_gerr_1ms_pct startup_i_min_ua vdd_applied_v}}
 

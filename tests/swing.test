@@ -74,15 +74,15 @@ proc a3_for {v} {
     expr {4 * $h3 / $A ** 3}
 }
 
-test swing-1 {bench shape: the grid holds 1.2 Vppd and reaches 1.5x it, harmonics to at least 5, whole periods, vtrn in series with inp} -body {
+test swing-1 {bench shape: the grid holds 1.2 Vppd and reaches 1.5x it, harmonics to at least 5, whole periods, the OTA on the virtual grounds, no noise source} -body {
     set txt [spec::slurp $BENCH]
     set lo [bench_param vppd_lo]; set st [bench_param vppd_step]
     set k [expr {([bench_param vppd_ref] - $lo) / $st}]
     list [expr {abs($k - round($k)) < 1e-9}] [expr {$TOP >= 1.5 * [bench_param vppd_ref]}] \
         [expr {[bench_param nharm] >= 5}] [expr {$LIM == -60}] \
         [regexp -line {^\s*let i1 = i0 \+ nlin - 1$} $txt] \
-        [regexp -line {^xota gpo gn outp outn vcmfb ibias vdd vss ota$} $txt] \
-        [regexp -line {^vtrn gpo gp dc 0$} $txt]
+        [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt] \
+        [expr {![regexp -line {^vtrn } $txt]}]
 } -result {1 1 1 1 1 1 1}
 
 test swing-2 {a known cubic: the -60 dB amplitude within 1 % of (a3/a1) A^2/4 = 1e-3, THD at 1.2 Vppd within 0.3 dB} -body {

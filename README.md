@@ -109,12 +109,14 @@ healthier than the column: fs -40 C 1.35 V reads a 868 kHz loop UGF while
 its periodic gain error is 42 %. The inductors carry the difference (about
 80 nA per output at tt). The transient benches are the judges there.
 
-Transient noise: the transient benches carry a source `vtrn` in series with
-the OTA's `inp` pin. In the sweep its density is 0: settling to 0.1 % of a
-0.6 V step is a 0.6 mV band, under the column's output noise of about 1.2
-mVrms, so a noisy settling figure would measure the noise the noise row
-already holds. `noise_tran` (and `tests/noise.test` in sc_gain itself)
-size it from `trn_en_nv`. It is `trrandom` (Gaussian), not `trnoise`:
+Transient noise: the noise benches carry a source `vtrn` in series with
+the OTA's `inp` pin, sized from `trn_en_nv` (`noise_tran`, and
+`tests/noise.test` in a copy of sc_gain). The sweep's transient benches carry
+none: settling to 0.1 % of a 0.6 V step is a 0.6 mV band, under the column's
+output noise of about 1.2 mVrms, so a noisy settling figure would measure
+the noise the noise row already holds. (A 0 V source there is not free:
+removing it moved the tt gain by 1.6e-5 of itself, the transient's own
+numerical noise at reltol 1e-4.) It is `trrandom` (Gaussian), not `trnoise`:
 ngspice 45 seeds `trnoise` from the process id, whatever `setseed` says
 (two runs with `setseed 5` gave different values here); `trrandom` follows
 `setseed`. One-sided density of both: 2 sigma^2 dt (measured).
