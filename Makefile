@@ -12,13 +12,16 @@ MC_N   ?= 500
 FIGURES ?=
 CHECK_IN = $(if $(FIGURES),$(FIGURES),-runs $(RUNS))
 
-.PHONY: help kit refs devices hand sweep headroom mc layout drc lvs pex check signoff faults test unmet bench-speed clean
+.PHONY: help kit cells refs devices hand sweep headroom mc layout drc lvs pex check signoff faults test unmet bench-speed clean
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/^([a-z-]+):.*## /  make \1\t/' | expand -t 22
 
 kit: ## check the process kit, every tool and Tcl package the flow and tests use (nokit: <what> if missing)
 	@$(TCLSH) tcl/kit.tcl
+
+cells: ## the column's cells hold only kit devices and cells; every bench instantiates the column (tcl/cells.tcl)
+	@$(TCLSH) tcl/cells.tcl
 
 refs: ## copy ../shared/references (the references and their INDEX.md) into docs/references, unchanged
 	@test -f $(SHARED)/references/INDEX.md || { echo "no $(SHARED)/references/INDEX.md"; exit 1; }
@@ -35,7 +38,7 @@ hand: kit ## hand analysis (milestone 1): sizing, as-built and proposed column a
 headroom: kit ## |VDS| - |VDSAT| of every OTA device at the 45 points, held amplify phase; fails under 50 mV -> runs/headroom/headroom.csv
 	$(TCLSH) tcl/headroom.tcl -run $(RUNS)/headroom
 
-sweep: kit ## every bench on the schematic at the 45 points (plans @sch) -> runs/<plan>/figures.csv
+sweep: kit cells ## every bench on the schematic at the 45 points (plans @sch) -> runs/<plan>/figures.csv
 	$(TCLSH) tcl/bench.tcl -plans @sch -runs $(RUNS)
 
 mc: kit ## Monte Carlo, MC_N fixed-seed samples (default 500) at the mc set (plans @mc) -> runs/mc_<bench>/

@@ -1,6 +1,6 @@
-* cmfb: the common-mode feedback of the CDS stage (bench/sc_gain.spice:
-* same caps, switches, load, reference current, input common mode, SC
-* CMFB after Castello & Gray, "Low-Power Low-Voltage High Performance Switched-Capacitor Filter", section 3.3) hit by a common-mode step at its outputs
+* cmfb: the common-mode feedback of the column (cells/column.spice, its SC
+* CMFB cells/cmfb.spice; load, reference current and input common mode as
+* in bench/sc_gain.spice) hit by a common-mode step at its outputs
 * in the amplify phase, with no differential input.
 * Measures: cmfb_recovery_ns (row, stretch), cmfb_recovery_up_ns,
 * cmfb_recovery_dn_ns, cmfb_error_mv, cmfb_step_mv, cmfb_recovered,
@@ -31,13 +31,17 @@
 * A point takes about 3.5 s of ngspice (three copies, 6 rows, 20 ns steps);
 * the 45-point set about 110 s on 2 cores.
 *
-* Run from a run folder that holds corner.inc (model .lib line) and dut.inc
-* (the OTA netlist); tcl/bench.tcl writes both and rewrites the three
+* Run from a run folder that holds corner.inc (model .lib line), dut.inc
+* (the OTA netlist) and the column's cells (tg.inc, cmfb.inc, column.inc);
+* tcl/bench.tcl writes them and rewrites the three
 * `compose` set-point lines of the control section per corner.
 
 * ---------------- includes ----------------
 .include corner.inc
 .include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
@@ -50,8 +54,6 @@
 .param vco={vddv/2}
 * pixel lines held at their reset level: no differential input
 .param vpix=0.8
-* unit cap: cap_mim_m3_1 7 um x 7 um; Cs = 4 units, Cf = 1 unit; CMFB 5 x 5 um
-.param wu=7 wc=5
 * row timing of bench/sc_gain.spice; the CM pulse starts where sc_gain's
 * pixel step is (tsig after the reset opens), the window ends twin later
 .param tedge=2n tno=20n tearly=20n tres=1u tsig=0.3u twin=4u tflat=0.4u
@@ -97,60 +99,22 @@ iupn 0 outn_up pulse(0 {iinj} {tpulse} {tie} {tie} {tinj} 1)
 idnp outp_dn 0 pulse(0 {iinj} {tpulse} {tie} {tie} {tinj} 1)
 idnn outn_dn 0 pulse(0 {iinj} {tpulse} {tie} {tie} {tinj} 1)
 
-* transmission gate of kit devices, L = 0.5 um (see bench/sc_gain.spice)
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-* the CDS stage of bench/sc_gain.spice, one copy per polarity and one
-* reference
-.subckt cds outp outn vcmfb ibias vina vinb vic vco phi0 phi0b phi1e phi1eb
-+ phi1 phi1b phi2 phi2b vdd vss
-xota gp gn outp outn vcmfb ibias vdd vss ota
-* sampling caps Cs (4 units) from the pixel lines to the virtual grounds
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* feedback caps Cf: outp -> inverting side gn, outn -> gp
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset: virtual grounds to vic (early edge), outputs to vco
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB (Senderowicz): C1, C2 sense; C1a, C2a refreshed in phi1
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
-* init: C1, C2 take (vco - reference) in the first reset only
-xs0  vcmfb ibias phi0 phi0b vdd vss tg
+* ---------------- DUT ----------------
+* three columns (cells/column.spice around the DUT's OTA), one per
+* polarity and one reference, each with its own reference current
+xup  vina vinb outp_up  outn_up  phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b
++ vic vco ibias_up  vdd vss column
+xdn  vina vinb outp_dn  outn_dn  phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b
++ vic vco ibias_dn  vdd vss column
+xref vina vinb outp_ref outn_ref phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b
++ vic vco ibias_ref vdd vss column
 * the next stage
-cla outp 0 {cload}
-clb outn 0 {cload}
-.ends cds
-xup  outp_up  outn_up  vcmfb_up  ibias_up  vina vinb vic vco phi0 phi0b phi1e phi1eb
-+ phi1 phi1b phi2 phi2b vdd vss cds
-xdn  outp_dn  outn_dn  vcmfb_dn  ibias_dn  vina vinb vic vco phi0 phi0b phi1e phi1eb
-+ phi1 phi1b phi2 phi2b vdd vss cds
-xref outp_ref outn_ref vcmfb_ref ibias_ref vina vinb vic vco phi0 phi0b phi1e phi1eb
-+ phi1 phi1b phi2 phi2b vdd vss cds
+clup outp_up  0 {cload}
+clun outn_up  0 {cload}
+cldp outp_dn  0 {cload}
+cldn outn_dn  0 {cload}
+clrp outp_ref 0 {cload}
+clrn outn_ref 0 {cload}
 
 * ---------------- probes ----------------
 .save v(outp_up) v(outn_up) v(outp_dn) v(outn_dn) v(outp_ref) v(outn_ref)

@@ -9,8 +9,8 @@
 * of every MOSFET of the deck (`show m`, one block per instance with
 * `set altshow`: the full instance name, never cut to a 21-character
 * column), then `end point`. tcl/headroom.tcl keeps the instances under
-* xota (m.xota.<inst>.m<kit device>), so no device name is typed here: a
-* redesigned OTA is read as it is.
+* the column's OTA (m.xcol.xota.<inst>.m<kit device>), so no device name
+* is typed here: a redesigned OTA is read as it is.
 * Signs: show and @m...[..] give vgs, vds and id of a pfet as type x (vg -
 * vs), type x (vd - vs), ... with type = -1: positive when it conducts
 * forwards; vdsat positive for both (tests/headroom.test holds both
@@ -21,12 +21,16 @@
 * Time: about 4.5 s per ngspice for the model load and its first point,
 * 0.05 s per further point; the 45 points in 14 s on 2 cores (5 ngspice).
 *
-* Run from a folder holding corner.inc and dut.inc (tcl/bench.tcl writes
-* them); the control section takes its set points from the compose lines.
+* Run from a folder holding corner.inc, dut.inc and the column's cells
+* (tg.inc, cmfb.inc, column.inc: tcl/bench.tcl writes them); the control section
+* takes its set points from the compose lines.
 
 * ---------------- includes ----------------
 .include corner.inc
 .include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
@@ -37,8 +41,6 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-* unit cap 7 x 7 um (Cs = 4 units, Cf = 1), CMFB caps 5 x 5 um
-.param wu=7 wc=5
 .param iref=0.25u cload=1p lbig=1e15
 
 * ---------------- sources ----------------
@@ -60,55 +62,18 @@ vp1b  phi1b  0 {vddv}
 vp2   phi2   0 {vddv}
 vp2b  phi2b  0 0
 
-* transmission gate of kit devices, as in bench/sc_gain.spice
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-xota gp gn outp outn vcmfb ibias vdd vss ota
-* sampling caps Cs (4 units) from the pixel lines to the virtual grounds
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* feedback caps Cf: outp -> inverting side gn, outn -> gp
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset switches, open: virtual grounds (early phase) and outputs
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB: C1, C2 sense; C1a, C2a in parallel with them in phi2
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
-* init switch of the first reset, open
-xs0  vcmfb ibias phi0 phi0b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc)
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
 * the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
-* DC levels of the reset phase
-lgn gn  vic   {lbig}
-lgp gp  vic   {lbig}
+* DC levels of the reset phase, open at the analysis frequencies
+lgn xcol.gn  vic   {lbig}
+lgp xcol.gp  vic   {lbig}
 lop outp vco  {lbig}
 lon outn vco  {lbig}
-lcm vcmfb ibias {lbig}
+lcm xcol.vcmfb ibias {lbig}
 
 * ---------------- probes ----------------
 * none in the netlist: the op table of every MOSFET is read in .control

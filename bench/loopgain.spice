@@ -6,8 +6,10 @@
 * lg_dm_gm_db and the same four lg_cm_*; lg_dm_ugf_found, lg_cm_ugf_found,
 * lg_dm_gm_found, lg_cm_gm_found (1/0: the crossing was inside the sweep).
 *
-* The probe, per half x = p, n: the OTA output pin is oax; the rest of the
-* network (Cf, load, CMFB caps, switches, DC inductor) hangs on outx.
+* The probe, per half x = p, n: the OTA output pin is oax (xcol.xota.oax:
+* the series sources sit in the bench's wrapper of the OTA, below); the rest
+* of the column (Cf, CMFB caps, switches), the load and the DC inductor hang
+* on outx.
 *   vprx outx oax dc 0   series source, + at the network side:
 *                        v(outx) - v(oax) = injected voltage; i(vprx)
 *                        flows outx -> oax inside it, so the current the
@@ -58,12 +60,15 @@
 * Time: about 0.2 s of ngspice per point (an op and four .ac of 201
 * frequencies) after 4 s for the model load and the first point; the 45
 * points in 16 s on 2 cores (5 ngspice).
-* Run from a folder holding corner.inc and dut.inc (tcl/bench.tcl writes
-* them); the control section takes its set points from the compose lines.
+* Run from a folder holding corner.inc, dut.inc and the column's cells
+* (tg.inc, cmfb.inc, column.inc: tcl/bench.tcl writes them); the control section
+* takes its set points from the compose lines.
 
 * ---------------- includes ----------------
 .include corner.inc
-.include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 * gmin 1e-15 S: the default 1e-12 S across every junction is a DC path of
@@ -77,8 +82,6 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-* unit cap 7 x 7 um (Cs = 4 units, Cf = 1), CMFB caps 5 x 5 um
-.param wu=7 wc=5
 .param iref=0.25u cload=1p lbig=1e15
 * the sweep (Hz); fdc, where dc_db is read, must be a point of it
 .param fmin=1 fmax=10g ppd=20 fdc=10
@@ -103,62 +106,35 @@ vp1b  phi1b  0 {vddv}
 vp2   phi2   0 {vddv}
 vp2b  phi2b  0 0
 
-* transmission gate of kit devices, as in bench/sc_gain.spice
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-* the OTA outputs are oap, oan; the network sees outp, outn (probes below)
-xota gp gn oap oan vcmfb ibias vdd vss ota
-* sampling caps Cs (4 units) from the pixel lines to the virtual grounds
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* feedback caps Cf: outp -> inverting side gn, outn -> gp
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset switches, open: virtual grounds (early phase) and outputs
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB: C1, C2 sense; C1a, C2a in parallel with them in phi2
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
-* init switch of the first reset, open
-xs0  vcmfb ibias phi0 phi0b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc), the
+* probe's series sources between the OTA's output pins (oap, oan) and the
+* network (outp, outn: the column's outputs). The `ota` the column calls
+* here is the DUT's OTA, included inside this one (local to it) behind
+* those sources: v(xcol.xota.oap) is the OTA side, v(outp) the network's.
+.subckt ota inp inn outp outn vcmfb ibias vdd vss
+.include dut.inc
+xdut inp inn oap oan vcmfb ibias vdd vss ota
+* Middlebrook/Tian series sources (signs in the header); the control
+* section sets their ac values before each run
+vprp outp oap dc 0 ac 0
+vprn outn oan dc 0 ac 0
+.ends ota
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
 * the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
 * DC levels of the reset phase, open in the sweep
-lgn gn  vic   {lbig}
-lgp gp  vic   {lbig}
+lgn xcol.gn  vic   {lbig}
+lgp xcol.gp  vic   {lbig}
 lop outp vco  {lbig}
 lon outn vco  {lbig}
-lcm vcmfb ibias {lbig}
+lcm xcol.vcmfb ibias {lbig}
 
 * ---------------- probes ----------------
-* Middlebrook/Tian probe at each OTA output (signs in the header); the
-* control section sets the ac values of all four before each run
-vprp outp oap dc 0 ac 0
-vprn outn oan dc 0 ac 0
+* the probe's shunt current sources at the network side of each OTA
+* output (its series sources sit in the `ota` above); the control section
+* sets their ac values before each run
 iprp 0 outp dc 0 ac 0
 iprn 0 outn dc 0 ac 0
 .csparam fmin={fmin} fmax={fmax} ppd={ppd} fdc={fdc}
@@ -212,26 +188,26 @@ while k < npt
       set phn = 0
     end
     * 1. voltage injection, current sources off
-    alter vprp acmag = 0.5
-    alter vprp acphase = 0
-    alter vprn acmag = 0.5
-    alter vprn acphase = $phn
+    alter v.xcol.xota.vprp acmag = 0.5
+    alter v.xcol.xota.vprp acphase = 0
+    alter v.xcol.xota.vprn acmag = 0.5
+    alter v.xcol.xota.vprn acphase = $phn
     alter iprp acmag = 0
     alter iprn acmag = 0
     ac dec $&ppd $&fmin $&fmax
-    let tv = -(v(oap) + $sg * v(oan)) / (v(outp) + $sg * v(outn))
+    let tv = -(v(xcol.xota.oap) + $sg * v(xcol.xota.oan)) / (v(outp) + $sg * v(outn))
     set plot_v = $curplot
     * 2. current injection, series sources 0 V; the n source's phasor is
     * 0.5 sg, so the injected p + sg n is 1 in both modes
-    alter vprp acmag = 0
-    alter vprn acmag = 0
+    alter v.xcol.xota.vprp acmag = 0
+    alter v.xcol.xota.vprn acmag = 0
     alter iprp acmag = 0.5
     alter iprp acphase = 0
     alter iprn acmag = 0.5
     alter iprn acphase = $phn
     ac dec $&ppd $&fmin $&fmax
     let iinj = 0.5 + $sg * 0.5 * $sg
-    let ia = -(i(vprp) + $sg * i(vprn))
+    let ia = -(i(v.xcol.xota.vprp) + $sg * i(v.xcol.xota.vprn))
     let ti = -ia / (ia + iinj)
     let tv = {$plot_v}.tv
     let tl = (tv * ti - 1) / (tv + ti + 2)

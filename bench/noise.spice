@@ -71,12 +71,14 @@
 * Time: about 0.4 s of ngspice per point after a 3 s model load; the
 * 45-point set in 26 s on 2 cores (5 ngspice).
 *
-* Run from a folder holding corner.inc and dut.inc (tcl/bench.tcl writes
-* them); the control section takes its set points from the compose lines.
+* Run from a folder holding corner.inc, dut.inc and the column's cells
+* (tg.inc, cmfb.inc, column.inc: tcl/bench.tcl writes them); the control section
+* takes its set points from the compose lines.
 
 * ---------------- includes ----------------
 .include corner.inc
-.include dut.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
@@ -87,9 +89,9 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-* unit cap 7 um x 7 um; ncs, ncf: units of Cs and Cf instantiated below
-* (the hand kT/C uses them: keep them in step with the instances)
-.param wu=7 wc=5 ncs=4 ncf=1
+* the column's unit cap 7 um x 7 um; ncs, ncf: its units in Cs and Cf
+* (the hand kT/C uses them; tests/noise.test holds them to the column)
+.param wu=7 ncs=4 ncf=1
 .param iref=0.25u cload=1p lbig=1e15
 * .ac of gain and Cf_eff at fac; injected current; charge integrator
 .param fac=10 iinj=1p cint=1p
@@ -116,69 +118,50 @@ vp1b  phi1b  0 {vddv}
 vp2   phi2   0 {vddv}
 vp2b  phi2b  0 0
 * current into gp and out of gn for Cf_eff (off until the control turns it on)
-iinp 0 gp dc 0 ac 0
-iinn 0 gn dc 0 ac 0 180
+iinp 0 xcol.gp dc 0 ac 0
+iinn 0 xcol.gn dc 0 ac 0 180
 * a lone unit cap on an AC source: the unit capacitance of the model
 vcu cu 0 dc 0 ac 1
 
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc). Two
+* cells the column calls are wrapped here, each around the cell itself
+* (included inside, local to the wrapper):
+* - `ota`: vtrn in series with the OTA's inp pin (inpo: the OTA side),
+*   the input of both .noise runs (and the noise place of the transient
+*   benches)
+* - `tg`: a 0 V charge sense vq in series with side a of every switch; the
+*   probes read those of the virtual-ground reset switches, xcol.xsga (gn)
+*   and xcol.xsgb (gp): i(vq) flows from the node into the switch
+.subckt ota inp inn outp outn vcmfb ibias vdd vss
+.include dut.inc
+vtrn inpo inp dc 0 ac 0
+xdut inpo inn outp outn vcmfb ibias vdd vss ota
+.ends ota
 .subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
+.include tg.inc
+vq a as 0
+xsw as b ph phb vdd vss tg
 .ends tg
-
-* ---------------- DUT and its SC network ----------------
-* vtrn: series source at the OTA's inp pin, the input of both .noise runs
-* (and the trnoise place of the transient benches)
-vtrn gpo gp dc 0 ac 0
-xota gpo gn outp outn vcmfb ibias vdd vss ota
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* virtual-ground reset (phi1e), each through its 0 V charge sense
-xsga gns vic phi1e phi1eb vdd vss tg
-xsgb gps vic phi1e phi1eb vdd vss tg
-vsgn gn gns 0
-vsgp gp gps 0
-* output reset (phi1)
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB: C1, C2 sense; C1a, C2a refreshed in phi1, switched in in phi2
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
-xs0  vcmfb ibias phi0 phi0b vdd vss tg
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
+* the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
 * DC levels of the reset phase, open at the analysis frequencies
-lgn gn  vic   {lbig}
-lgp gp  vic   {lbig}
+lgn xcol.gn  vic   {lbig}
+lgp xcol.gp  vic   {lbig}
 lop outp vco  {lbig}
 lon outn vco  {lbig}
-lcm vcmfb ibias {lbig}
-* the lone unit cap
+lcm xcol.vcmfb ibias {lbig}
+* the lone unit cap: the column's unit (7 um x 7 um; tests/noise.test holds
+* wu, ncs and ncf against cells/column.spice)
 xcu cu 0 sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
 
 * ---------------- probes ----------------
 * charge probe: v(qint) = (Q(gn) - Q(gp)) / cint, Q = integral of the
 * current through the reset switch into the node
-fqp 0 qint vsgp 1
-fqn qint 0 vsgn 1
+fqp 0 qint v.xcol.xsgb.vq 1
+fqn qint 0 v.xcol.xsga.vq 1
 cqint qint 0 {cint}
 lqint qint 0 {lbig}
 .csparam fac={fac} iinj={iinj} cint={cint} ncs={ncs} ncf={ncf}
@@ -235,7 +218,7 @@ while k < npt
   alter iinp acmag = 0
   alter iinn acmag = 0
   * the output noise of the amplify phase; H from vtrn in the same run
-  noise v(outp,outn) vtrn dec $&npd $&fmin $&fmax
+  noise v(outp,outn) v.xcol.xota.vtrn dec $&npd $&fmin $&fmax
   let ota_out = onoise_total
   set ota_out_v = "$&ota_out"
   setplot previous
@@ -253,9 +236,9 @@ while k < npt
   alter vp2 dc = 0
   alter vp2b dc = $vnow
   * per-device totals (the last argument) for the switches' part
-  noise v(qint) vtrn dec $&npd $&fmin $&fmax 1
+  noise v(qint) v.xcol.xota.vtrn dec $&npd $&fmin $&fmax 1
   let q_all = onoise_total * cint
-  let q_sw = cint * sqrt(onoise_total.m.xsga.xn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsga.xp.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xsgb.xn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xsgb.xp.msky130_fd_pr__pfet_01v8^2)
+  let q_sw = cint * sqrt(onoise_total.m.xcol.xsga.xsw.xn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xcol.xsga.xsw.xp.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xcol.xsgb.xsw.xn.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xcol.xsgb.xsw.xp.msky130_fd_pr__pfet_01v8^2)
   set q_all_c = "$&q_all"
   set q_sw_c = "$&q_sw"
   * ---- figures

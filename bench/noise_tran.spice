@@ -31,12 +31,15 @@
 * time points each), after a 3 s model load: a check, not a sweep bench (no
 * plan runs it).
 *
-* Run from a folder holding corner.inc and dut.inc (tcl/bench.tcl writes
-* them); the control section takes its set points from the compose lines.
+* Run from a folder holding corner.inc, dut.inc and the column's cells
+* (tg.inc, cmfb.inc, column.inc: tcl/bench.tcl writes them); the control section
+* takes its set points from the compose lines.
 
 * ---------------- includes ----------------
 .include corner.inc
-.include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 * KLU: with the 1e15 H inductors, Sparse 1.3 fails the first time step
@@ -47,7 +50,6 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-.param wu=7 wc=5
 .param iref=0.25u cload=1p lbig=1e15
 * white density at the OTA input (V/sqrt(Hz)): the tt 27 C 1.5 V trn_en_nv
 * of bench/noise.spice; tests/noise.test writes the point's own
@@ -75,50 +77,25 @@ vp1b  phi1b  0 {vddv}
 vp2   phi2   0 {vddv}
 vp2b  phi2b  0 0
 
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-* the noise source in series with the OTA's inp pin
-vtrn gpo gp dc 0 trrandom(2 {trn_dt} 0 {trn_na} 0)
-xota gpo gn outp outn vcmfb ibias vdd vss ota
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
-xs0  vcmfb ibias phi0 phi0b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc); the
+* `ota` the column calls here is the DUT's OTA, included inside this one
+* (local to it), behind vtrn, the noise source in series with its inp pin
+.subckt ota inp inn outp outn vcmfb ibias vdd vss
+.include dut.inc
+vtrn inpo inp dc 0 trrandom(2 {trn_dt} 0 {trn_na} 0)
+xdut inpo inn outp outn vcmfb ibias vdd vss ota
+.ends ota
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
+* the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
 * DC levels of the reset phase; open (no current change) in the transient
-lgn gn  vic   {lbig}
-lgp gp  vic   {lbig}
+lgn xcol.gn  vic   {lbig}
+lgp xcol.gp  vic   {lbig}
 lop outp vco  {lbig}
 lon outn vco  {lbig}
-lcm vcmfb ibias {lbig}
+lcm xcol.vcmfb ibias {lbig}
 
 * ---------------- probes ----------------
 .save v(outp) v(outn) v(vdd)

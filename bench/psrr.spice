@@ -45,13 +45,17 @@
 * Time: about 0.06 s of ngspice per point (op and two one-frequency .ac),
 * 0.1 s per Monte Carlo sample (reset re-reads the deck), after the model
 * load of about 4 s per corner: 45 points in about 15 s on 2 cores.
-* Run from a folder holding corner.inc and dut.inc (tcl/bench.tcl writes
-* them); the control section takes its set points from the compose lines.
+* Run from a folder holding corner.inc, dut.inc and the column's cells
+* (tg.inc, cmfb.inc, column.inc: tcl/bench.tcl writes them); the control section
+* takes its set points from the compose lines.
 * The independent check is bench/psrr_tran.spice (tests/psrr.test).
 
 * ---------------- includes ----------------
 .include corner.inc
 .include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 * tight tolerances: the nominal differential ripple is a difference of
@@ -64,8 +68,6 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-* unit cap 7 x 7 um (Cs = 4 units, Cf = 1), CMFB caps 5 x 5 um
-.param wu=7 wc=5
 .param iref=0.25u cload=1p lbig=1e15
 * the frequency of the row
 .param frel=100k
@@ -84,6 +86,8 @@ vina vina 0 dc {vpix} ac 0 180
 vinb vinb 0 dc {vpix} ac 0 0
 * the phases held in amplify; the high levels come from the clock
 * drivers' supply: zero-volt sources from the vdd node carry the ripple
+vp0   phi0   0 0
+vp0b  phi0b  vdd 0
 vp1   phi1   0 0
 vp1b  phi1b  vdd 0
 vp1e  phi1e  0 0
@@ -91,53 +95,18 @@ vp1eb phi1eb vdd 0
 vp2   phi2   vdd 0
 vp2b  phi2b  0 0
 
-* transmission gate of kit devices, as in bench/sc_gain.spice
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-xota gp gn outp outn vcmfb ibias vdd vss ota
-* sampling caps Cs (4 units) from the pixel lines to the virtual grounds
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* feedback caps Cf: outp -> inverting side gn, outn -> gp
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset switches, open: virtual grounds (early phase) and outputs
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB: C1, C2 sense; C1a, C2a in parallel with them in phi2
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc)
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
 * the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
-* DC levels of the reset phase, open at frel
-lgn gn  vic   {lbig}
-lgp gp  vic   {lbig}
+* DC levels of the reset phase, open at the analysis frequencies
+lgn xcol.gn  vic   {lbig}
+lgp xcol.gp  vic   {lbig}
 lop outp vco  {lbig}
 lon outn vco  {lbig}
-lcm vcmfb ibias {lbig}
+lcm xcol.vcmfb ibias {lbig}
 
 * ---------------- probes ----------------
 .csparam frel={frel} diff_nominal={diff_nominal}

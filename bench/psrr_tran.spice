@@ -37,6 +37,9 @@
 * ---------------- includes ----------------
 .include corner.inc
 .include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 * the tolerances of bench/sc_gain.spice: they give the .ac figures within
@@ -50,8 +53,6 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-* unit cap 7 x 7 um (Cs = 4 units, Cf = 1), CMFB caps 5 x 5 um
-.param wu=7 wc=5
 * lbig: 1e5 H here, not the 1e15 H of the .ac deck: the outputs carry
 * their DC imbalance (about 80 nA at tt) through lop/lon, and with 1e15 H
 * the branch equation (L/h) i rounds to volts once a step is cut: the
@@ -78,6 +79,8 @@ vina vina 0 dc {vpix} sin({vpix} {-asig_now/2} {frel})
 vinb vinb 0 dc {vpix} sin({vpix} {asig_now/2} {frel})
 * the phases held in amplify; the high levels come from the clock
 * drivers' supply: zero-volt sources from the vdd node carry the ripple
+vp0   phi0   0 0
+vp0b  phi0b  vdd 0
 vp1   phi1   0 0
 vp1b  phi1b  vdd 0
 vp1e  phi1e  0 0
@@ -85,54 +88,19 @@ vp1eb phi1eb vdd 0
 vp2   phi2   vdd 0
 vp2b  phi2b  0 0
 
-* transmission gate of kit devices, as in bench/sc_gain.spice
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-xota gp gn outp outn vcmfb ibias vdd vss ota
-* sampling caps Cs (4 units) from the pixel lines to the virtual grounds
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* feedback caps Cf: outp -> inverting side gn, outn -> gp
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset switches, open: virtual grounds (early phase) and outputs
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB: C1, C2 sense; C1a, C2a in parallel with them in phi2
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc)
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
 * the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
 * DC levels of the reset phase; in the transient each holds its DC
 * current (dI/dt = V/L: 10 nA/s per mV): open for the ripple
-lgn gn  vic   {lbig}
-lgp gp  vic   {lbig}
+lgn xcol.gn  vic   {lbig}
+lgp xcol.gp  vic   {lbig}
 lop outp vco  {lbig}
 lon outn vco  {lbig}
-lcm vcmfb ibias {lbig}
+lcm xcol.vcmfb ibias {lbig}
 
 * ---------------- probes ----------------
 .save v(outp) v(outn) v(vdd) v(vina) v(vinb)

@@ -1,20 +1,23 @@
-* sc_gain: the OTA in a closed-loop SC gain-of-4 CDS stage (Cs/Cf = 4),
-* SC common-mode feedback (Castello & Gray, "Low-Power Low-Voltage High
-* Performance Switched-Capacitor Filter", section 3.3), 1 pF on each output,
-* in periodic operation: ncyc reset/sample/amplify cycles (rows), the
+* sc_gain: the column (cells/column.spice: the OTA in a closed-loop SC
+* gain-of-4 CDS stage, Cs/Cf = 4, with SC common-mode feedback), 1 pF on
+* each output, in periodic operation: ncyc reset/sample/amplify cycles (rows), the
 * pixel step alternating in sign row to row; the last row is measured.
 * Measures: supply_current_ua, gain_error_pct, settle_0p1pct_ns (every
 * point); offset_mv (Monte Carlo samples only: a second run with no step)
 * and offset_draw_ppm, the proof that both runs saw the same mismatch draw.
 *
 * Run from a run folder that holds corner.inc (model .lib line; the _mm
-* sections for Monte Carlo) and dut.inc (the OTA netlist: schematic or
-* extracted); tcl/bench.tcl writes both and rewrites the three `compose`
+* sections for Monte Carlo), dut.inc (the OTA netlist: schematic or
+* extracted) and tg.inc, cmfb.inc, column.inc (the column's other cells);
+* tcl/bench.tcl writes them and rewrites the three `compose`
 * set-point lines of the control section per corner (and per worker).
 
 * ---------------- includes ----------------
 .include corner.inc
 .include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
@@ -30,9 +33,6 @@
 * dvin0 is the step of the gain rows, dvin what the sources use now (the
 * offset run sets it to 0)
 .param vpix=0.8 dvin0=0.15 dvin=0.15
-* unit cap: cap_mim_m3_1 7 um x 7 um (about 100 fF); Cs = 4 units, Cf = 1 unit;
-* CMFB caps 5 um x 5 um (about 50 fF)
-.param wu=7 wc=5
 * row timing. Each row: phi1 reset for tres (phi1e opens tearly before
 * phi1: bottom-plate sampling), tno non-overlap, phi2 amplify; the pixel
 * line steps tsig after phi1 opens; the final value is read from a flat
@@ -76,47 +76,9 @@ vp1b  phi1b  0 pulse(0 {vddv} {tres} {tedge} {tedge} {tlo1} {tcyc})
 vp2   phi2   0 pulse(0 {vddv} {tres+tedge+tno} {tedge} {tedge} {thi2} {tcyc})
 vp2b  phi2b  0 pulse({vddv} 0 {tres+tedge+tno} {tedge} {tedge} {thi2} {tcyc})
 
-* transmission gate of kit devices; L = 0.5 um: at 125 C a 0.15 um switch
-* leaks the virtual-ground charge away (3.7 % gain error at ff 125 C)
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-xota gp gn outp outn vcmfb ibias vdd vss ota
-* sampling caps Cs (4 units) from the pixel lines to the virtual grounds
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* feedback caps Cf: outp -> inverting side gn, outn -> gp
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset: virtual grounds to vic (early edge), outputs to vco
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB (Senderowicz): C1, C2 sense; C1a, C2a refreshed in phi1
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
-* init: C1, C2 take (vco - reference) in the first reset only
-xs0  vcmfb ibias phi0 phi0b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc)
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
 * the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}

@@ -6,13 +6,18 @@
 * The amplify phase has no DC path at the virtual grounds, the outputs or
 * the CMFB node. Inductors of 1e15 H give each its reset-phase DC level
 * (a short at DC) and open at 10 Hz (6e16 ohm against 1.6e11 ohm of Cf).
-* Same caps, same switches (amplify phase: phi2 on, phi1 off), same load.
-* Run from a folder holding corner.inc and dut.inc (tcl/bench.tcl writes
-* them); the control section takes its set point from the compose lines.
+* The column of bench/sc_gain.spice (amplify phase: phi2 on, phi0, phi1e
+* and phi1 off), same load.
+* Run from a folder holding corner.inc, dut.inc and the column's cells
+* (tcl/bench.tcl writes them); the control section takes its set point
+* from the compose lines.
 
 * ---------------- includes ----------------
 .include corner.inc
 .include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
@@ -22,7 +27,6 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-.param wu=7 wc=5
 .param iref=0.25u cload=1p lbig=1e15
 .param fac=10
 
@@ -35,51 +39,28 @@ vcom vco 0 {vco}
 * differential AC on the pixel lines: CDS input (reset - signal) = +1
 vina vina 0 dc {vpix} ac 0.5 180
 vinb vinb 0 dc {vpix} ac 0.5 0
-* the phases held: phi2 on, phi1 and phi1e off
+* the phases held: phi2 on, phi0, phi1e and phi1 off
+vp0   phi0   0 0
+vp0b  phi0b  0 {vddv}
+vp1e  phi1e  0 0
+vp1eb phi1eb 0 {vddv}
 vp1   phi1   0 0
 vp1b  phi1b  0 {vddv}
 vp2   phi2   0 {vddv}
 vp2b  phi2b  0 0
 
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-xota gp gn outp outn vcmfb ibias vdd vss ota
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset switches, off
-xsga gn  vic phi1 phi1b vdd vss tg
-xsgb gp  vic phi1 phi1b vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB in its amplify phase: C1a, C2a in parallel with C1, C2
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc)
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
+* the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
-* DC levels of the reset phase, open at the analysis frequency
-lgn gn  vic   {lbig}
-lgp gp  vic   {lbig}
+* DC levels of the reset phase, open at the analysis frequencies
+lgn xcol.gn  vic   {lbig}
+lgp xcol.gp  vic   {lbig}
 lop outp vco  {lbig}
 lon outn vco  {lbig}
-lcm vcmfb ibias {lbig}
+lcm xcol.vcmfb ibias {lbig}
 
 * ---------------- probes ----------------
 .control

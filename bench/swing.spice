@@ -1,6 +1,5 @@
-* swing: differential output swing of the CDS stage (bench/sc_gain.spice:
-* same caps, switches, load, reference current, input common mode, SC
-* CMFB) at THD <= -60 dB, from a slow differential sine on the pixel lines.
+* swing: differential output swing of the column (cells/column.spice; load,
+* reference current and input common mode of bench/sc_gain.spice) at THD <= -60 dB, from a slow differential sine on the pixel lines.
 * Measures: swing_vppd (row, stretch), swing_thd_1p2_db, swing_capped
 * (every point).
 *
@@ -42,13 +41,17 @@
 * A point takes about 2 s of ngspice (10 segments of 1.5 periods at 200
 * steps a period); the 45-point set about 80 s on 2 cores.
 *
-* Run from a run folder that holds corner.inc (model .lib line) and dut.inc
-* (the OTA netlist); tcl/bench.tcl writes both and rewrites the three
+* Run from a run folder that holds corner.inc (model .lib line), dut.inc
+* (the OTA netlist) and the column's cells (tg.inc, cmfb.inc, column.inc);
+* tcl/bench.tcl writes them and rewrites the three
 * `compose` set-point lines of the control section per corner.
 
 * ---------------- includes ----------------
 .include corner.inc
 .include dut.inc
+.include tg.inc
+.include cmfb.inc
+.include column.inc
 
 * ---------------- options ----------------
 .option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
@@ -60,8 +63,6 @@
 .param vic={vddv-0.05}
 .param vco={vddv/2}
 .param vpix=0.8
-* unit cap: cap_mim_m3_1 7 um x 7 um; Cs = 4 units, Cf = 1 unit; CMFB 5 x 5 um
-.param wu=7 wc=5
 .param iref=0.25u cload=1p
 * the sine: frequency, output amplitude grid (Vppd at gain gnom), the
 * limit, the harmonics, the grid of the DFT (points a period)
@@ -102,46 +103,9 @@ vp1b  phi1b  0 pulse(0 {vddv} {tres} {tedge} {tedge} {tlo1} {tseg})
 vp2   phi2   0 pulse(0 {vddv} {tres+tedge+tno} {tedge} {tedge} {thi2} {tseg})
 vp2b  phi2b  0 pulse({vddv} 0 {tres+tedge+tno} {tedge} {tedge} {thi2} {tseg})
 
-* transmission gate of kit devices, L = 0.5 um (see bench/sc_gain.spice)
-.subckt tg a b ph phb vdd vss
-xn a ph  b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5
-xp a phb b vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5
-.ends tg
-
-* ---------------- DUT and its SC network ----------------
-xota gp gn outp outn vcmfb ibias vdd vss ota
-* sampling caps Cs (4 units) from the pixel lines to the virtual grounds
-xcsa1 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa2 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa3 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsa4 vina gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb1 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb2 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb3 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcsb4 vinb gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* feedback caps Cf: outp -> inverting side gn, outn -> gp
-xcfa outp gn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcfb outn gp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-* reset: virtual grounds to vic (early edge), outputs to vco
-xsga gn  vic phi1e phi1eb vdd vss tg
-xsgb gp  vic phi1e phi1eb vdd vss tg
-xsoa outp vco phi1 phi1b vdd vss tg
-xsob outn vco phi1 phi1b vdd vss tg
-* SC CMFB (Senderowicz): C1, C2 sense; C1a, C2a refreshed in phi1
-xc1  outp vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2  outn vcmfb sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc1a c1at c1ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xc2a c2at c2ab sky130_fd_pr__cap_mim_m3_1 W={wc} L={wc}
-xs1a c1at vco   phi1 phi1b vdd vss tg
-xs1b c1ab ibias phi1 phi1b vdd vss tg
-xs1c c1at outp  phi2 phi2b vdd vss tg
-xs1d c1ab vcmfb phi2 phi2b vdd vss tg
-xs2a c2at vco   phi1 phi1b vdd vss tg
-xs2b c2ab ibias phi1 phi1b vdd vss tg
-xs2c c2at outn  phi2 phi2b vdd vss tg
-xs2d c2ab vcmfb phi2 phi2b vdd vss tg
-* init: C1, C2 take (vco - reference) in the first reset only
-xs0  vcmfb ibias phi0 phi0b vdd vss tg
+* ---------------- DUT ----------------
+* the column (cells/column.spice) around the DUT's OTA (dut.inc)
+xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column
 * the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}

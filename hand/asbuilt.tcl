@@ -45,7 +45,7 @@ proc asbuilt::load {{ota ""} {bench ""}} {
             error "the as-built analysis knows the OTA with source-follower level shifters: $ota has no $d"
         }
     }
-    set tg [net::devices $bench tg]
+    set tg [net::devices [file join $root cells tg.spice] tg]
     variable benchfile $bench
 }
 
@@ -168,10 +168,10 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
     set r_bot [stage::r_cascode [f gm XMNCP $c $t $i_top] [dict get $ro XMNCP] [dict get $ro XMNOP] [dict get $ro XMNFP]]
     set r_o [stage::par $r_top $r_bot]
     # caps of the bench: Cs = ncs units, Cf = ncf units, CMFB caps
-    set np [net::params [file join [file dirname $benchfile] noise.spice] $vdd]
-    set cu [net::mim [dict get $p wu] [dict get $p wu]]
+    set np [net::column_caps]
+    set cu [net::mim [dict get $np wu] [dict get $np wu]]
     set cs [expr {[dict get $np ncs] * $cu}]; set cf [expr {[dict get $np ncf] * $cu}]
-    set cc [net::mim [dict get $p wc] [dict get $p wc]]
+    set cc [net::mim [dict get $np wc] [dict get $np wc]]
     set cload [dict get $p cload]
     set lp [stage::loop $g_s $r_o $cs $cf $cload $cc]
     dict with lp {}
@@ -356,13 +356,13 @@ proc asbuilt::psrr_cm {c t vdd gm_cm c_eff} {
             set cch [expr {$cch + [dev::cox] * [dict get $d w] * [dict get $d l] * 1e-12 / 2}]
         }
     }
-    set cc [net::mim [dict get $p wc] [dict get $p wc]]
+    set cc [net::mim [dict get [net::column_caps] wc] [dict get [net::column_caps] wc]]
     # the CMFB node in phi2: C1, C2, C1a, C2a; two phi2 switch channels on it
     set c_node [expr {4 * $cc}]
     set dv [expr {2 * $cch / $c_node}]
     set w [expr {2 * acos(-1) * [dict get [net::params [file join [file dirname $benchfile] psrr.spice] $vdd] frel]}]
     set vcm [expr {$dv * $gm_cm / hypot($gm_cm, $w * 2 * $c_eff)}]
-    set np [net::params [file join [file dirname $benchfile] noise.spice] $vdd]
+    set np [net::column_caps]
     set gain [expr {double([dict get $np ncs]) / [dict get $np ncf]}]
     return [expr {20 * log10($gain / $vcm)}]
 }

@@ -6,6 +6,10 @@
 #   net::mim_density             cap_mim_m3_1 area and perimeter density of
 #                                the kit's typical corner (F/um^2, F/um)
 #   net::mim W L                 one cap_mim_m3_1 of W x L um, F
+#   net::caps FILE SUBCKT        cap_mim_m3_1 of a subcircuit: inst -> {a b w l}
+#   net::column_caps ?DIR?       the column's caps from its cells (DIR, default
+#                                cells/): wu (unit W = L, um), ncs ncf (units
+#                                in Cs and Cf per side), wc (CMFB cap W = L)
 
 if {[info commands net::devices] ne ""} return
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl spec.tcl]
@@ -44,6 +48,41 @@ proc net::devices {file subckt} {
     }
     if {![dict size $devs]} { error "$file: no MOSFET in .subckt $subckt" }
     return $devs
+}
+
+proc net::caps {file subckt} {
+    set in 0; set caps [dict create]
+    foreach l [lines [spec::slurp $file]] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$subckt\\s" $l]} { set in 1; continue }
+        if {$in && [regexp -nocase {^\s*\.ends} $l]} break
+        if {!$in || ![regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $l -> inst a b rest]} continue
+        if {![regexp -nocase {\mW=(\S+)} $rest -> w] || ![regexp -nocase {\mL=(\S+)} $rest -> ll]} {
+            error "$file: $inst: no W= and L="
+        }
+        dict set caps [string toupper $inst] [dict create a $a b $b w [num $w] l [num $ll]]
+    }
+    if {![dict size $caps]} { error "$file: no cap_mim_m3_1 in .subckt $subckt" }
+    return $caps
+}
+
+# the column's caps: Cs units from vina to gn, Cf units from outp to gn (all
+# of one square size), the CMFB's sense cap C1 (outp to vcmfb)
+proc net::column_caps {{dir ""}} {
+    if {$dir eq ""} { set dir [file join $spec::root cells] }
+    set ncs 0; set ncf 0; set sizes {}
+    dict for {inst c} [caps [file join $dir column.spice] column] {
+        set pair [lsort [list [dict get $c a] [dict get $c b]]]
+        if {$pair eq {gn vina}} { incr ncs } elseif {$pair eq {gn outp}} { incr ncf } else continue
+        lappend sizes [dict get $c w] [dict get $c l]
+    }
+    if {!$ncs || !$ncf} { error "$dir/column.spice: no Cs (vina-gn) or Cf (outp-gn) cap" }
+    if {[llength [lsort -unique -real $sizes]] != 1} { error "$dir/column.spice: Cs and Cf units not all one square size: $sizes" }
+    set wc ""
+    dict for {inst c} [caps [file join $dir cmfb.spice] cmfb] {
+        if {[lsort [list [dict get $c a] [dict get $c b]]] eq {outp vcmfb}} { set wc [dict get $c w] }
+    }
+    if {$wc eq ""} { error "$dir/cmfb.spice: no sense cap outp-vcmfb" }
+    return [dict create wu [lindex $sizes 0] ncs $ncs ncf $ncf wc $wc]
 }
 
 # SPICE number with a scale suffix

@@ -83,7 +83,7 @@ proc proposal::size {} {
     asbuilt::load
     set sc [file join $root bench sc_gain.spice]
     set p [net::params $sc 1.5]
-    set np [net::params [file join $root bench noise.spice] 1.5]
+    set np [net::column_caps]
     set iref [dict get $p iref]; set cload [dict get $p cload]
     set pts [spec::points full]
     set des [dict create iref $iref cload $cload]
@@ -96,7 +96,7 @@ proc proposal::size {} {
     set gain [expr {double([dict get $np ncs]) / [dict get $np ncf]}]
     # sqrt(2 kT (Cs + Cf)) / Cs <= noise_t / sqrt(2), Cs = gain Cf
     set cs_min [expr {4 * $ktmax * (1 + 1 / $gain) / $noise_t ** 2}]
-    set wu_now [dict get $p wu]
+    set wu_now [dict get $np wu]
     set cu_now [net::mim $wu_now $wu_now]
     # the unit cap: the square MIM whose gain units make Cs_min, 0.5 um steps
     set wu $wu_now
@@ -109,7 +109,7 @@ proc proposal::size {} {
     set tlim [expr {[limit settle_0p1pct_ns] * 1e-9}]
     set tau [expr {$tlim / [knob settle_margin] / log(1000.0)}]
     set fu [expr {1.0 / (2 * [stage::pi] * $tau)}]
-    set wc [dict get $p wc]
+    set wc [dict get $np wc]
     set cc [net::mim $wc $wc]
     lassign [stage::beta_ceff $cs $cf $cload $cc] beta ceff
     set gs_min [expr {2 * [stage::pi] * $ceff * $fu / (4 * $beta)}]

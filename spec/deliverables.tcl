@@ -32,14 +32,14 @@ deliverable cell:ota {
     tests {schematic-1 headroom-2 signoff-6}
 }
 deliverable cell:cmfb {
-    release 1 built no
-    needs {cells/cmfb.spice}
-    missing "the SC CMFB (C1, C2, refresh caps, switches) is written out inside every bench deck, not a cell of its own"
+    release 1 built yes
+    files {cells/cmfb.spice tcl/cells.tcl}
+    tests {cells-1 cells-2 cmfb-2}
 }
 deliverable cell:tg {
-    release 1 built no
-    needs {cells/tg.spice}
-    missing "the transmission gate is a subcircuit inside each bench deck, not a cell of its own"
+    release 1 built yes
+    files {cells/tg.spice tcl/cells.tcl}
+    tests {cells-1 cells-2 bench-7}
 }
 deliverable cell:pixel3t {
     release 1 built no
@@ -47,9 +47,9 @@ deliverable cell:pixel3t {
     missing "no pixel: the benches drive the column with ideal pixel-line sources"
 }
 deliverable cell:column {
-    release 1 built no
-    needs {cells/column.spice}
-    missing "the CDS stage (Cs, Cf, switches, CMFB around the OTA) is repeated in every bench, not one cell"
+    release 1 built yes
+    files {cells/column.spice tcl/cells.tcl}
+    tests {cells-1 cells-2 bench-7 psrr-1}
 }
 deliverable seq:verilog {
     release 1 built no

@@ -11,6 +11,9 @@
 # tclsh tcl/bench.tcl -dut NETLIST -run DIR ?-bench sc_gain? ?-set full?
 #                     ?-view sch? ?-samples 0? ?-split corner|point? ?-only CORNER?
 #   -dut      netlist holding `.subckt ota` (schematic or extracted)
+#   -cells    folder holding the column's other cells, one per file:
+#             tg.spice, cmfb.spice, column.spice (default cells/; a test
+#             points it at a scratch copy with one edit)
 #   -run      run folder (made fresh; figures in DIR/figures.csv)
 #   -set      corner set of spec/spec.tcl (full, quick, mc, ...)
 #   -samples  0: the nominal circuit; N: Monte Carlo seeds 1..N at every
@@ -109,7 +112,7 @@ proc bench::chunks {list n} {
 
 # Options of bench::run and bench::prepare
 proc bench::_options {args} {
-    array set o {-benchfile "" -bench sc_gain -set quick -view sch -samples 0 -seeds "" -split corner -only "" -dut "" -run "" -cores ""}
+    array set o {-benchfile "" -bench sc_gain -set quick -view sch -samples 0 -seeds "" -split corner -only "" -dut "" -cells "" -run "" -cores ""}
     foreach {k v} $args {
         if {![info exists o($k)]} { error "unknown option $k (have [lsort [array names o]])" }
         set o($k) $v
@@ -120,11 +123,31 @@ proc bench::_options {args} {
         error "-samples wants an integer >= 0, not '$o(-samples)'"
     }
     if {$o(-cores) eq ""} { set o(-cores) [kit::cores] }
+    if {$o(-cells) eq ""} { set o(-cells) [file join $spec::root cells] }
     return [array get o]
 }
 
+# The column's cells besides the OTA, in the order a bench includes them.
+namespace eval bench { variable cells {tg cmfb column} }
+
+# cell -> normalized path of DIR/<cell>.spice; each must hold its subckt
+proc bench::cell_files {dir} {
+    variable cells
+    set out [dict create]
+    foreach c $cells {
+        set f [file normalize [file join $dir $c.spice]]
+        if {![file readable $f]} { error "no cell $c: $f" }
+        if {![regexp -nocase -line "^\\s*\\.subckt\\s+$c\\s" [spec::slurp $f]]} {
+            error "$f has no `.subckt $c`"
+        }
+        dict set out $c $f
+    }
+    return $out
+}
+
 # Write the run folder of one bench over one corner set: one sub-folder per
-# ngspice (.spiceinit with one thread, corner.inc, dut.inc, the deck).
+# ngspice (.spiceinit with one thread, corner.inc, dut.inc (the OTA),
+# tg.inc, cmfb.inc, column.inc (the column's other cells), the deck).
 # Returns a context dict for bench::collect, with its pool jobs.
 proc bench::prepare {args} {
     array set o [_options {*}$args]
@@ -139,6 +162,7 @@ proc bench::prepare {args} {
     if {![regexp -nocase -line {^\s*\.subckt\s+ota\s} [spec::slurp $dut]]} {
         error "DUT netlist $dut has no `.subckt ota`"
     }
+    set cellf [cell_files $o(-cells)]
     spec::load
     set cores $o(-cores)
     # the seeds: 0 (nominal), 1..N, or the ones -seeds names
@@ -188,6 +212,7 @@ proc bench::prepare {args} {
         set d [file join $run $name]
         corner_folder $d $corner $lib
         _write [file join $d dut.inc] ".include $dut\n"
+        dict for {c f} $cellf { _write [file join $d $c.inc] ".include $f\n" }
         _write [file join $d $o(-bench).spice] [deck $benchfile \
             [lmap it $items {lindex $it 1}] [lmap it $items {lindex $it 2}] [lmap it $items {lindex $it 3}]]
         lappend pool [list $name $d "ngspice -b $o(-bench).spice"]

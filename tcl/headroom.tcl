@@ -85,12 +85,12 @@ proc headroom::parse {outfile} {
     return $pts
 }
 
-# m.xota.<device>.m<kit device> -> {device model pol}; "" when not under xota.
-# <device> keeps any hierarchy below xota (xdp.xm1). n/p from the kit
+# m.xcol.xota.<device>.m<kit device> -> {device model pol}; "" when not
+# under the column's OTA. <device> keeps any hierarchy below xota (xdp.xm1). n/p from the kit
 # device's name (sky130_fd_pr__nfet_...), else from its model bin
 # (xota.xm1:nlowvt_model.27).
 proc headroom::split_name {inst bin} {
-    if {![regexp {^m\.xota\.(.+)$} $inst -> rest]} { return "" }
+    if {![regexp {^m\.xcol\.xota\.(.+)$} $inst -> rest]} { return "" }
     if {![regexp {^(.+)\.m(sky130_\w+)$} $rest -> dev model]} {
         set dev $rest
         set model [lindex [split $bin :] end]

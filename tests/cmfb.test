@@ -38,7 +38,7 @@ proc cmsynth {name tau_up tau_dn err} {
 }
 proc near {x want tol} { expr {abs($x - $want) <= $tol * abs($want)} }
 
-test cmfb-1 {bench shape: the pulse is in the amplify phase of the last row, the flat window ends before the next reset, 1 % band, the OTA on the virtual grounds, no noise source} -body {
+test cmfb-1 {bench shape: the pulse is in the amplify phase of the last row, the flat window ends before the next reset, 1 % band, the column instantiated, no noise source} -body {
     set txt [spec::slurp $BENCH]
     set tres [bench_param tres]; set tsig [bench_param tsig]; set twin [bench_param twin]
     set tno [bench_param tno]; set tedge [bench_param tedge]
@@ -47,9 +47,9 @@ test cmfb-1 {bench shape: the pulse is in the amplify phase of the last row, the
         [expr {$tsig > 2 * ($tedge + $tno)}] \
         [expr {$tres + $tsig + $twin <= $tcyc - $tno - $tedge}] \
         [regexp -line {^\s*let band = abs\(step\) \* 0\.01$} $txt] \
-        [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt] \
+        [regexp -all -line {^x(up|dn|ref) +vina vinb outp_\1 +outn_\1 +phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b$} $txt] \
         [expr {![regexp -line {^vtrn } $txt]}] [expr {[bench_param ncyc] >= 4}]
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 3 1 1}
 
 test cmfb-2 {a CM time constant of 300 ns: recovery tau ln(100) within 2 % for either polarity; the error and the step by hand} -body {
     kit_or_fail

@@ -52,6 +52,18 @@ proc scratch_edit {file map out} {
     spit $out $txt
     return $out
 }
+# A scratch copy of the column's cells (cells/*.spice) in DIR with edits:
+# EDITS = list of {CELL MAP}, each MAP applied as scratch_edit does to
+# DIR/CELL.spice; returns DIR, for the driver's -cells
+proc scratch_cells {dir edits} {
+    file mkdir $dir
+    foreach f [glob [file join $::ROOT cells *.spice]] { file copy -force $f $dir }
+    foreach e $edits {
+        lassign $e cell map
+        scratch_edit [file join $dir $cell.spice] $map [file join $dir $cell.spice]
+    }
+    return $dir
+}
 # Several driver runs in one pool of 2 ngspice (a run of one model corner
 # leaves a core idle): RUNS = list of {name {bench::prepare options}};
 # returns name -> {0 records} or {1 the driver's error}

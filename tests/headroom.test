@@ -50,13 +50,21 @@ proc ota_devices {netlist} {
     }
     return $out
 }
-# a node of the OTA as the bench sees it: a pin -> the net on the bench's
-# xota line; an inner node -> xota.NODE
+# a node of the OTA as the bench sees it: a pin -> the net on the column's
+# xota line, which is the bench's net on its xcol line where that net is a
+# pin of the column, else xcol.NET; an inner node -> xcol.xota.NODE
 proc bench_node {node} {
     regexp -nocase -line {^\s*\.subckt\s+ota\s+(.*)$} [spec::slurp $::OTA] -> pins
-    regexp -line {^xota\s+(.*)\s+ota\s*$} [spec::slurp $::BENCHF] -> nets
     set i [lsearch -exact [string tolower $pins] $node]
-    return [expr {$i >= 0 ? [lindex $nets $i] : "xota.$node"}]
+    if {$i < 0} { return "xcol.xota.$node" }
+    set col [spec::slurp [file join $::ROOT cells column.spice]]
+    regexp -line {^xota\s+(.*)\s+ota\s*$} $col -> onets
+    set net [lindex $onets $i]
+    regexp -nocase {\.subckt\s+column\s+([^\n]*(?:\n\+[^\n]*)*)} $col -> cpins
+    set cpins [string map {"\n+" " "} $cpins]
+    regexp -line {^xcol\s+(.*)\s+column\s*$} [spec::slurp $::BENCHF] -> bnets
+    set j [lsearch -exact $cpins $net]
+    return [expr {$j >= 0 ? [lindex $bnets $j] : "xcol.$net"}]
 }
 # ngspice output of the direct deck: point -> {key value ...}, where key is
 # what print/echo named (@m...[vds], n_vd_vs, vdd_applied_v)
@@ -89,7 +97,7 @@ proc direct_check {} {
     foreach pol {n p} P {N P} {
         set dev [dict get $w($pol) device]
         lassign [dict get $devs $dev] - d g s
-        lappend map @${P}DEV@ "@m.xota.$dev.m[dict get $w($pol) model]" @${P}D@ [bench_node $d] @${P}S@ [bench_node $s]
+        lappend map @${P}DEV@ "@m.xcol.xota.$dev.m[dict get $w($pol) model]" @${P}D@ [bench_node $d] @${P}S@ [bench_node $s]
     }
     set dir [runfolder headroom_direct]
     set txt [spec::slurp $::BENCHF]
@@ -199,7 +207,7 @@ test headroom-6 {a point missing from an output, a device missing at a point: ex
         } else {
             # one MOSFET of the OTA not in the op table
             set dev [dict get [lindex $recs 0] device]
-            regsub -line "^m\\.xota\\.$dev\\.m\\S+:\$" $txt "m.gone:" txt
+            regsub -line "^m\\.xcol\\.xota\\.$dev\\.m\\S+:\$" $txt "m.gone:" txt
             spit $f $txt
         }
         lassign [run_script $::HR -set quick -run $d/run -reuse 1] st out6($case)

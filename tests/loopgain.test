@@ -34,7 +34,10 @@ proc ngspice_in {dir deck} {
 proc mim_caps {} {
     if {[info exists ::MIM]} { return $::MIM }
     set d [runfolder loopgain_mim]
-    set wu [lg_param wu]; set wc [lg_param wc]
+    # the column's unit and CMFB cap sizes, from its cells
+    source [file join $::ROOT hand netlist.tcl]
+    set cc [net::column_caps]
+    set wu [dict get $cc wu]; set wc [dict get $cc wc]
     set out [ngspice_in $d "* MIM unit caps\n.lib [file join [kit::pdk] libs.tech combined sky130.lib.spice] tt
 vu u 0 dc 0 ac 1\nvc c 0 dc 0 ac 1
 xu u 0 sky130_fd_pr__cap_mim_m3_1 W=$wu L=$wu\nxc c 0 sky130_fd_pr__cap_mim_m3_1 W=$wc L=$wc
@@ -146,11 +149,20 @@ proc lg_run {name dut {benchfile ""}} {
     if {[dict get $r temp_c] != 27 || [dict get $r vdd_v] != 1.5} { error "not tt 27 1.5: $r" }
     return [dict get $r figures]
 }
+# the stand-in with the case's values written into its {expressions} (the
+# bench includes the DUT inside its probe's `ota`, where ngspice takes no
+# .param of the DUT's own)
 proc gmc_dut {name p} {
     set d [runfolder ${name}_dut]
-    set line ".param"
-    dict for {k v} $p { append line " $k=$v" }
-    spit $d/dut.spice "$line\n[spec::slurp $::GMC]"
+    set txt [spec::slurp $::GMC]; set out ""
+    while {[regexp -indices {\{[^\}]*\}} $txt m]} {
+        lassign $m i j
+        set e [string range $txt $i $j]
+        dict for {k v} $p { regsub -all "\\m$k\\M" $e $v e }
+        append out [string range $txt 0 $i-1] $e
+        set txt [string range $txt $j+1 end]
+    }
+    spit $d/dut.spice "$out$txt"
     return $d/dut.spice
 }
 # the stand-in, case A: differential three poles (fd1, fd2, ro with its

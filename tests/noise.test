@@ -100,17 +100,21 @@ test noise-3 {referral: gain_noise = gain_ac of sc_gain_ac within 0.3 %, in 3.8.
 } -result {1 1 1 1 1}
 
 # Planted: two of the four Cs units removed on each side in a scratch copy
-# of the bench (ncs left at 4: the hand figure is of the caps intended).
+# of the column's cells (the noise bench's ncs left at 4: the hand figure is of the caps intended).
 # Expected: gain 4 -> 2; the kT/C sqrt(2kT(Cs+Cf))/Cs rises by
 # sqrt(3/5) x 2 = 1.549 (the parasitics, now a larger share, add some 4 %);
 # the OTA part and the row rise; the hand figure stays.
 test noise-4 {planted: Cs halved in a scratch copy: gain halves (3 %), the kT/C rises 1.549x (10 %), the row rises, the hand figure stays} -body {
     set f [noise_tt]
     set d [runfolder noise4]
-    set txt [spec::slurp $NOISE]
-    set n [regsub -all -line {^xcs[ab][34] [^\n]*\n} $txt "" txt]
-    spit $d/noise.spice $txt
-    lassign [bench::run -bench noise -benchfile $d/noise.spice -dut $OTA -run $d/run \
+    set map {}
+    foreach u {a3 a4 b3 b4} {
+        set side [expr {[string index $u 0] eq "a" ? "vina gn" : "vinb gp"}]
+        lappend map "xcs$u $side sky130_fd_pr__cap_mim_m3_1 W=7 L=7\n" ""
+    }
+    set cells [scratch_cells $d/cells [list [list column $map]]]
+    set n [expr {[llength $map] / 2}]
+    lassign [bench::run -bench noise -cells $cells -dut $OTA -run $d/run \
         -set quick -only tt -cores 2] recs
     set p [dict get [lindex $recs 0] figures]
     set rg [expr {[fig $p gain_noise] / [fig $f gain_noise]}]
@@ -162,8 +166,10 @@ test noise-6 {reset sample: row-to-row rms of a periodic transient with white vt
     # white noise of density en at the OTA's inp pin: a Gaussian draw every
     # 20 ns of sigma en / sqrt(2 dt) (trrandom: one-sided density 2 sigma^2 dt)
     set na [expr {$en * 1e-9 / sqrt(2 * 20e-9)}]
+    # the OTA the column calls: the DUT's, included inside, behind vtrn
+    set wrap ".param trn_dt=20n\n.subckt ota inp inn outp outn vcmfb ibias vdd vss\n.include dut.inc\nvtrn inpo inp dc 0 trrandom(2 20n 0 $na 0)\nxdut inpo inn outp outn vcmfb ibias vdd vss ota\n.ends ota\nxcol "
     foreach {re to} [list {\mncyc=\d+} ncyc=120 {\mdvin0=\S+} dvin0=0 {\mdvin=\S+} dvin=0 {\mtwin=\S+} twin=1u \
-                         {^xota gp gn } "vtrn gpo gp dc 0 trrandom(2 20n 0 $na 0)\nxota gpo gn "] {
+                         {^\.include dut\.inc\n} "" {^xcol } $wrap] {
         incr m [regsub -line $re $sc $to sc]
     }
     spit $d/rows.spice "$sc[spec::slurp [file join $CASES noise_rows.spice]]"
@@ -179,9 +185,18 @@ test noise-6 {reset sample: row-to-row rms of a periodic transient with white vt
 # The sweep's transient benches carry no noise source: settling to 0.1 %
 # is a deterministic figure (a 0.6 mV band against about 1.3 mVrms of
 # output noise at tt), the gain and offset are means; noise has its row.
-test noise-5 {sc_gain: no noise source in the sweep's deck, the OTA's inp pin on the virtual ground} -body {
+test noise-5 {sc_gain: no noise source in the sweep's deck, the column as it is} -body {
     set txt [spec::slurp [file join $ROOT bench sc_gain.spice]]
-    list [regexp -line {^vtrn } $txt] [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt]
+    list [regexp -line {^vtrn } $txt] [regexp -line {^xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column$} $txt]
 } -result {0 1}
+
+# The noise bench's hand kT/C and its lone unit cap use the column's caps:
+# the units it names are those of cells/column.spice
+test noise-7 {noise bench: wu, ncs, ncf are the column's unit size and its units in Cs and Cf} -body {
+    source [file join $ROOT hand netlist.tcl]
+    set c [net::column_caps]
+    list [expr {[noise_param wu] == [dict get $c wu]}] [expr {[noise_param ncs] == [dict get $c ncs]}] \
+        [expr {[noise_param ncf] == [dict get $c ncf]}]
+} -result {1 1 1}
 
 cleanupTests

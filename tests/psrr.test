@@ -48,7 +48,7 @@ proc dut_lines {file} {
     lmap l [split $body \n] { if {[regexp {^\s*(\*|$)} $l]} continue; set l }
 }
 
-test psrr-1 {both decks: VDD-level phase drivers tied to vdd, low levels to ground, quiet references; the same network line for line (same mismatch draws per seed)} -body {
+test psrr-1 {both decks: VDD-level phase drivers tied to vdd, low levels to ground, quiet references; the same column and loads line for line (same mismatch draws per seed)} -body {
     set out {}
     foreach f [list $AC $TR] {
         set t [spec::slurp $f]
@@ -56,14 +56,14 @@ test psrr-1 {both decks: VDD-level phase drivers tied to vdd, low levels to grou
         bench::deck $f 27 1.5 0
         set order [lmap s {includes options parameters sources DUT probes} {string first "* ---------------- $s" $t}]
         lappend out [expr {-1 ni $order && $order eq [lsort -integer $order]}]
-        lappend out [regexp -all -line {^vp2\s+phi2\s+vdd\s+0\s*$|^vp1b\s+phi1b\s+vdd\s+0\s*$|^vp1eb\s+phi1eb\s+vdd\s+0\s*$} $t]
-        lappend out [regexp -all -line {^vp1\s+phi1\s+0\s+0\s*$|^vp1e\s+phi1e\s+0\s+0\s*$|^vp2b\s+phi2b\s+0\s+0\s*$} $t]
+        lappend out [regexp -all -line {^vp2\s+phi2\s+vdd\s+0\s*$|^vp1b\s+phi1b\s+vdd\s+0\s*$|^vp1eb\s+phi1eb\s+vdd\s+0\s*$|^vp0b\s+phi0b\s+vdd\s+0\s*$} $t]
+        lappend out [regexp -all -line {^vp1\s+phi1\s+0\s+0\s*$|^vp1e\s+phi1e\s+0\s+0\s*$|^vp2b\s+phi2b\s+0\s+0\s*$|^vp0\s+phi0\s+0\s+0\s*$} $t]
         lappend out [regexp -all -line {^vicm\s+vic\s+0\s|^vcom\s+vco\s+0\s|^ib\s+vdd\s+ibias\s+\{iref\}\s*$} $t]
         lappend out [regexp -line {^\.param frel=100k} $t]
     }
     set a [dut_lines $AC]; set b [dut_lines $TR]
-    lappend out [expr {[llength $a] > 30 && $a eq $b}]
-} -result {1 3 3 3 1 1 3 3 3 1 1}
+    lappend out [expr {[lsearch -regexp $a {^xcol .* column$}] >= 0 && $a eq $b}]
+} -result {1 4 4 3 1 1 4 4 3 1 1}
 
 test psrr-2 {nominal, quick set: .ac and transient agree (CM within 1 dB, gain within 1 %); the row is the CM figure; gain near Cs/Cf at tt; the transient's dB from its own amplitudes} -body {
     kit_or_fail

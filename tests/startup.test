@@ -15,12 +15,12 @@ spec::load
 
 proc near {a b rel} { expr {abs($a - $b) <= $rel * abs($b)} }
 
-test startup-1 {the deck: three set-point lines, the three ramps in figure order, the OTA on the virtual grounds, no noise source} -body {
+test startup-1 {the deck: three set-point lines, the three ramps in figure order, the column instantiated, no noise source} -body {
     set txt [spec::slurp $BENCH]
     set d [bench::deck $BENCH {27 -40} {1.5 1.35} {0 0}]
     list [regexp -all -line {^compose (temps_c|vdds_v|seeds) } $d] \
         [regexp -line {^compose tramps values 100n 10u 1m$} $txt] \
-        [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt] \
+        [regexp -line {^xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column$} $txt] \
         [expr {![regexp -line {^vtrn } $txt]}] \
         [lsort [spec::owed startup 0]]
 } -result {3 1 1 1 {gain_error_pct startup_gerr_100ns_pct startup_gerr_10us_pct startup_gerr_1ms_pct startup_i_min_ua vdd_applied_v}}

@@ -74,14 +74,14 @@ proc a3_for {v} {
     expr {4 * $h3 / $A ** 3}
 }
 
-test swing-1 {bench shape: the grid holds 1.2 Vppd and reaches 1.5x it, harmonics to at least 5, whole periods, the OTA on the virtual grounds, no noise source} -body {
+test swing-1 {bench shape: the grid holds 1.2 Vppd and reaches 1.5x it, harmonics to at least 5, whole periods, the column instantiated, no noise source} -body {
     set txt [spec::slurp $BENCH]
     set lo [bench_param vppd_lo]; set st [bench_param vppd_step]
     set k [expr {([bench_param vppd_ref] - $lo) / $st}]
     list [expr {abs($k - round($k)) < 1e-9}] [expr {$TOP >= 1.5 * [bench_param vppd_ref]}] \
         [expr {[bench_param nharm] >= 5}] [expr {$LIM == -60}] \
         [regexp -line {^\s*let i1 = i0 \+ nlin - 1$} $txt] \
-        [regexp -line {^xota gp gn outp outn vcmfb ibias vdd vss ota$} $txt] \
+        [regexp -line {^xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column$} $txt] \
         [expr {![regexp -line {^vtrn } $txt]}]
 } -result {1 1 1 1 1 1 1}
 

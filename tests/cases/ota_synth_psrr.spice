@@ -7,7 +7,7 @@
 *   ripple and psrr_cm_db = 20 log10(gain_dm / kcm_syn);
 * - differential: a gain of a_syn from its inputs (the CDS loop closes
 *   through Cf: gain_dm = Cs/Cf = 4), and a charge kd_syn Cu per volt of
-*   ripple into each input through a unit cap Cu (the deck's wu), opposite
+*   ripple into each input through a unit cap Cu (the column's 7 um unit), opposite
 *   signs. The virtual grounds hold, so the charge leaves through Cf = Cu:
 *   |vod| = 2 kd_syn, psrr_diff_db = 20 log10(gain_dm / (2 kd_syn)),
 *   whatever the parasitics at the virtual grounds (a charge injected at
@@ -19,7 +19,7 @@
 * Under Monte Carlo the unit caps carry the kit's MIM mismatch (about 0.07 %
 * each): the figures move by about 0.01 dB.
 * Parameters: kcm_syn kd_syn a_syn (.param lines the test writes in front
-* of this file); vco, vddv and wu are the deck's.
+* of this file); vco and vddv are the deck's.
 .subckt ota inp inn outp outn vcmfb ibias vdd vss
 * DC path the bench's reference current expects of a real OTA
 rb ibias vss 2meg
@@ -33,6 +33,6 @@ ron on outn 1
 * input through a unit cap (outp feeds inn through Cf, outn feeds inp)
 bxp xp vss v = kd_syn * (v(vdd) - {vddv})
 bxn xn vss v = -kd_syn * (v(vdd) - {vddv})
-xcxp xp inn sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
-xcxn xn inp sky130_fd_pr__cap_mim_m3_1 W={wu} L={wu}
+xcxp xp inn sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+xcxn xn inp sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 .ends ota

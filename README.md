@@ -28,6 +28,7 @@ one per step, per ngspice and per test; nothing a tool writes lands in git.
 |---|---|
 | `cells/ota.spice` | the OTA, one cell per file; the LVS reference |
 | `cells/ota.sch` | xschem schematic of the same cell; `tests/schematic.test` matches it to the netlist in netgen |
+| `cells/tg.spice`, `cells/cmfb.spice`, `cells/column.spice` | the transmission gate, the SC CMFB, and the column: pixel lines and clocks in, outputs out, the OTA, Cs, Cf, switches and CMFB inside; `make cells` (`tcl/cells.tcl`) holds every cell to kit devices and cells only, and every bench to the column plus sources, loads and probes |
 | `bench/sc_gain.spice` | the CDS stage in periodic operation: supply current, gain error, settling, and (Monte Carlo) the column offset |
 | `bench/sc_gain_ac.spice` | the amplify phase by `.ac`: the independent check of the gain |
 | `bench/loopgain.spice`, `noise.spice`, `psrr.spice`, `cmfb.spice`, `swing.spice`, `startup.spice` | the other benches (below); `noise_tran.spice`, `psrr_tran.spice`: their transient checks |
@@ -41,6 +42,24 @@ one per step, per ngspice and per test; nothing a tool writes lands in git.
 | `hand/` | milestone 1's hand analysis: `devices.spice` + `devices.tcl` make `device_table.tcl` (committed, `make devices`); `ekv.tcl` reads it; `asbuilt.tcl` (the column as built), `proposal.tcl` (the column on paper), `hand.tcl` (`make hand`), `design.md.in` (the template of `docs/design.md`) |
 | `docs/design.md` | the topology decision with its numbers, rendered by `make hand` (no typed figure) |
 | `docs/references/` | unchanged copy of `../shared/references` and its index, made by `make refs` |
+
+## The column as a cell
+
+Every bench instantiates `column` (`xcol ... column`) and keeps only
+sources, loads (the next stage's 1 pF per output) and probes. The driver
+writes the views into each run folder: `dut.inc` (the OTA: schematic or
+extracted) and `tg.inc`, `cmfb.inc`, `column.inc` (the column's other cells;
+`-cells DIR` points them at a scratch copy, as the tests' planted edits
+do). Probes reach the column's inner nets by name (`xcol.gn`, `xcol.gp`,
+`xcol.vcmfb`: the held phases' inductors, injected currents). A probe that
+must sit in series with a cell's pin wraps that cell in the bench: a
+subcircuit of the cell's own name that includes the cell inside itself
+(local to it) behind the probe, so the column calls the wrapper and the
+wrapper the cell: the loop-gain bench's Tian sources at the OTA outputs,
+the noise benches' `vtrn` at the OTA's inp pin and the charge sense in
+series with every switch. (ngspice takes no `.param` or `.func` in a file
+included inside a subcircuit: a stand-in OTA for those benches writes its
+values into its expressions, `tests/loopgain.test`.)
 
 ## The CDS bench: periodic operation
 
