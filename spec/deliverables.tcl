@@ -73,7 +73,7 @@ deliverable bench:cmfb {
 }
 deliverable bench:psrr {
     release 1 built yes
-    files {bench/psrr.spice bench/psrr_tran.spice}
+    files {bench/sc_gain.spice}
     tests {psrr-2 psrr-3 psrr-5}
 }
 deliverable bench:noise {

@@ -33,7 +33,7 @@ row gain_error_pct {
     unit % kind binding dir max limit 1 bench {sc_gain startup}
     stat each sample ""
     spec_row "CDS gain 4, gain error"
-    what "CDS gain 4 (Cs/Cf): |gain/4 - 1|; sc_gain: gain from the last two rows (steps +-dvin) in periodic operation; startup: the first CDS row after each supply ramp"
+    what "CDS gain 4 (Cs/Cf): |gain/4 - 1|; sc_gain: the worse of two input histories (alternating steps; a steady step against no step) in the converged periodic state (rows until two agree within 0.01 % of the step; not converged = 100 %, a miss); a Monte Carlo sample: the alternating history of fixed rows; startup: the first CDS row after each supply ramp"
 }
 row settle_0p1pct_ns {
     unit ns kind binding dir max limit 2000 bench sc_gain
@@ -54,10 +54,10 @@ row offset_sigma_mv {
     what "column offset after CDS, Monte Carlo sigma per point: output with no input step, referred to the input by the sample's gain"
 }
 row psrr_100k_db {
-    unit dB kind binding dir min limit 40 bench psrr
+    unit dB kind binding dir min limit 40 bench sc_gain
     stat each sample ""
     spec_row "PSRR at 100 kHz"
-    what "power-supply rejection at 100 kHz, input-referred through the closed CDS loop: the worse of the common-mode output figure (every point) and the differential one (Monte Carlo samples)"
+    what "power-supply rejection at 100 kHz of the stage as it runs: 100 kHz ripple on VDD, wells and clock high levels, the output sampled once per row where the CDS output is read, the ripple's part fitted after subtracting a ripple-free run of the same sample, referred by that run's gain; the worse of the common-mode figure (every point) and the differential one (Monte Carlo samples)"
 }
 row swing_vppd {
     unit Vppd kind stretch dir min limit 1.2 bench swing
@@ -92,9 +92,41 @@ figure offset_draw_ppm {
     unit ppm bench sc_gain when mc
     what "offset run against gain run of one Monte Carlo sample: relative difference of the mean supply current of the first reset, before any pixel step; 0 when both runs saw the same mismatch draw; tcl/bench.tcl refuses a sample past its tolerance"
 }
-figure gain {
+figure gain_alt {
     unit V/V bench sc_gain when each
-    what "CDS gain of the last two rows (ideal 4)"
+    what "CDS gain, alternating history: (out(k) - out(k-1)) / (in(k) - in(k-1)) of the last two rows, signed (ideal 4); the gain the offset and the PSRR are referred by"
+}
+figure gain_steady {
+    unit V/V bench sc_gain when nominal
+    what "CDS gain, steady history: (out of a run with +dvin every row - out of a run with no step) / dvin, last rows, signed (ideal 4)"
+}
+figure gain_converged {
+    unit 1/0 bench sc_gain when nominal
+    what "1 when each run (alternating, steady, no step) reached two rows that agree within 0.01 % of the step before its row limit; 0: gain_error_pct is 100 (a miss)"
+}
+figure rows_alt {
+    unit rows bench sc_gain when each
+    what "rows the alternating run took (nominal: to converge; a Monte Carlo sample: its fixed count)"
+}
+figure rows_zero {
+    unit rows bench sc_gain when nominal
+    what "rows the no-step run took to converge"
+}
+figure rows_steady {
+    unit rows bench sc_gain when nominal
+    what "rows the steady-step run took to converge"
+}
+figure conv_alt_pct {
+    unit % bench sc_gain when nominal
+    what "alternating run: its last two rows of one sign differ by this, in % of the step (converged at 0.01)"
+}
+figure conv_zero_pct {
+    unit % bench sc_gain when nominal
+    what "no-step run: its last two rows differ by this, in % of the step"
+}
+figure conv_steady_pct {
+    unit % bench sc_gain when nominal
+    what "steady-step run: its last two rows differ by this, in % of the step"
 }
 figure settled {
     unit 1/0 bench sc_gain when each
@@ -194,18 +226,14 @@ figure gain_noise {
     unit V/V bench noise when each
     what "differential gain of the amplify phase at 10 Hz, by which the noise is referred to the input"
 }
-# PSRR: the two figures the row is the worse of
+# PSRR of the running stage: the two figures the row is the worse of
 figure psrr_cm_db {
-    unit dB bench psrr when each
-    what "100 kHz supply ripple to the output common mode, referred to the input by the differential gain"
+    unit dB bench sc_gain when each
+    what "100 kHz ripple to the output common mode, sampled once per row, referred to the input by gain_alt"
 }
-figure psrr_diff_db {
-    unit dB bench psrr when mc
-    what "100 kHz supply ripple to the differential output, referred to the input by the gain (Monte Carlo samples: a matched circuit rejects it by symmetry)"
-}
-figure psrr_gain_dm {
-    unit V/V bench psrr when each
-    what "differential signal gain from the pixel lines at 100 kHz, amplify phase held: the gain both PSRR figures are referred by (ideal Cs/Cf = 4)"
+figure psrr_dm_db {
+    unit dB bench sc_gain when mc
+    what "100 kHz ripple to the differential output, sampled once per row, referred to the input by gain_alt (Monte Carlo samples: a matched circuit rejects it by symmetry)"
 }
 # CMFB step
 figure cmfb_error_mv {
@@ -274,19 +302,17 @@ corners mc    -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
 # (seed 0); samples N = Monte Carlo seeds 1..M with M >= N at every point.
 #   plan NAME {view V bench B set S samples N}
 # A plan's figures live in RUNS/<plan>/figures.csv (tcl/bench.tcl -plans).
-plan sc_gain      {view sch bench sc_gain  set full  samples 0}
+plan sc_gain      {view sch bench sc_gain  set full  ci quick samples 0}
 plan loopgain     {view sch bench loopgain set full  samples 0}
-plan noise        {view sch bench noise    set full  samples 0}
-plan psrr         {view sch bench psrr     set full  samples 0}
+plan noise        {view sch bench noise    set full  ci quick samples 0}
 plan cmfb         {view sch bench cmfb     set full  samples 0}
 plan swing        {view sch bench swing    set full  samples 0}
 plan startup      {view sch bench startup  set full  samples 0}
 plan pex_sc_gain  {view pex bench sc_gain  set quick samples 0}
 plan pex_loopgain {view pex bench loopgain set quick samples 0}
 plan pex_noise    {view pex bench noise    set quick samples 0}
-plan pex_psrr     {view pex bench psrr     set quick samples 0}
 plan pex_cmfb     {view pex bench cmfb     set quick samples 0}
 plan pex_swing    {view pex bench swing    set quick samples 0}
 plan pex_startup  {view pex bench startup  set quick samples 0}
 plan mc_sc_gain   {view sch bench sc_gain  set mc    samples 40}
-plan mc_psrr      {view sch bench psrr     set mc    samples 40}
+

@@ -347,15 +347,19 @@ proc bench::run {args} {
 # Several plans of spec/spec.tcl in one pool of ngspice (every core busy
 # across plans): plan P -> RUNS/P/figures.csv. The DUT by view: sch
 # cells/ota.spice, pex RUNS/pex/ota_pex.spice. -samples N overrides the
-# samples of Monte Carlo plans (make mc MC_N=500). Returns a dict
-# plan -> {records seconds}; an error names every plan that failed.
+# samples of Monte Carlo plans (make mc MC_N=500). -form ci runs each
+# plan at its ci corner set (the short form CI runs), full (default) at its
+# set. Returns a dict plan -> {records seconds ngspice-seconds} (the pool's
+# wall time; the sum of the plan's own ngspice run times); an error names
+# every plan that failed.
 proc bench::plans {plans runs args} {
-    array set o {-samples "" -cores ""}
+    array set o {-samples "" -cores "" -form full}
     foreach {k v} $args {
         if {![info exists o($k)]} { error "unknown option $k (have [lsort [array names o]])" }
         set o($k) $v
     }
     spec::load
+    spec::set_form $o(-form)
     set plans [spec::plan_select $plans]
     if {![llength $plans]} { error "no plan given (have: [join [spec::plans] {, }])" }
     set cores [expr {$o(-cores) eq "" ? [kit::cores] : $o(-cores)}]
@@ -368,7 +372,7 @@ proc bench::plans {plans runs args} {
         if {![dict exists $dut $view]} { error "plan $p: no DUT for view '$view' (have sch, pex)" }
         set n [dict get $pl samples]
         if {$n && $o(-samples) ne ""} { set n $o(-samples) }
-        set ctx [prepare -bench [dict get $pl bench] -set [dict get $pl set] -view $view \
+        set ctx [prepare -bench [dict get $pl bench] -set [spec::plan_set $p] -view $view \
             -samples $n -dut [dict get $dut $view] -run [file join $runs $p] -cores $cores]
         dict set ctxs $p $ctx
         # job names unique across plans: plan/corner
@@ -381,14 +385,16 @@ proc bench::plans {plans runs args} {
     set st [pool::run $pool $cores]
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set out [dict create]; set errs {}
+    set took [pool::times]
     dict for {p ctx} $ctxs {
-        set mine [dict create]
+        set mine [dict create]; set cpu 0.0
         foreach j [dict get $ctx jobs] {
             set name [lindex $j 0]
             dict set mine $name [dict get $st $p/$name]
+            set cpu [expr {$cpu + [dict get $took $p/$name]}]
         }
         if {[catch {collect $ctx $mine} recs]} { lappend errs "plan $p: $recs"; continue }
-        dict set out $p [list $recs $secs]
+        dict set out $p [list $recs $secs $cpu]
     }
     if {[llength $errs]} { error [join $errs \n] }
     return $out
@@ -437,7 +443,7 @@ proc bench::table {records {cols ""}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 0] eq "-plans"} {
-        # tclsh tcl/bench.tcl -plans {P ...} -runs DIR ?-samples N? ?-cores N?
+        # tclsh tcl/bench.tcl -plans {P ...} -runs DIR ?-samples N? ?-cores N? ?-form ci?
         set rest [lassign $argv - plans]
         set runs [dict get $rest -runs]
         dict unset rest -runs
@@ -446,8 +452,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             exit 1
         }
         dict for {p r} $res {
-            lassign $r records secs
-            puts "plan $p ([llength $records] figures lines -> [file join $runs $p figures.csv]):"
+            lassign $r records secs cpu
+            puts "plan $p ([llength $records] figures lines -> [file join $runs $p figures.csv], [format %.1f $cpu] s of ngspice):"
             puts [bench::table $records]
             puts ""
         }

@@ -4,6 +4,8 @@
 #                                                        on any CI failure
 #   tclsh tcl/check.tcl -runs DIR                        the same on every plan's
 #                                                        DIR/<plan>/figures.csv
+#   tclsh tcl/check.tcl -form ci ...                     coverage of the short
+#                                                        form (each plan's ci set)
 #   tclsh tcl/check.tcl -unmet                           print the unmet list (rows
 #                                                        and unbuilt items); exit 1
 #                                                        when the map of deliverables
@@ -113,6 +115,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         foreach x $f { puts "FAIL $x" }
         exit [expr {[llength $f] > 0}]
     }
+    if {[lindex $argv 0] eq "-form"} { set argv [lassign $argv - f]; spec::set_form $f }
     if {[lindex $argv 0] eq "-runs" && [llength $argv] == 2} { set argv [spec::plan_files [lindex $argv 1]] }
     if {![llength $argv]} { puts stderr "usage: tclsh tcl/check.tcl FIGURES.csv ... | -runs DIR | -unmet"; exit 2 }
     lassign [check::run $argv] text fails

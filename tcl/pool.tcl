@@ -4,6 +4,7 @@
 #                       under sh in its dir with stdout+stderr to dir/TAIL.out
 #                       (TAIL: the last part of a NAME like plan/corner).
 #                       Returns dict name -> exit status.
+#   pool::times       ; after a run: dict name -> seconds the job took
 
 # sourced twice is sourced once
 if {[info commands pool::run] ne ""} return
@@ -11,11 +12,14 @@ if {[info commands pool::run] ne ""} return
 namespace eval pool {
     variable status
     variable live 0
+    variable started
+    variable took
 }
+proc pool::times {} { variable took; return $took }
 
 proc pool::run {jobs n} {
-    variable status; variable live
-    set status [dict create]
+    variable status; variable live; variable started; variable took
+    set status [dict create]; set started [dict create]; set took [dict create]
     set queue $jobs
     set live 0
     while {[llength $queue] || $live} {
@@ -27,6 +31,7 @@ proc pool::run {jobs n} {
             set fh [open |[list sh -c $sh] r]
             fconfigure $fh -blocking 0
             fileevent $fh readable [list pool::_done $fh $name]
+            dict set started $name [clock milliseconds]
             incr live
         }
         vwait pool::live
@@ -35,7 +40,7 @@ proc pool::run {jobs n} {
 }
 
 proc pool::_done {fh name} {
-    variable status; variable live
+    variable status; variable live; variable started; variable took
     read $fh
     if {![eof $fh]} return
     fconfigure $fh -blocking 1
@@ -45,6 +50,7 @@ proc pool::_done {fh name} {
         if {[lindex $ec 0] eq "CHILDSTATUS"} { set rc [lindex $ec 2] } else { set rc 1 }
     }
     dict set status $name $rc
+    dict set took $name [expr {([clock milliseconds] - [dict get $started $name]) / 1000.0}]
     incr live -1
 }
 

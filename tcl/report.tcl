@@ -1,6 +1,7 @@
 # report.tcl - the sign-off report of the column, from measured files.
 #
-#   tclsh tcl/report.tcl RUNS_DIR
+#   tclsh tcl/report.tcl RUNS_DIR ?-form ci?
+#   (-form ci: the short form CI runs, each plan at its ci corner set)
 # Reads RUNS/drc/drc.txt, RUNS/lvs/lvs.txt, RUNS/pex/pex.txt, the figures
 # of every plan of spec/spec.tcl (RUNS/<plan>/figures.csv: each bench on the
 # schematic at 45 points, extracted at the quick set, Monte Carlo), and the
@@ -138,8 +139,9 @@ set report $runs/signoff.txt
 # never leave an old report behind
 file delete -force $report
 spec::load
+if {[lindex $argv 1] eq "-form"} { spec::set_form [lindex $argv 2] }
 set out {}; set bad {}
-lappend out "eddy-readout sign-off: cell ota ([clock format [clock seconds] -format %Y-%m-%d])"
+lappend out "eddy-readout sign-off: cell ota ([clock format [clock seconds] -format %Y-%m-%d]; form [spec::form]: [expr {[spec::form] eq "ci" ? "the short form CI runs, each plan at its ci corner set" : "every plan at its corner set"}])"
 lappend out ""
 lassign [report::steps $runs] steplines bad
 lappend out {*}$steplines
@@ -166,7 +168,7 @@ foreach row [spec::rows] {
     foreach b [spec::field $row bench] {
         set recs [report::pick $all sch $b 0]
         if {![llength $recs] || ![dict exists [lindex $recs 0] figures $row]} continue
-        lappend out "$row, bench $b, schematic, 45 points ([spec::limit_text $row]; * = miss):"
+        lappend out "$row, bench $b, schematic, [llength $recs] points ([spec::limit_text $row]; * = miss):"
         lappend out [report::grid $recs $row]
         lappend out ""
     }

@@ -139,8 +139,8 @@ proc spec::_figure {name body} {
     foreach f {unit bench when what} {
         if {![dict exists $body $f]} { error "figure '$name': missing field '$f'" }
     }
-    if {[dict get $body when] ni {each mc}} {
-        error "figure '$name': when '[dict get $body when]' (want each or mc)"
+    if {[dict get $body when] ni {each mc nominal}} {
+        error "figure '$name': when '[dict get $body when]' (want each, mc or nominal)"
     }
     set aux($name) $body
     lappend auxorder $name
@@ -318,6 +318,9 @@ proc spec::_plan {name body} {
     if {![string is integer -strict [dict get $body samples]] || [dict get $body samples] < 0} {
         error "plan '$name': samples must be an integer >= 0"
     }
+    # ci: the corner set of the short form CI runs (the specification:
+    # "the short form of every bench"); the plan's set when not given
+    if {![dict exists $body ci]} { dict set body ci [dict get $body set] }
     set plans($name) $body
     lappend planorder $name
 }
@@ -374,6 +377,21 @@ proc spec::plan_files {runs} {
     return [lmap p [plans] { file join $runs $p figures.csv }]
 }
 
+# The form of a sweep: full (every plan at its set: make sweep, make
+# signoff) or ci (every plan at its ci set: the short form CI runs)
+namespace eval spec { variable form full }
+proc spec::set_form {f} {
+    variable form
+    if {$f ni {full ci}} { error "form '$f' (want full or ci)" }
+    set form $f
+}
+proc spec::form {} { variable form; return $form }
+# the corner set of plan P in the form now
+proc spec::plan_set {p} {
+    variable form
+    return [dict get [plan $p] [expr {$form eq "ci" ? "ci" : "set"}]]
+}
+
 proc spec::points {name} {
     variable cornerset
     if {![info exists cornerset($name)]} {
@@ -395,6 +413,7 @@ proc spec::owed {bench mc} {
     foreach f [figures] {
         if {[figure_field $f bench] ni [list $bench *]} continue
         if {[figure_field $f when] eq "mc" && !$mc} continue
+        if {[figure_field $f when] eq "nominal" && $mc} continue
         lappend out $f
     }
     return $out
@@ -554,15 +573,16 @@ proc spec::verdicts {records} {
                 lappend cands [list $x "$base $lbl" "$base, $lbl of $n samples"]
             }
         }
-        set worst ""; set at ""; set where ""; set miss 0; set missat {}
+        set worst ""; set at ""; set where ""; set miss 0; set missat {}; set pts {}
         foreach c $cands {
             lassign $c v a w
+            lappend pts $a
             if {![meets $row $v]} { incr miss; lappend missat $a }
             if {[worse $row $v $worst]} { set worst $v; set at $a; set where $w }
         }
         set st [expr {![llength $cands] ? "unmeasured" : ($miss ? "miss" : "met")}]
         dict set out $row [dict create status $st worst $worst at $at where $where \
-            n [llength $cands] misses $miss missat $missat]
+            n [llength $cands] misses $miss missat $missat pts $pts]
     }
     return $out
 }
@@ -603,7 +623,7 @@ proc spec::coverage {records} {
             }
         }
         set want [dict create]
-        foreach pt [points [dict get $pl set]] {
+        foreach pt [points [plan_set $p]] {
             lassign $pt c t v
             dict set want [list $c [expr {double($t)}] [expr {double($v)}]] 1
         }
@@ -611,7 +631,7 @@ proc spec::coverage {records} {
             lassign $key c t v
             set t [num $t]; set v [num $v]
             if {![dict exists $want $key]} {
-                lappend fail "plan $p: $view $c ${t}C ${v}V is not a point of corner set [dict get $pl set]"
+                lappend fail "plan $p: $view $c ${t}C ${v}V is not a point of corner set [plan_set $p]"
                 continue
             }
             set s [lsort -integer $seeds]
@@ -650,7 +670,8 @@ proc spec::coverage {records} {
 # named point does not miss, or whose named worst is off the measured worst
 # by more than 25 % (1.94 dB for a dB row), fails (the list is out of date: the worst sample of a
 # Monte Carlo run may move with the sample count, a missing point may not);
-# stretch rows gate nothing.
+# in the short form (ci) a named point the form does not measure is held
+# only to the row's miss; stretch rows gate nothing.
 proc spec::gate {verdicts} {
     set fail {}
     dict for {row v} $verdicts {
@@ -671,6 +692,9 @@ proc spec::gate {verdicts} {
             set w [dict get $v worst]
             if {$lw eq "none"} {
                 lappend fail "$row: the unmet list says not measured; measured worst [fmt $w] [field $row unit] at [dict get $v at]"
+            } elseif {[form] eq "ci" && $la ni [dict get $v pts]} {
+                # the short form did not measure the named point: the row
+                # misses, which is all it can hold the list to here
             } elseif {$la ni [dict get $v missat] || ![worst_near $row $lw $w]} {
                 lappend fail "$row: unmet list out of date: lists [fmt $lw] at '$la', measured worst [fmt $w] at '[dict get $v at]'[expr {$la in [dict get $v missat] ? "" : " ('$la' does not miss)"}]"
             }

@@ -1,12 +1,27 @@
-# all.tcl - run every tests/*.test file in its own tclsh and sum the counts.
-# Ends with the line "N passed, N failed" (", N skipped" when some were).
+# all.tcl - run every tests/*.test file in its own tclsh, as many at once as
+# nproc (a file that runs one ngspice at a time leaves the other cores to
+# the next file), and sum the counts. Each file's output is printed whole
+# when it ends, with its time. Ends with the line "N passed, N failed"
+# (", N skipped" when some were).
 #   tclsh tests/all.tcl ?PATTERN?     e.g. tclsh tests/all.tcl spec*
 set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] tcl kit.tcl]
 set pat [expr {$argc ? [lindex $argv 0] : "*"}]
+set files [lsort [glob -directory $here $pat.test]]
+# the longest files first, so that the short ones fill in behind them
+set first {signoff.test devices.test hand.test}
+set files [concat [lmap f $files {expr {[file tail $f] in $first ? $f : [continue]}}] \
+                  [lmap f $files {expr {[file tail $f] in $first ? [continue] : $f}}]]
 set passed 0; set failed 0; set skipped 0
-foreach f [lsort [glob -directory $here $pat.test]] {
-    set t0 [clock milliseconds]
-    catch {exec tclsh $f 2>@1} out
+set live 0; set t_all [clock milliseconds]
+
+proc done {fh f t0} {
+    global passed failed skipped live buf
+    append buf($fh) [read $fh]
+    if {![eof $fh]} return
+    fconfigure $fh -blocking 1
+    catch {close $fh}
+    set out $buf($fh); unset buf($fh)
     puts $out
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s x]} {
@@ -16,7 +31,21 @@ foreach f [lsort [glob -directory $here $pat.test]] {
         incr failed
         puts "== [file tail $f]: no tcltest summary (crashed?) - counted as 1 failed"
     }
+    flush stdout
+    incr live -1
 }
+
+set n [kit::cores]
+foreach f $files {
+    while {$live >= $n} { vwait live }
+    set fh [open |[list tclsh $f 2>@1] r]
+    fconfigure $fh -blocking 0
+    set buf($fh) ""
+    fileevent $fh readable [list done $fh $f [clock milliseconds]]
+    incr live
+}
+while {$live > 0} { vwait live }
 puts ""
+puts [format "all test files in %.1f s on %d cores" [expr {([clock milliseconds] - $t_all) / 1000.0}] $n]
 puts "$passed passed, $failed failed[expr {$skipped ? ", $skipped skipped" : ""}]"
 exit [expr {$failed > 0}]

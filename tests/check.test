@@ -155,7 +155,7 @@ test check-8 {a point of a set missing from the figures fails} -body {
 test check-9 {a view missing fails (no extracted figures): once per extracted plan} -body {
     set f [fails_of [lmap r [base_records] {expr {[dict get $r view] eq "pex" ? [continue] : $r}}]]
     list [llength $f] [llength [spec::plan_select @pex]] [lsearch -inline -glob $f {plan pex_sc_gain:*}]
-} -result {7 7 {plan pex_sc_gain: view pex (nominal, bench sc_gain) missing from the figures}}
+} -result {6 6 {plan pex_sc_gain: view pex (nominal, bench sc_gain) missing from the figures}}
 
 test check-10 {a non-number in a figures file fails, with its place} -body {
     set files [write_case nan [base_records]]
@@ -171,24 +171,24 @@ test check-10 {a non-number in a figures file fails, with its place} -body {
 test check-11 {Monte Carlo seeds must be 1..M with M >= the plan's samples; a point twice fails} -body {
     set recs [base_records]
     set drop [lsearch -all -inline -not -glob $recs {*bench sc_gain corner ss temp_c -40 vdd_v 1.35 seed 40 *}]
-    set gap [lsearch -all -inline -not -glob $recs {*bench psrr corner tt temp_c 27 vdd_v 1.5 seed 3 *}]
+    set gap [lsearch -all -inline -not -glob $recs {*bench sc_gain corner tt temp_c 27 vdd_v 1.5 seed 3 *}]
     set twice [concat $recs [lsearch -all -inline -glob $recs {*view pex bench sc_gain corner tt *}]]
     list [fails_of $drop] [fails_of $gap] [fails_of $twice]
-} -result {{{plan mc_sc_gain: sch ss -40C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc_psrr: sch tt 27C 1.5V: seeds are not 1..39}} {{plan pex_sc_gain: pex tt 27C 1.5V: a point (or seed) twice}}}
+} -result {{{plan mc_sc_gain: sch ss -40C 1.35V: 39 samples, the plan wants 40 at least}} {{plan mc_sc_gain: sch tt 27C 1.5V: seeds are not 1..39}} {{plan pex_sc_gain: pex tt 27C 1.5V: a point (or seed) twice}}}
 
 test check-20 {a Monte Carlo seed gap with 40 or more samples left fails at that point alone: 41 seeds with seed 17 missing at one point} -body {
-    set n [dict get [spec::plan mc_psrr] samples]
+    set n [dict get [spec::plan mc_sc_gain] samples]
     set recs [base_records]
-    # one more sample at every point of mc_psrr, so that a gap leaves n
+    # one more sample at every point of mc_sc_gain, so that a gap leaves n
     set extra {}
     foreach r $recs {
-        if {[dict get $r plan] eq "mc_psrr" && [dict get $r seed] == $n} { dict set r seed [expr {$n + 1}]; lappend extra $r }
+        if {[dict get $r plan] eq "mc_sc_gain" && [dict get $r seed] == $n} { dict set r seed [expr {$n + 1}]; lappend extra $r }
     }
     set recs [concat $recs $extra]
     set full [fails_of $recs]
-    set gap [lsearch -all -inline -not -glob $recs {*bench psrr corner ss temp_c -40 vdd_v 1.35 seed 17 *}]
+    set gap [lsearch -all -inline -not -glob $recs {*bench sc_gain corner ss temp_c -40 vdd_v 1.35 seed 17 *}]
     list $n $full [fails_of $gap]
-} -result {40 {} {{plan mc_psrr: sch ss -40C 1.35V: seeds are not 1..40}}}
+} -result {40 {} {{plan mc_sc_gain: sch ss -40C 1.35V: seeds are not 1..40}}}
 
 test check-21 {a figure its bench owes, empty at one point only (one sample of one plan's file), fails naming that point first; the file is refused whole} -body {
     set files [write_case empty [base_records]]

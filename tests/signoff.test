@@ -1,14 +1,22 @@
 # signoff.test - the whole flow in one run folder laid out as `make
-# signoff` lays out runs/: layout, DRC on both decks, LVS, RC extraction,
-# every bench at the quick set on the extracted netlist, every bench at the
-# 45 points and the 40-sample Monte Carlo (offset, differential PSRR) on
-# the schematic, figures against independent measurements, the check and
-# the report.
+# signoff` lays out runs/, in the short form CI runs (spec::set_form ci: each
+# plan at its ci corner set: the running-state benches sc_gain and noise at
+# the quick set, the others at the 45 points): layout, DRC on both decks,
+# LVS, RC extraction, every bench at the quick set on the extracted netlist,
+# every bench on the schematic and the 40-sample Monte Carlo (offset,
+# current, PSRR), figures against independent measurements, the check and
+# the report. Each plan prints its seconds of ngspice.
 source [file join [file dirname [info script]] common.tcl]
 
 set SO [file join $ROOT signoff]
 set D [file join $ROOT runs test_signoff]
 set OTA [file join $ROOT cells ota.spice]
+spec::load
+spec::set_form ci
+# each plan's seconds of ngspice, printed
+proc plan_times {res} {
+    dict for {p r} $res { puts [format "plan %-13s %7.1f s of ngspice" $p [lindex $r 2]] }
+}
 
 # figures of a CSV by point "corner temp vdd" (nominal) -> value of COL
 proc by_point {file col} {
@@ -59,22 +67,24 @@ proc plan_lines {res} {
 
 test signoff-5 {every bench on the extracted netlist at the quick set, in one pool: 4 points each} -body {
     kit_or_fail
-    set res [bench::plans @pex $D]
+    set res [bench::plans @pex $D -form ci]
+    plan_times $res
     list [plan_lines $res] [lindex [split [spec::slurp $D/pex_sc_gain/figures.csv] \n] 0]
-} -result {{pex_sc_gain 4 pex_loopgain 4 pex_noise 4 pex_psrr 4 pex_cmfb 4 pex_swing 4 pex_startup 4} view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,gain,settled,settle_residual_pct,vdd_applied_v}
+} -result {{pex_sc_gain 4 pex_loopgain 4 pex_noise 4 pex_cmfb 4 pex_swing 4 pex_startup 4} view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,psrr_100k_db,gain_alt,gain_steady,gain_converged,rows_alt,rows_zero,rows_steady,conv_alt_pct,conv_zero_pct,conv_steady_pct,settled,settle_residual_pct,vdd_applied_v,psrr_cm_db}
 
-test signoff-6 {every bench on the schematic at the 45 points: one ngspice per model corner and bench; CDS figures positive} -body {
+test signoff-6 {every bench on the schematic in the short form (sc_gain and noise at the quick set, the others at the 45 points): one ngspice per model corner and bench; CDS figures positive} -body {
     kit_or_fail
-    set res [bench::plans @sch $D]
+    set res [bench::plans @sch $D -form ci]
+    plan_times $res
     set njobs [llength [glob -directory $D/sc_gain -type d *]]
     set neg 0
     foreach r [lindex [dict get $res sc_gain] 0] {
-        foreach k {supply_current_ua gain_error_pct settle_0p1pct_ns gain} {
+        foreach k {supply_current_ua gain_error_pct settle_0p1pct_ns gain_alt gain_steady} {
             if {[dict get $r figures $k] <= 0} { incr neg }
         }
     }
     list [plan_lines $res] $njobs $neg
-} -result {{sc_gain 45 loopgain 45 noise 45 psrr 45 cmfb 45 swing 45 startup 45} 5 0}
+} -result {{sc_gain 4 loopgain 45 noise 4 cmfb 45 swing 45 startup 45} 4 0}
 
 # a bench deck with its control section replaced by an operating point
 # (tests/cases/CONTROL): the same circuit, the same sources' dc values
@@ -86,10 +96,10 @@ proc op_deck {dir bench control} {
     return $dir/${bench}_op.spice
 }
 
-test signoff-7 {supply current of the sweep against an .op of the same point: within 3 % at all 45 points} -body {
+test signoff-7 {supply current of the sweep against an .op of the same point: within 3 % at every point of the sweep} -body {
     kit_or_fail
     file mkdir $D/opcheck
-    bench::run -benchfile [op_deck $D/opcheck sc_gain op_control.spice] -bench sc_gain_op -dut $OTA -run $D/opcheck/run -set full -view sch
+    bench::run -benchfile [op_deck $D/opcheck sc_gain op_control.spice] -bench sc_gain_op -dut $OTA -run $D/opcheck/run -set [spec::plan_set sc_gain] -view sch
     set op [by_point $D/opcheck/run/figures.csv supply_current_ua]
     set tr [by_point $D/sc_gain/figures.csv supply_current_ua]
     set bad {}; set worst 0
@@ -102,25 +112,32 @@ test signoff-7 {supply current of the sweep against an .op of the same point: wi
     set bad
 } -result {}
 
-test signoff-8 {gain of the sweep against .ac of the amplify phase: within 0.3 % where the reset leaves no residue} -body {
+test signoff-8 {gain of the sweep against .ac of the amplify phase: within 0.3 % where the two histories agree (the reset leaves no residue); a residue lowers the alternating gain and raises the steady one} -body {
     kit_or_fail
-    bench::run -bench sc_gain_ac -dut $OTA -run $D/accheck -set full -view sch
+    bench::run -bench sc_gain_ac -dut $OTA -run $D/accheck -set [spec::plan_set sc_gain] -view sch
     set ac [by_point $D/accheck/figures.csv gain_ac]
-    set tr [by_point $D/sc_gain/figures.csv gain]
-    set out {}
-    # the points where periodic operation leaves under 0.1 % of the previous
-    # row: there the time-domain gain is the small-signal one
-    foreach p {{tt 27 1.65} {ff 125 1.65} {sf 27 1.65}} {
-        lappend out [expr {abs([dict get $tr $p] / [dict get $ac $p] - 1) < 0.003}]
+    set ga [by_point $D/sc_gain/figures.csv gain_alt]
+    set gs [by_point $D/sc_gain/figures.csv gain_steady]
+    # the points where the two histories agree within 0.2 %: there the
+    # time-domain gain of either is the small-signal one
+    set n 0; set near 1
+    dict for {p g} $ac {
+        if {abs([dict get $ga $p] / [dict get $gs $p] - 1) > 0.002} continue
+        incr n
+        foreach x [list [dict get $ga $p] [dict get $gs $p]] {
+            if {abs($x / $g - 1) > 0.003} { set near 0; puts "ac $p: $g, periodic $x" }
+        }
     }
-    # everywhere: the .ac gain is positive and near Cs/Cf, and the periodic
-    # gain never exceeds it by more than 0.3 % (a residue only lowers it)
+    # everywhere: the .ac gain is near Cs/Cf; a residue of the previous row
+    # lowers the alternating history and raises the steady one
     set ok 1
     dict for {p g} $ac {
-        if {$g < 3.9 || $g > 4.0 || [dict get $tr $p] > 1.003 * $g} { set ok 0; puts "ac $p: $g, tran [dict get $tr $p]" }
+        if {$g < 3.9 || $g > 4.0 || [dict get $ga $p] > 1.003 * $g || [dict get $gs $p] < 0.997 * $g} {
+            set ok 0; puts "ac $p: $g, alternating [dict get $ga $p], steady [dict get $gs $p]"
+        }
     }
-    lappend out $ok
-} -result {1 1 1 1}
+    list [expr {$n >= 1}] $near $ok
+} -result {1 1 1}
 
 test signoff-15 {start-up at the 45 points: the row is the worst ramp; where the reset leaves no residue each ramp's first-row gain is the .ac gain (within 0.3 % points)} -body {
     kit_or_fail
@@ -167,28 +184,26 @@ test signoff-16 {start-up current at the end of the first reset against an .op o
     list [dict size $tr] $bad
 } -result {45 {}}
 
-test signoff-9 {Monte Carlo, 40 samples at the mc set, offset and PSRR: mismatch really on (samples differ)} -body {
+test signoff-9 {Monte Carlo, 40 samples at the mc set, offset, current and differential PSRR: mismatch really on (samples differ)} -body {
     kit_or_fail
     set n [dict get [spec::plan mc_sc_gain] samples]
-    set res [bench::plans @mc $D]
+    set res [bench::plans @mc $D -form ci]
+    plan_times $res
     set recs [lindex [dict get $res mc_sc_gain] 0]
-    set precs [lindex [dict get $res mc_psrr] 0]
-    set out [list [llength $recs] [llength $precs]]
+    set out [list [llength $recs]]
     foreach pt [spec::points mc] {
         lassign $pt c t v
         set offs {}; set cur {}; set ps {}
         foreach r $recs {
             if {[dict get $r corner] eq $c} {
                 lappend offs [dict get $r figures offset_mv]; lappend cur [dict get $r figures supply_current_ua]
+                lappend ps [dict get $r figures psrr_dm_db]
             }
-        }
-        foreach r $precs {
-            if {[dict get $r corner] eq $c} { lappend ps [dict get $r figures psrr_diff_db] }
         }
         lappend out [llength [lsort -unique -real $offs]] [llength [lsort -unique -real $cur]] [llength [lsort -unique -real $ps]]
     }
     set out
-} -result {160 160 40 40 40 40 40 40 40 40 40 40 40 40}
+} -result {160 40 40 40 40 40 40 40 40 40 40 40 40}
 
 test signoff-10 {seed 7 run alone gives the figures of seed 7 inside the loop, byte for byte} -body {
     kit_or_fail
@@ -211,7 +226,7 @@ test signoff-11 {the check on every plan's figures passes with the committed unm
 test signoff-12 {the report: every check passes, the unmet list holds rows: not released, exit 2} -body {
     kit_or_fail
     spit $D/signoff.txt "signoff = pass (an old report)\n"
-    lassign [run_script [file join $ROOT tcl report.tcl] $D] st out
+    lassign [run_script [file join $ROOT tcl report.tcl] $D -form ci] st out
     set n [llength [spec::unmet_rows]]
     list $st [lindex [split $out \n] end] [lindex [split [string trim [spec::slurp $D/signoff.txt]] \n] end]
 } -match glob -result {2 {signoff = not released: * rows unmet, * items unbuilt} {signoff = not released: * rows unmet, * items unbuilt}}
@@ -222,7 +237,7 @@ test signoff-13 {a failed step leaves a FAIL report, never the old one} -body {
     foreach f [concat [spec::plans] {layout drc lvs pex}] { file copy $D/$f $d/$f }
     spit $d/signoff.txt "signoff = pass (an old report)\n"
     spit $d/lvs/lvs.txt "lvs = mismatch\nreason: planted in the test\n"
-    lassign [run_script [file join $ROOT tcl report.tcl] $d] st out
+    lassign [run_script [file join $ROOT tcl report.tcl] $d -form ci] st out
     list $st [lindex [split [string trim [spec::slurp $d/signoff.txt]] \n] end]
 } -match glob -result {1 {signoff = FAIL (LVS mismatch*}}
 

@@ -74,9 +74,9 @@ test spec-4 {corner set full is the specification's 45 points; Monte Carlo 40 in
         [lsort -unique [lmap p [spec::plan_select @sch] {dict get [spec::plan $p] set}]]
 } -result {45 1 1 1 full}
 
-test spec-5 {the quick and Monte Carlo sets; every bench at 45 points on the schematic and at the quick set extracted; Monte Carlo for offset and differential PSRR} -body {
+test spec-5 {the quick and Monte Carlo sets; every bench at 45 points on the schematic and at the quick set extracted; the short form CI runs: the running-state benches (sc_gain, noise) at the quick set, the others at 45 points; Monte Carlo for offset, current and differential PSRR (sc_gain)} -body {
     spec::load
-    set benches {sc_gain loopgain noise psrr cmfb swing startup}
+    set benches {sc_gain loopgain noise cmfb swing startup}
     set out [list [spec::points quick] [spec::points mc]]
     foreach {grp view set} {@sch sch full @pex pex quick} {
         set got [lmap p [spec::plan_select $grp] {
@@ -85,8 +85,9 @@ test spec-5 {the quick and Monte Carlo sets; every bench at 45 points on the sch
         }]
         lappend out [expr {[lsort $got] eq [lsort $benches]}]
     }
+    lappend out [lmap p [spec::plan_select @sch] {expr {[dict get [spec::plan $p] ci] eq "full" ? [continue] : "$p [dict get [spec::plan $p] ci]"}}]
     lappend out [lmap p [spec::plan_select @mc] {list [dict get [spec::plan $p] bench] [dict get [spec::plan $p] set]}]
-} -result {{{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} 1 1 {{sc_gain mc} {psrr mc}}}
+} -result {{{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} 1 1 {{sc_gain quick} {noise quick}} {{sc_gain mc}}}
 
 test spec-18 {every row of the table is measured by a bench that exists; every bench a plan names exists} -body {
     spec::load

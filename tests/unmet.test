@@ -42,12 +42,12 @@ test unmet-2 {planted in scratch copies of the map, each alone: an id of the spe
     lappend out [map_edit release "deliverable bench:kickback \{\n    release 1" "deliverable bench:kickback \{\n    release 2"]
     lappend out [map_edit file "hand/proposal.tcl hand/device_table.tcl" "hand/nokit.tcl hand/device_table.tcl"]
     lappend out [map_edit test "tests \{loopgain-1 loopgain-2" "tests \{loopgain-1 loopgain-99"]
-    lappend out [map_edit stale "needs {bench/kickback.spice}" "needs {bench/psrr.spice psrr-2}"]
+    lappend out [map_edit stale "needs {bench/kickback.spice}" "needs {bench/sc_gain.spice cells-1}"]
     set out
-} -result {{{cell:tg: an id of the specification missing from the map (spec/deliverables.tcl)}} {{cell:nokit: not an id of the specification}} {{bench:kickback: release 2 in the map, 1 in the specification}} {{hand:analysis: built, but its file hand/nokit.tcl is missing}} {{bench:loopgain: built, but its test loopgain-99 is not in the suite}} {{bench:kickback: listed as not built, but all it waits for is there (bench/psrr.spice, psrr-2): prove it and mark it built}}}
+} -result {{{cell:tg: an id of the specification missing from the map (spec/deliverables.tcl)}} {{cell:nokit: not an id of the specification}} {{bench:kickback: release 2 in the map, 1 in the specification}} {{hand:analysis: built, but its file hand/nokit.tcl is missing}} {{bench:loopgain: built, but its test loopgain-99 is not in the suite}} {{bench:kickback: listed as not built, but all it waits for is there (bench/sc_gain.spice, cells-1): prove it and mark it built}}}
 
 test unmet-3 {an unbuilt id waits for all its needs: one still missing keeps it honestly unbuilt} -body {
-    map_edit partial "needs {bench/kickback.spice}" "needs {bench/psrr.spice psrr-99}"
+    map_edit partial "needs {bench/kickback.spice}" "needs {bench/sc_gain.spice psrr-99}"
 } -result {}
 
 test unmet-4 {the map's own rules: built needs files and tests, unbuilt needs needs and missing; an id is kind:name} -body {
