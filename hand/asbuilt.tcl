@@ -360,7 +360,7 @@ proc asbuilt::psrr_cm {c t vdd gm_cm c_eff} {
     # the CMFB node in phi2: C1, C2, C1a, C2a; two phi2 switch channels on it
     set c_node [expr {4 * $cc}]
     set dv [expr {2 * $cch / $c_node}]
-    set w [expr {2 * acos(-1) * [dict get [net::params [file join [file dirname $benchfile] psrr.spice] $vdd] frel]}]
+    set w [expr {2 * acos(-1) * [dict get [net::params $benchfile $vdd] frel]}]
     set vcm [expr {$dv * $gm_cm / hypot($gm_cm, $w * 2 * $c_eff)}]
     set np [net::column_caps]
     set gain [expr {double([dict get $np ncs]) / [dict get $np ncf]}]

@@ -49,7 +49,7 @@ namespace eval hand {
             why "white noise only (4kT n gamma gm), single-pole bands; the reset part through the TG's R at vco"}
         offset_sigma_mv {plan mc_sc_gain col offset_mv worst max stat sigma on sat tol {ratio 1.5}
             why "the table's Pelgrom figures per device with the hand referrals; the reset's gain 4 G R_rst and residue"}
-        psrr_100k_db {plan psrr col psrr_cm_db worst min on sat tol {db 10}
+        psrr_100k_db {plan sc_gain col psrr_cm_db worst min on sat tol {db 10}
             why "one coupling path (the CMFB phi2 switches' channel charge into the CMFB node) with Cox W L / 2 per device: a factor of 3"}
     }
 }
@@ -179,16 +179,21 @@ proc hand::sweep_for {runs recs recs_mc {cores ""}} {
         if {$w eq ""} continue
         set plan [dict get $checks $name plan]
         if {$plan eq "headroom"} { dict set need headroom all 1; continue }
-        if {![dict exists $need $plan] || [dict get $w corner] ni [dict get $need $plan]} {
-            dict lappend need $plan [dict get $w corner]
+        # the plan's points at the compared point's model corner: the
+        # point itself (a Monte Carlo plan: its set's points there)
+        set pt [list [dict get $w corner] [dict get $w temp_c] [dict get $w vdd_v]]
+        if {![dict exists $need $plan] || $pt ni [dict get $need $plan]} {
+            dict lappend need $plan $pt
         }
     }
     set pool {}; set ctxs {}
-    dict for {plan corners} $need {
+    dict for {plan pts} $need {
         if {$plan eq "headroom"} continue
         set pl [spec::plan $plan]
-        foreach c $corners {
-            set ctx [bench::prepare -bench [dict get $pl bench] -set [dict get $pl set] -view [dict get $pl view] \
+        foreach c [lsort -unique [lmap p $pts {lindex $p 0}]] {
+            set mine [lmap p $pts {expr {[lindex $p 0] eq $c ? $p : [continue]}}]
+            if {[dict get $pl samples]} { set mine [lmap p [spec::points [dict get $pl set]] {expr {[lindex $p 0] eq $c ? $p : [continue]}}] }
+            set ctx [bench::prepare -bench [dict get $pl bench] -points $mine -view [dict get $pl view] \
                 -samples [dict get $pl samples] -dut [file join $root cells ota.spice] \
                 -run [file join $runs sims ${plan}_$c] -only $c -cores $cores]
             lappend ctxs [list $plan $ctx]

@@ -16,6 +16,8 @@
 #             points it at a scratch copy with one edit)
 #   -run      run folder (made fresh; figures in DIR/figures.csv)
 #   -set      corner set of spec/spec.tcl (full, quick, mc, ...)
+#   -points   {{corner temp vdd} ...}: these points instead of a set (the
+#             hand analysis runs only the points it compares)
 #   -samples  0: the nominal circuit; N: Monte Carlo seeds 1..N at every
 #             point (the _mm model sections), each model corner's seeds
 #             split over up to nproc ngspice (one per corner per worker)
@@ -112,7 +114,7 @@ proc bench::chunks {list n} {
 
 # Options of bench::run and bench::prepare
 proc bench::_options {args} {
-    array set o {-benchfile "" -bench sc_gain -set quick -view sch -samples 0 -seeds "" -split corner -only "" -dut "" -cells "" -run "" -cores ""}
+    array set o {-benchfile "" -bench sc_gain -set quick -points "" -view sch -samples 0 -seeds "" -split corner -only "" -dut "" -cells "" -run "" -cores ""}
     foreach {k v} $args {
         if {![info exists o($k)]} { error "unknown option $k (have [lsort [array names o]])" }
         set o($k) $v
@@ -181,7 +183,8 @@ proc bench::prepare {args} {
     }
     # the work: {corner temp vdd seed} in set order, seeds inner
     set work [dict create]
-    foreach pt [spec::points $o(-set)] {
+    set pts [expr {[llength $o(-points)] ? $o(-points) : [spec::points $o(-set)]}]
+    foreach pt $pts {
         lassign $pt corner t v
         if {$o(-only) ne "" && $corner ne $o(-only)} continue
         foreach s $seeds { dict lappend work $corner [list $corner $t $v $s] }

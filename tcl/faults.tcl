@@ -96,9 +96,10 @@ proc faults::plant_size {run} {
     lassign [script $root/signoff/lvs.tcl $run/layout $run/ota.spice] st out
     set v [keyval $out lvs]
     set lvs_caught [expr {$st != 0 && $v eq "mismatch"}]
-    # spec: the bench on the mis-sized netlist at the quick set: the current
-    # row must miss at a nominal point (the real cell meets it at every one)
-    lassign [bench::run -dut $run/ota.spice -run $run/sim -set quick -view sch] records
+    # spec: the bench on the mis-sized netlist at tt 27 C 1.5 V (the quick
+    # set's typical point; the running bench costs half a minute a point):
+    # the current row must miss there (the real cell meets it at every point)
+    lassign [bench::run -dut $run/ota.spice -run $run/sim -set quick -only tt -view sch] records
     set cur [dict get [spec::verdicts $records] supply_current_ua]
     set worst [dict get $cur worst]
     set flagged [expr {[dict get $cur status] eq "miss"}]

@@ -29,9 +29,9 @@ one per step, per ngspice and per test; nothing a tool writes lands in git.
 | `cells/ota.spice` | the OTA, one cell per file; the LVS reference |
 | `cells/ota.sch` | xschem schematic of the same cell; `tests/schematic.test` matches it to the netlist in netgen |
 | `cells/tg.spice`, `cells/cmfb.spice`, `cells/column.spice` | the transmission gate, the SC CMFB, and the column: pixel lines and clocks in, outputs out, the OTA, Cs, Cf, switches and CMFB inside; `make cells` (`tcl/cells.tcl`) holds every cell to kit devices and cells only, and every bench to the column plus sources, loads and probes |
-| `bench/sc_gain.spice` | the CDS stage in periodic operation: supply current, gain error, settling, and (Monte Carlo) the column offset |
+| `bench/sc_gain.spice` | the column as it runs (periodic operation): supply current, gain error (two input histories, converged), settling, PSRR (sampled rows), and (Monte Carlo) the column offset and the differential PSRR |
 | `bench/sc_gain_ac.spice` | the amplify phase by `.ac`: the independent check of the gain |
-| `bench/loopgain.spice`, `noise.spice`, `psrr.spice`, `cmfb.spice`, `swing.spice`, `startup.spice` | the other benches (below); `noise_tran.spice`, `psrr_tran.spice`: their transient checks |
+| `bench/loopgain.spice`, `noise.spice`, `cmfb.spice`, `swing.spice`, `startup.spice` | the other benches (below); `noise_tran.spice`: the static transient-noise check |
 | `layout/ota.tcl` | Magic Tcl layout of the OTA (kit device generators, tap rings, ports) |
 | `spec/spec.tcl` | the specification table, figures, corner sets and plans; each figure typed once |
 | `spec/unmet.tcl` | the binding rows not yet met, with worst value and point (and, for a row out of reach, its analysis and attempts) |
@@ -61,37 +61,51 @@ series with every switch. (ngspice takes no `.param` or `.func` in a file
 included inside a subcircuit: a stand-in OTA for those benches writes its
 values into its expressions, `tests/loopgain.test`.)
 
-## The CDS bench: periodic operation
+## The CDS bench: the stage as it runs
 
-`bench/sc_gain.spice` runs `ncyc` = 4 rows of reset (phi1, 1 us; phi1e
-opens 20 ns earlier: bottom-plate sampling), non-overlap, amplify (phi2);
-the pixel line steps 0.3 us into phi2 and the CDS input alternates in sign
-row to row (+dvin, -dvin, ...), so whatever the reset leaves of a row shows
-in the next. The last row is measured:
+`bench/sc_gain.spice` runs the column in periodic operation: rows of reset
+(phi1, 1 us; phi1e opens 20 ns earlier: bottom-plate sampling),
+non-overlap, amplify (phi2); the pixel lines step 0.3 us into the row; the
+CDS output is read at the end of the row's flat window (`t_read`, 4 us
+after the step). The clock drivers' high level is VDD (B sources from 0/1
+sequence sources), so a supply ripple reaches the switch gates as it would.
+One point runs, on the same mismatch draw:
 
-- the final value is the mean over a flat window of 0.4 us that ends
-  `twin` = 4 us after the step (2x the settling limit; `tests/bench.test`
-  holds it against the table);
-- gain = (output of the last row - output of the row before) / (their CDS
-  inputs, 2 dvin): the column offset drops out, a residue of the previous
-  row does not; gain error = |gain/4 - 1|, signed gain;
-- settling: the last time the output is outside 0.1 % of its step around
-  the final value, counted from the step of the last row. An output that
-  still moves by more than the band in the flat window is not settled: its
-  figure is the window (4000 ns, a miss) and `settle_residual_pct` says how
-  far it still moves; `make check` prints it;
-- supply current: mean of the supply over the last row, the reference
-  current included;
-- Monte Carlo samples run a second transient of the same sample (same seed)
-  with no step in any of its 4 rows: `offset_mv` = the last row's output
-  referred to the input by the sample's gain; the offset row gates on its
-  sigma. Both runs read the mean supply current of the first reset, before
-  any pixel step (`offset_draw_ppm`): the same draw reads 0 exactly, the
-  next draw 34 000 to 150 000 ppm; the driver refuses a sample past 10 ppm
-  (`tests/bench.test`), so the offset of one draw is never divided by the
-  gain of another. Where the reset leaves much of a row (ss -40 C 1.35 V) 4 rows are
-  not yet the periodic state (8 rows moved single samples by up to half);
-  at tt 27 C 1.5 V they are within 8 % of it.
+| run | CDS input | what it gives |
+|---|---|---|
+| A | +dvin in even rows, -dvin in odd rows | supply current, settling, `gain_alt` of the last two rows |
+| Z | none | the offset of a Monte Carlo sample; with S the steady gain |
+| S | +dvin every row | `gain_steady` = (out_S - out_Z) / dvin |
+| R | as A, plus a 10 mV ripple at 100 kHz on VDD, wells, clock high levels | the PSRR, against A |
+
+- Rows by count: a run stops at the end of a row (`stop when` / `resume`)
+  and goes on two rows at a time from 8 until two rows that should read the
+  same agree within 0.01 % of the step (A: the last two rows of one sign;
+  S, Z: the last two rows), at most 24 rows; reltol 1e-6 (at 1e-4 the rows
+  jittered by 0.3 mV at sf -40 C 1.35 V). A run that does not converge
+  gives `gain_converged` = 0 and gain_error_pct = 100: a miss with its
+  residual (`conv_*_pct`), never a pass.
+- Gain error: the reset leaves part of a row in the next, which lowers the
+  alternating history and raises the steady one (tt 27 C 1.5 V: 3.672 and
+  4.345); the row gates on the worse, both signed gains are printed.
+- PSRR: d(k) = out_R(k) - out_A(k) at each row's read instant, rows nr/2 ..
+  nr-1, fitted by a cos + b sin + c at the ripple's phase (the 100 kHz
+  ripple aliases at the 185 kHz row rate; the fit takes it at its true
+  phase), referred by `gain_alt`: `psrr_cm_db` (output common mode) at
+  every point, `psrr_dm_db` (differential) on Monte Carlo samples; the row
+  is the worse of those measured.
+- settling: the last time the output of the last row of A is outside 0.1 %
+  of its step around its final value (the flat window's mean); an output
+  still moving by more than the band in the flat window is not settled: the
+  window (4000 ns, a miss), with `settle_residual_pct`.
+- Monte Carlo samples run A, Z and R with 8 fixed rows at reltol 1e-4 (the
+  offset, the current and the ripple amplitudes hold to well under their
+  spread; the same samples at 1e-6 moved the differential PSRR by 0.05 to
+  0.3 dB); their gain error is the alternating history's. `offset_mv` = the
+  last row of Z referred by the sample's `gain_alt`; `offset_draw_ppm`
+  compares the first reset's mean supply current of Z and A (the driver
+  refuses a sample past 10 ppm), so an offset is never divided by the gain
+  of another draw.
 
 The bench's measurement code is checked on a synthetic OTA of known gain,
 time constant and current (`tests/cases/ota_synth.spice`, `tests/bench.test`):
@@ -112,7 +126,6 @@ above 1 Hz): the way to run `.ac` and `.noise` on an SC stage.
 |---|---|---|
 | `loopgain` | loop gain of the closed CDS loop, held amplify phase, by Middlebrook's double injection in Tian's form at the two OTA outputs (a 0 V series source and a current source each, no loop broken): DC gain (10 Hz), UGF, phase and gain margin of the differential loop and of the CMFB loop | a three-pole gm-C stand-in for the OTA in the real bench (`cases/loopgain_gmc.spice`) against the hand answer from its elements and the measured MIM caps: within 0.1 dB and 1 deg (45.04 against 45.08 deg); probe polarity flipped gives the same; the real OTA against its open-loop `.ac` times 1/5 |
 | `noise` | `.noise` of the held amplify phase (one output sample) plus the charge the reset phase leaves on the virtual grounds when phi1e opens (a charge probe: `.noise` of the reset phase), referred by Cf and the gain: `noise_in_uvrms`; its parts, the hand kT/C of the caps in use, and `trn_en_nv`, the white density at the OTA input that gives the same output noise | `noise_tran`: the held amplify phase with that white source in a transient (10 000 samples) agrees with `.noise` within 10 % at tt 27 C 1.5 V; simulated kT/C against sqrt(2kT(Cs+Cf))/Cs; a periodic sc_gain transient with noise sampled once per row against the two-part prediction; Cs halved in a scratch copy |
-| `psrr` | 100 kHz supply ripple (OTA supply, wells, clock-driver high levels), `.ac` of the held amplify phase: common-mode output PSRR at every point, differential PSRR on Monte Carlo samples, both referred to the input by the differential gain; the row is the worse of the two measured | `psrr_tran`: a 1 mV 100 kHz ripple in a transient agrees with `.ac` within 1 dB (nominal and Monte Carlo samples); referral gain doubled moves it 6.02 dB; an output mirror 10 % wider gives a finite differential figure that both agree on |
 | `cmfb` | a common-mode charge step (about 100 mV) into both outputs in the amplify phase of the last of 6 rows, up and down, against an unstepped copy: recovery to 1 % (stretch row), settled CM error | synthetic CM time constants read tau ln 100 within 2 %, each polarity its own, the worse taken; a slow one reads not recovered |
 | `swing` | 10 amplitudes of a 10 kHz differential sine (0.2 .. 2.0 Vppd out), THD of harmonics 2..7 by DFT over a whole period: the largest amplitude at THD <= -60 dB (stretch row), THD at 1.2 Vppd | a known cubic: the -60 dB amplitude within 0.1 %, THD within 0.01 dB; second and third harmonics both counted; a linear stage reads -261 dB |
 | `headroom` | `.op` of the held amplify phase: `|VDS| - |VDSAT|` of every MOSFET of the OTA (`show` with `set altshow`; the device list comes from the run, not from a typed list); `tcl/headroom.tcl` (`make headroom`) prints the worst device per point and fails under 50 mV -> `runs/headroom/headroom.csv` | the worst nfet and pfet against `print @m...[vds]`, `[vdsat]` and the node voltages within 0.1 mV (a pfet's vds reads -(vd - vs)); the gate at worst +-1 mV; XM1 at a quarter width |
@@ -120,13 +133,16 @@ above 1 Hz): the way to run `.ac` and `.noise` on an SC stage.
 
 What the held phase does not see: its DC levels are the reset's, ideal
 (outputs at vco, virtual grounds at vic, the CMFB node at the reference),
-so `loopgain`, `noise` and `psrr` are small-signal figures around the state
-the reset should reach. Where the periodic state is off it (at 1.35 V and
-cold the output reset switch barely conducts: sc_gain, startup and cmfb see
-the output common mode drift by tens of mV), the held-phase figures look
-healthier than the column: fs -40 C 1.35 V reads a 868 kHz loop UGF while
-its periodic gain error is 42 %. The inductors carry the difference (about
-80 nA per output at tt). The transient benches are the judges there.
+so `loopgain` is a small-signal figure around the state the reset should
+reach. Where the periodic state is off it (at 1.35 V and cold the output
+reset switch barely conducts: sc_gain, startup and cmfb see the output
+common mode drift by tens of mV), a held-phase figure looks healthier than
+the column: fs -40 C 1.35 V reads a 868 kHz loop UGF while its periodic
+gain error is 42 %. The inductors carry the difference (about 80 nA per
+output at tt). So the rows are measured as the stage runs: gain error,
+settling, current, offset and PSRR by `sc_gain` (above), the noise by
+`noise` linearised at the periodic state (below); the held .ac of the
+supply ripple stays only as a diagnostic figure.
 
 Transient noise: the noise benches carry a source `vtrn` in series with
 the OTA's `inp` pin, sized from `trn_en_nv` (`noise_tran`, and
@@ -157,9 +173,16 @@ ff sf fs x -40/27/125 C x 1.35/1.5/1.65 V), `quick` = tt 27 C 1.5 V, ss -40 C
 1.35 V is where the differential PSRR is worst). A plan of `spec/spec.tcl`
 names a bench, a view and a corner set (and a sample count for Monte Carlo);
 its figures live in `runs/<plan>/figures.csv`: `sc_gain`, `loopgain`,
-`noise`, `psrr`, `cmfb`, `swing`, `startup` (schematic, 45 points),
-`pex_<bench>` (extracted, quick set), `mc_sc_gain` and `mc_psrr` (Monte
-Carlo at the mc set). `tcl/bench.tcl -plans` puts the ngspice of every plan
+`noise`, `cmfb`, `swing`, `startup` (schematic, 45 points), `pex_<bench>`
+(extracted, quick set), `mc_sc_gain` (Monte Carlo at the mc set). A plan
+may name a `ci` corner set: the short form CI runs (the specification: "the
+short form of every bench ... at tt and at least two extreme corners"). The
+running-state benches `sc_gain` and `noise` (30 to 45 s of ngspice a point:
+four periodic runs of 8 to 24 rows at reltol 1e-6) run the quick set there,
+which holds the worst point of every row they measure; the others still run
+the 45 points. `bench::plans ... -form ci`, `tcl/check.tcl -form ci`,
+`tcl/report.tcl RUNS -form ci` (tests/signoff.test); in that form a listed
+miss whose named point the form does not measure is held only to missing. `tcl/bench.tcl -plans` puts the ngspice of every plan
 it is given into one pool, as many at once as `nproc` says: one ngspice per
 bench and model corner (one model load; the control section loops over the
 corner's points), in a run folder of its own with `set num_threads=1` in its
@@ -171,15 +194,16 @@ figures byte for byte, alone or in the loop (`tests/signoff.test`).
 
     make sweep             # every bench, schematic, 45 points  (plans @sch)
     make pex               # extraction, then every bench on it, quick set (@pex)
-    make mc                # 500 samples (MC_N=40 in CI), offset and PSRR (@mc)
+    make mc                # 500 samples (MC_N=40 in CI), offset, current and PSRR (@mc)
     make check             # hold every plan's figures against the table (FIGURES=... for others)
 
 `figures.csv`: header `view,bench,corner,temp_c,vdd_v,seed,` then one column
 per row the bench measures, named as the row (`supply_current_ua`, ...), in
 the row's unit, then the figures declared in `spec/spec.tcl` with `figure`
-(`offset_mv`, `gain`, `lg_dm_pm_deg`, ...). A bench owes every row that names
+(`offset_mv`, `gain_alt`, `lg_dm_pm_deg`, ...). A bench owes every row that names
 it and every figure declared for it (`when each`: every point; `when mc`:
-Monte Carlo samples only); the driver refuses a run that leaves one out.
+Monte Carlo samples only; `when nominal`: nominal points only); the driver
+refuses a run that leaves one out.
 Its checks of each point live in one place (`bench::point_check`): the point
 reported at the planned temperature, supply and seed; every figure a number;
 the supply the deck really applied within 1 mV of the one asked; every
