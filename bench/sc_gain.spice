@@ -18,26 +18,36 @@
 *      leaves part of a row in the next reads low in A and high in S: the
 *      error's sign depends on the input history, so both are measured and
 *      gain_error_pct = the worse of |gain/4 - 1| (the signed gains printed)
-*   R  A with a ripple of arip at frel on VDD (the OTA's supply, the switch
+*   R  Z with a ripple of arip at frel on VDD (the OTA's supply, the switch
 *      n-wells and the clock drivers' high level); PSRR below
 *   Z also gives the offset of a Monte Carlo sample: out_Z of its last row
 *   referred to the input by gain_alt.
 * Rows by count: each run stops at the end of a row and goes on 2 rows at a
 * time until two successive rows that should read the same agree within
-* conv (0.01 %) of the row's output step (A: rows k-2 and k, of one sign,
-* step |out(k) - out(k-1)|; S and Z: rows k-1 and k, step |out_S - out_Z|,
-* Z against S's step), from nrow0 rows, at most nrow_max. A run that does
-* not converge is a miss with its residual (gain_error_pct = 100, never a
-* pass; conv_residual_pct says how far its last rows still differ).
-* PSRR of the running stage: R runs A's rows; d(k) = out_R(k) - out_A(k) at
-* each row's read instant, rows k0 = nrow/2 .. nrow-1 (the ripple's own
-* start has died out), fitted by a cos(th_k) + b sin(th_k) + c, th_k = 2 pi
-* frel t_read(k): the ripple's part |a + jb| (the row rate is 185 kHz: the
-* 100 kHz ripple aliases, the fit takes it at its true phase). Referred to
-* the input by gain_alt: psrr = 20 log10(gain_alt arip / |a + jb|), for the
-* common mode (outp + outn)/2 and the differential output. The row is the
-* common-mode figure at nominal points and the worse of both on Monte
-* Carlo samples (a matched circuit has no differential ripple).
+* conv (0.01 %) of the row's output step, one dvin of output, |out(k) -
+* out(k-1)| / 2 of A (A: rows k-2 and k, of one sign; S and Z: rows k-1
+* and k), from nrow0 rows, at most nrow_max; Z runs A's rows at least. A
+* run that does not converge is a miss with its residual (gain_converged
+* = 0, gain_error_pct = 100, never a pass; conv_*_pct says how far its last
+* rows still differ).
+* PSRR of the running stage: Z and R run A's rows; d(k) = out_R(k) -
+* out_Z(k) at each row's read instant, rows k0 = nrow/2 .. nrow-1 (the
+* ripple's own start has died out), fitted by a cos(th_k) + b sin(th_k) +
+* c, th_k = 2 pi frel t_read(k): the ripple's part |a + jb| (the row rate
+* is 185 kHz: the 100 kHz ripple aliases, the fit takes it at its true
+* phase). Referred to the input by gain_alt: psrr = 20 log10(gain_alt arip
+* / |a + jb|), for the common mode (outp + outn)/2 and the differential
+* output. The row is the common-mode figure at nominal points and the
+* worse of both on Monte Carlo samples (a matched circuit has no
+* differential ripple).
+* Against Z, not A: with the alternating input the ripple also modulates
+* what the reset leaves of the previous row (through the switches' clock
+* level), a product of the ripple and the row's sign that lands near
+* 7.4 kHz; over 6 to 24 rows no fit tells it from the aliased ripple (the
+* rows-doubled and DFT checks of tests/psrr.test moved by up to 5 dB). That
+* is the stage's gain moving with the supply (about 2.4 % per 10 mV of
+* clock level at tt), a signal-times-ripple error, not the rejection of
+* the ripple itself, which this row is.
 *
 * Run from a run folder that holds corner.inc (model .lib line; the _mm
 * sections for Monte Carlo), dut.inc (the OTA netlist: schematic or
@@ -166,8 +176,8 @@ while kpt < npt
   set vnow = "$&v_now"
   set snow = "$&s_now"
   echo "point temp_c = $tnow vdd_v = $vnow seed = $snow"
-  * per row, at its read instant: A's and R's outputs (PSRR); the rows'
-  * window means of the run now (convergence)
+  * per row, at its read instant: Z's (a_) and R's (r_) outputs (PSRR); the
+  * rows' window means of the run now (convergence)
   let a_dm = vector(nrow_max) * 0
   let a_cm = vector(nrow_max) * 0
   let r_dm = vector(nrow_max) * 0
@@ -223,6 +233,8 @@ while kpt < npt
       let dvo_now = dvin
     end
     if run = 3
+      let dve_now = 0
+      let dvo_now = 0
       let rip_now = arip
     end
     alterparam dve = $&dve_now
@@ -238,11 +250,11 @@ while kpt < npt
     if mc > 0
       option reltol = 1e-4
     end
-    * R runs A's rows; Z from 4 rows (it starts at its periodic state);
-    * A and S from nrow0, 2 more at a time; a Monte Carlo sample's A nrow_mc
+    * Z and R run A's rows (the PSRR fit takes Z's and R's rows); A and S
+    * from nrow0, 2 more at a time; a Monte Carlo sample's A nrow_mc
     let nr = nrow0
     if run = 1
-      let nr = 4
+      let nr = nr_a
     end
     if run = 3
       let nr = nr_a
@@ -264,8 +276,11 @@ while kpt < npt
       while r < nr
         let t1 = r * tcyc + t_rd
         let t0 = t1 - tflat
-        meas tran m_r avg vod from=$&t0 to=$&t1
-        let m[r] = m_r
+        * the mean by integ: meas avg uses the simulator's own points only,
+        * a window off by up to a step at each end (rows of one sign
+        * jittered by 1e-3 of the step at sf -40 C 1.35 V)
+        meas tran m_r integ vod from=$&t0 to=$&t1
+        let m[r] = m_r / tflat
         let r = r + 1
       end
       let k1 = nr - 1
@@ -312,13 +327,28 @@ while kpt < npt
       let t_win1 = t_row + t_rd
       let t_win0 = t_win1 - tflat
       meas tran vdd_applied_v find v(vdd) at=$&t_win0
-      meas tran ivdd_avg avg i(vdd) from=$&t_row to=$&nr*tcyc
-      let supply_current_ua = -ivdd_avg * 1e6
+      meas tran ivdd_int integ i(vdd) from=$&t_row to=$&nr*tcyc
+      let supply_current_ua = -ivdd_int / tcyc * 1e6
       * the CDS input of the last row: +dvin (even row) or -dvin (odd)
       let sgn_last = 1 - 2 * (k1 - 2 * floor(k1 / 2))
       let gain_alt = (m[k1] - m[k2]) / (2 * sgn_last * dvin)
       meas tran vod_max max vod from=$&t_win0 to=$&t_win1
       meas tran vod_min min vod from=$&t_win0 to=$&t_win1
+      * max and min see the simulator's points only: the window's two ends too
+      meas tran vod_w0 find vod at=$&t_win0
+      meas tran vod_w1 find vod at=$&t_win1
+      if vod_w0 > vod_max
+        let vod_max = vod_w0
+      end
+      if vod_w1 > vod_max
+        let vod_max = vod_w1
+      end
+      if vod_w0 < vod_min
+        let vod_min = vod_w0
+      end
+      if vod_w1 < vod_min
+        let vod_min = vod_w1
+      end
       let t_pre = t_step - 5n
       meas tran vod_pre find vod at=$&t_pre
       let vod_fin = m[k1]
@@ -350,14 +380,14 @@ while kpt < npt
       let conv_s_pct = conv_pct
       let gain_steady = (m[k1] - m_z) / dvin
     end
-    * A and R: both outputs at every row's read instant
-    if run = 0 or run = 3
+    * Z and R: both outputs at every row's read instant
+    if run = 1 or run = 3
       let r = 0
       while r < nr
         let t1 = r * tcyc + t_rd
         meas tran y_dm find vod at=$&t1
         meas tran y_cm find vcm at=$&t1
-        if run = 0
+        if run = 1
           let a_dm[r] = y_dm
           let a_cm[r] = y_cm
         else
@@ -382,7 +412,7 @@ while kpt < npt
       let gain_error_pct = 100
     end
   end
-  * PSRR: the ripple's part of R - A by a fit over rows k0 .. nr_a - 1
+  * PSRR: the ripple's part of R - Z by a fit over rows k0 .. nr_a - 1
   let k0 = floor(nr_a / 2)
   let nf = nr_a - k0
   let kk = vector(nf) + k0

@@ -76,7 +76,7 @@ One point runs, on the same mismatch draw:
 | A | +dvin in even rows, -dvin in odd rows | supply current, settling, `gain_alt` of the last two rows |
 | Z | none | the offset of a Monte Carlo sample; with S the steady gain |
 | S | +dvin every row | `gain_steady` = (out_S - out_Z) / dvin |
-| R | as A, plus a 10 mV ripple at 100 kHz on VDD, wells, clock high levels | the PSRR, against A |
+| R | as Z, plus a 10 mV ripple at 100 kHz on VDD, wells, clock high levels | the PSRR, against Z |
 
 - Rows by count: a run stops at the end of a row (`stop when` / `resume`)
   and goes on two rows at a time from 8 until two rows that should read the
@@ -88,12 +88,20 @@ One point runs, on the same mismatch draw:
 - Gain error: the reset leaves part of a row in the next, which lowers the
   alternating history and raises the steady one (tt 27 C 1.5 V: 3.672 and
   4.345); the row gates on the worse, both signed gains are printed.
-- PSRR: d(k) = out_R(k) - out_A(k) at each row's read instant, rows nr/2 ..
+- PSRR: d(k) = out_R(k) - out_Z(k) at each row's read instant, rows nr/2 ..
   nr-1, fitted by a cos + b sin + c at the ripple's phase (the 100 kHz
   ripple aliases at the 185 kHz row rate; the fit takes it at its true
   phase), referred by `gain_alt`: `psrr_cm_db` (output common mode) at
   every point, `psrr_dm_db` (differential) on Monte Carlo samples; the row
-  is the worse of those measured.
+  is the worse of those measured. Against the no-step run, not against A:
+  with an alternating input the ripple also modulates what the reset leaves
+  of the previous row (through the switches' clock level), a product of the
+  ripple and the row's sign near 7.4 kHz that no fit over 6 to 24 rows
+  tells from the aliased ripple (a DFT over 32 commensurate rows put it in
+  bin 1: 17 mV at tt, 38 mV at sf; the fit read the symmetric OTA's
+  differential figure as 35.5 dB where the DFT read 61.0). That is the gain
+  moving with the supply (about 2.4 % per 10 mV of clock level at tt), an
+  error of signal times ripple; the row is the rejection of the ripple.
 - settling: the last time the output of the last row of A is outside 0.1 %
   of its step around its final value (the flat window's mean); an output
   still moving by more than the band in the flat window is not settled: the
