@@ -1,12 +1,15 @@
 * noise_tran: the static transient-noise check. The amplify phase of
-* bench/noise.spice held (phi2 on, phi1 phi1e off, no step; floating nodes
-* at their reset DC level through 1e15 H inductors), with the series source
-* vtrn at the OTA's inp pin driven by white Gaussian noise of density
-* trn_en (V/sqrt(Hz)); a transient of trn_nsamp noise samples after a
+* bench/noise.spice held (phi2 on, phi1 phi1e off, no step; the floating
+* nodes gn, gp, outp, outn, vcmfb through 1e15 H inductors at the levels the
+* periodic stage has at the read instant: hold_*, which tests/noise.test
+* writes from the point's hold_a_*_v of bench/noise.spice), with the
+* series source vtrn at the OTA's inp pin driven by white Gaussian noise of
+* density trn_en (V/sqrt(Hz)); a transient of trn_nsamp noise samples after a
 * settling time; the rms of v(outp,outn), its mean removed.
 * Measures: noise_tran_out_uvrms. tests/noise.test sets trn_en to the
 * point's trn_en_nv of bench/noise.spice and holds this figure against
-* noise_ota_out_uvrms (same output, by .noise).
+* noise_ota_out_uvrms (the amplify phase's output noise there, by .noise,
+* at the same held levels).
 *
 * The source: trrandom type 2 (Gaussian, sigma trn_na, a new value every
 * trn_dt, held). Its one-sided density below 1/trn_dt is 2 trn_na^2 trn_dt
@@ -53,11 +56,14 @@
 .param iref=0.25u cload=1p lbig=1e15
 * white density at the OTA input (V/sqrt(Hz)): the tt 27 C 1.5 V trn_en_nv
 * of bench/noise.spice; tests/noise.test writes the point's own
-.param trn_en=129n
+.param trn_en=129.5n
 .param trn_dt=20n trn_seed=1
 .param trn_na={trn_en/sqrt(2*trn_dt)}
 * samples measured, and the settling time before them (50 loop time constants)
 .param trn_nsamp=10000 tsettle=10u
+* held levels (gn, gp, outp, outn, vcmfb): tt 27 C 1.5 V's periodic ones at
+* the read instant (bench/noise.spice hold_a_*_v); the test writes the point's
+.param hold_gn=1.45056 hold_gp=1.45056 hold_op=0.764522 hold_on=0.764522 hold_cm=0.471145
 
 * ---------------- sources ----------------
 vdd  vdd 0 {vddv}
@@ -90,12 +96,17 @@ xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco i
 * the next stage
 cla outp 0 {cload}
 clb outn 0 {cload}
-* DC levels of the reset phase; open (no current change) in the transient
-lgn xcol.gn  vic   {lbig}
-lgp xcol.gp  vic   {lbig}
-lop outp vco  {lbig}
-lon outn vco  {lbig}
-lcm xcol.vcmfb ibias {lbig}
+* the held levels; open (no current change) in the transient
+vhgn hgn 0 {hold_gn}
+vhgp hgp 0 {hold_gp}
+vhop hop 0 {hold_op}
+vhon hon 0 {hold_on}
+vhcm hcm 0 {hold_cm}
+lgn xcol.gn    hgn {lbig}
+lgp xcol.gp    hgp {lbig}
+lop outp       hop {lbig}
+lon outn       hon {lbig}
+lcm xcol.vcmfb hcm {lbig}
 
 * ---------------- probes ----------------
 .save v(outp) v(outn) v(vdd)

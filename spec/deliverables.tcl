@@ -49,7 +49,7 @@ deliverable cell:pixel3t {
 deliverable cell:column {
     release 1 built yes
     files {cells/column.spice tcl/cells.tcl}
-    tests {cells-1 cells-2 bench-7 psrr-1}
+    tests {cells-1 cells-2 bench-7 signoff-6}
 }
 deliverable seq:verilog {
     release 1 built no
@@ -74,12 +74,12 @@ deliverable bench:cmfb {
 deliverable bench:psrr {
     release 1 built yes
     files {bench/sc_gain.spice}
-    tests {psrr-2 psrr-3 psrr-5}
+    tests {psrr-2 psrr-3 psrr-4 psrr-5 psrr-8}
 }
 deliverable bench:noise {
     release 1 built yes
-    files {bench/noise.spice}
-    tests {noise-2 noise-3 noise-6}
+    files {bench/noise.spice bench/noise_rows.spice tests/cases/noise_psrr_held.spice}
+    tests {noise-2 noise-3 noise-6 noise-8}
 }
 deliverable bench:settling {
     release 1 built yes
@@ -103,8 +103,8 @@ deliverable bench:startup {
 }
 deliverable bench:trnoise {
     release 1 built yes
-    files {bench/noise_tran.spice}
-    tests {noise-1 noise-5}
+    files {bench/noise_tran.spice bench/noise_rows.spice}
+    tests {noise-1 noise-6}
 }
 deliverable sweep:pvt45 {
     release 1 built yes
@@ -159,7 +159,7 @@ deliverable view:datasheet {
 deliverable fault:cmfb_c1_half {
     release 1 built no
     needs {faults-cmfb_c1_half}
-    missing "no fault halves the CMFB's C1 (the CMFB is not a cell of its own yet)"
+    missing "no fault halves C1 of the CMFB cell (cells/cmfb.spice) yet"
 }
 deliverable fault:input_quarter_width {
     release 1 built no

@@ -45,7 +45,7 @@ row noise_in_uvrms {
     unit uVrms kind binding dir max limit 300 bench noise
     stat each sample ""
     spec_row "input-referred noise after CDS"
-    what "input-referred noise after CDS, one output sample: the amplify phase's noise (.noise) plus the charge the reset phase leaves on the virtual grounds when the early reset opens (switch kT/C and the OTA noise held on Cf), referred by the gain"
+    what "input-referred noise after CDS, one output sample: .noise of the reset charge (at the opening of phi1e) and of the amplify sample (at the read instant), each at the periodic state's levels of that instant, the OTA's part of both combined coherently through the CDS delay, the rest in power; referred by the periodic gain"
 }
 row offset_sigma_mv {
     unit mV kind binding dir max limit 2 bench sc_gain
@@ -196,15 +196,31 @@ figure lg_cm_gm_found {
 # noise: the parts of the noise row, and the trnoise size
 figure noise_ota_in_uvrms {
     unit uVrms bench noise when each
-    what "OTA noise of the amplify phase (.noise, one output sample), referred to the input by the gain"
+    what "the OTA's part of the sample, both instants coherently (the reset charge and the amplify sample), input-referred by gain_noise"
 }
 figure noise_ktc_in_uvrms {
     unit uVrms bench noise when each
-    what "kT/C of the virtual-ground reset switches: their part of the charge frozen on gn/gp when the early reset opens (.noise of the reset phase, charge probe), referred to the input"
+    what "the gn/gp reset switches' part of the charge frozen when phi1e opens (kT/C), input-referred"
 }
 figure noise_rst_in_uvrms {
     unit uVrms bench noise when each
-    what "all the reset phase leaves in the charge frozen on gn/gp when the early reset opens: switch kT/C plus the OTA and output-switch noise on the held outputs, coupled by Cf; referred to the input (noise_in_uvrms adds it to noise_ota_in_uvrms)"
+    what "all the charge the reset leaves on gn/gp when phi1e opens (.noise of the reset phase at the periodic levels of that instant, charge probe), at the output through Kq, input-referred by gain_noise"
+}
+figure noise_amp_in_uvrms {
+    unit uVrms bench noise when each
+    what "the amplify phase's part of the sample (all sources), input-referred"
+}
+figure noise_osw_in_uvrms {
+    unit uVrms bench noise when each
+    what "the output reset switches' part of the reset charge, input-referred"
+}
+figure noise_cmfb_in_uvrms {
+    unit uVrms bench noise when each
+    what "the CMFB switches' part, both instants, input-referred"
+}
+figure noise_corr_in_uvrms {
+    unit uVrms bench noise when each
+    what "the OTA's cross term of the two instants, signed: noise_in^2 = amp^2 + rst^2 + corr |corr| (adding the two in power would leave it out)"
 }
 figure noise_tran_out_uvrms {
     unit uVrms bench noise_tran when each
@@ -216,15 +232,79 @@ figure noise_ktc_hand_uvrms {
 }
 figure noise_ota_out_uvrms {
     unit uVrms bench noise when each
-    what "differential output noise of the amplify phase held (.noise total): the static trnoise check holds a transient against it"
+    what "the amplify phase's output noise at the read instant's periodic levels (.noise, all sources): the static trnoise check holds a transient against it"
 }
 figure trn_en_nv {
     unit nV/rtHz bench noise when each
-    what "white density at the OTA input that gives noise_ota_out_uvrms at the output: the size of the trnoise sources of the transient benches"
+    what "white density at vtrn (the OTA input) giving noise_ota_out_uvrms: the size of the static check's source"
+}
+figure trn_ew_nv {
+    unit nV/rtHz bench noise when each
+    what "the OTA devices' input-referred white density in the amplify phase (at 1 MHz)"
+}
+figure trn_fc_hz {
+    unit Hz bench noise when each
+    what "its 1/f at 1 kHz as a corner: S = ew^2 (1 + fc/f (1k/f)^(af - 1))"
+}
+figure trn_af {
+    unit 1 bench noise when each
+    what "slope of that 1/f between 10 Hz and 1 kHz"
+}
+figure trn_krw {
+    unit 1 bench noise when each
+    what "the OTA's input noise amplitude in the reset phase over the amplify phase's, white (100 kHz)"
+}
+figure trn_krl {
+    unit 1 bench noise when each
+    what "the same at 1 kHz (1/f)"
+}
+figure noise_h0 {
+    unit V/V bench noise when each
+    what "DC transfer from the OTA input (vtrn) to the sample, both instants (real part at 100 Hz)"
+}
+figure noise_h0a {
+    unit V/V bench noise when each
+    what "the amplify phase's part of noise_h0"
+}
+figure gsw_g_us {
+    unit uS bench noise when each
+    what "gds (nfet + pfet) of the gn reset switch at the opening of phi1e (periodic levels)"
+}
+figure gsw_o_us {
+    unit uS bench noise when each
+    what "the same of the outp reset switch"
 }
 figure gain_noise {
     unit V/V bench noise when each
-    what "differential gain of the amplify phase at 10 Hz, by which the noise is referred to the input"
+    what "the periodic gain the noise is referred by: sc_gain's run A (gain_alt), in the noise deck"
+}
+figure gain_held {
+    unit V/V bench noise when each
+    what "the .ac gain of the held amplify phase at 10 Hz, at the periodic read levels"
+}
+figure psrr_held_cm_db {
+    unit dB bench noise when each
+    what "diagnostic, never the row: VDD (OTA supply, n-wells) to the output common mode at 100 kHz by .ac of the held amplify phase at the periodic read levels, quiet clock levels, input-referred by gain_noise"
+}
+figure psrr_held_dm_db {
+    unit dB bench noise when mc
+    what "diagnostic, never the row: the same to the differential output (Monte Carlo samples)"
+}
+figure noise_rows_alt {
+    unit rows bench noise when each
+    what "rows of the noise deck's alternating run (rows by count, as sc_gain's run A)"
+}
+figure noise_rows_zero {
+    unit rows bench noise when each
+    what "rows of its no-step run, whose last row gives the held levels"
+}
+figure noise_conv_alt_pct {
+    unit % bench noise when each
+    what "how far the alternating run's last rows of one sign still differ, in % of the step"
+}
+figure noise_conv_zero_pct {
+    unit % bench noise when each
+    what "how far the no-step run's last rows still differ, in % of the step"
 }
 # PSRR of the running stage: the two figures the row is the worse of
 figure psrr_cm_db {

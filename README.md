@@ -133,7 +133,7 @@ above 1 Hz): the way to run `.ac` and `.noise` on an SC stage.
 | bench | measures | independent check (tests/) |
 |---|---|---|
 | `loopgain` | loop gain of the closed CDS loop, held amplify phase, by Middlebrook's double injection in Tian's form at the two OTA outputs (a 0 V series source and a current source each, no loop broken): DC gain (10 Hz), UGF, phase and gain margin of the differential loop and of the CMFB loop | a three-pole gm-C stand-in for the OTA in the real bench (`cases/loopgain_gmc.spice`) against the hand answer from its elements and the measured MIM caps: within 0.1 dB and 1 deg (45.04 against 45.08 deg); probe polarity flipped gives the same; the real OTA against its open-loop `.ac` times 1/5 |
-| `noise` | `.noise` of the held amplify phase (one output sample) plus the charge the reset phase leaves on the virtual grounds when phi1e opens (a charge probe: `.noise` of the reset phase), referred by Cf and the gain: `noise_in_uvrms`; its parts, the hand kT/C of the caps in use, and `trn_en_nv`, the white density at the OTA input that gives the same output noise | `noise_tran`: the held amplify phase with that white source in a transient (10 000 samples) agrees with `.noise` within 10 % at tt 27 C 1.5 V; simulated kT/C against sqrt(2kT(Cs+Cf))/Cs; a periodic sc_gain transient with noise sampled once per row against the two-part prediction; Cs halved in a scratch copy |
+| `noise` | the stage as it runs: the gain of run A of sc_gain (`gain_noise`) and a no-step periodic run whose last row gives the levels of gn, gp, outp, outn and vcmfb at the opening of phi1e and at the read instant; `.noise` of the reset phase (a charge probe: the charge frozen on gn/gp) and of the amplify phase, each held at its instant's periodic levels by 1e15 H inductors; the OTA's part of both combined coherently through the CDS delay (4.32 us), the rest in power; referred by the periodic gain: `noise_in_uvrms` and its parts; the held .ac of the supply ripple at the same levels with quiet clocks (`psrr_held_*`, a diagnostic) | `noise_rows`: a periodic transient of 120 rows with Gaussian sources (4kT g across each switch while it conducts, the OTA's white and 1/f input noise fitted to `.noise`), one sample a row: within 15 % of the row at tt 27 C 1.5 V and sf -40 C 1.35 V; its DC transfer from the OTA input against the bench's (30 %); `noise_tran`: vtrn sized from `trn_en_nv` against the amplify-phase `.noise` (10 %); kT/C against sqrt(2kT(Cs+Cf))/Cs; the held PSRR against a transient ripple (0.5 dB); Cs halved in a scratch copy |
 | `cmfb` | a common-mode charge step (about 100 mV) into both outputs in the amplify phase of the last of 6 rows, up and down, against an unstepped copy: recovery to 1 % (stretch row), settled CM error | synthetic CM time constants read tau ln 100 within 2 %, each polarity its own, the worse taken; a slow one reads not recovered |
 | `swing` | 10 amplitudes of a 10 kHz differential sine (0.2 .. 2.0 Vppd out), THD of harmonics 2..7 by DFT over a whole period: the largest amplitude at THD <= -60 dB (stretch row), THD at 1.2 Vppd | a known cubic: the -60 dB amplitude within 0.1 %, THD within 0.01 dB; second and third harmonics both counted; a linear stage reads -261 dB |
 | `headroom` | `.op` of the held amplify phase: `|VDS| - |VDSAT|` of every MOSFET of the OTA (`show` with `set altshow`; the device list comes from the run, not from a typed list); `tcl/headroom.tcl` (`make headroom`) prints the worst device per point and fails under 50 mV -> `runs/headroom/headroom.csv` | the worst nfet and pfet against `print @m...[vds]`, `[vdsat]` and the node voltages within 0.1 mV (a pfet's vds reads -(vd - vs)); the gate at worst +-1 mV; XM1 at a quarter width |
@@ -153,19 +153,24 @@ settling, current, offset and PSRR by `sc_gain` (above), the noise by
 supply ripple stays only as a diagnostic figure.
 
 Transient noise: the noise benches carry a source `vtrn` in series with
-the OTA's `inp` pin, sized from `trn_en_nv` (`noise_tran`, and
-`tests/noise.test` in a copy of sc_gain). The sweep's transient benches carry
-none: settling to 0.1 % of a 0.6 V step is a 0.6 mV band, under the column's
-output noise of about 1.2 mVrms, so a noisy settling figure would measure
-the noise the noise row already holds. (A 0 V source there is not free:
-removing it moved the tt gain by 1.6e-5 of itself, the transient's own
-numerical noise at reltol 1e-4.) It is `trrandom` (Gaussian), not `trnoise`:
-ngspice 45 seeds `trnoise` from the process id, whatever `setseed` says
-(two runs with `setseed 5` gave different values here); `trrandom` follows
-`setseed`. One-sided density of both: 2 sigma^2 dt (measured).
+the OTA's `inp` pin: `noise_tran` sized from `trn_en_nv`, `noise_rows` with
+the OTA's white and 1/f input noise and each switch's thermal noise. The
+sweep's transient benches carry none: settling to 0.1 % of a 0.6 V step is
+a 0.6 mV band, under the column's output noise of about 1.2 mVrms, so a
+noisy settling figure would measure the noise the noise row already holds.
+(A 0 V source there is not free: removing it moved the tt gain by 1.6e-5 of
+itself, the transient's own numerical noise at reltol 1e-4.) The sources
+are `trrandom` (Gaussian) or piecewise-linear sources built in `.control`
+from Gaussian draws after `setseed` (`noise_rows`: a 50 ns grid, 2 ns in
+the 100 ns before each opening), never `trnoise`: ngspice 45 seeds
+`trnoise` from the process id, whatever `setseed` says (two runs with
+`setseed 5` gave different values here); `trrandom` follows `setseed`.
+One-sided density of both: 2 sigma^2 dt (measured).
 
 ngspice traps met here: `>` and `>=` inside `let` are output redirection
-(use `gt`, `ge`); `meas` over a window past the end of the run returns 0
+(use `gt`, `ge`); `meas avg`, `max` and `min` use the simulator's own time
+points only, a window off by up to a step at each end (`integ` over the
+window divided by its length is exact); `meas` over a window past the end of the run returns 0
 with no error; `meas avg` fails when no time point lies in its window; a
 `pulse` with pw = 0 sets no breakpoints; the default gmin of 1e-12 S across
 every junction gives the floating nodes of the held phase a DC path of about
