@@ -35,7 +35,12 @@
 *   psrr_held_cm_db       VDD (OTA supply, switch n-wells) to the output CM
 *                         at 100 kHz, held amplify phase, quiet clock levels,
 *                         referred by gain_noise; psrr_held_dm_db the
-*                         differential output (Monte Carlo samples only)
+*                         differential output (Monte Carlo samples only): the
+*                         amplify phase's ripple at the read instant plus the
+*                         reset charge's (.ac of the reset phase, charge
+*                         probe, through Kq), frozen dtcds earlier, as
+*                         phasors (tt seed 1: 53.0 dB, 70.2 dB from the
+*                         amplify phase alone; the sampled stage 53.5 dB)
 *   hold_r_*_v hold_a_*_v the held levels (gn gp outp outn vcmfb): at the
 *                         opening of phi1e (r) and at the read instant (a)
 *   noise_rows_alt noise_rows_zero noise_conv_alt_pct noise_conv_zero_pct
@@ -419,7 +424,10 @@ while kpt < npt
   let c_u = 0
   let vrip = 0
   let vocm = 0
-  let vodr = 0
+  let vod_r = 0
+  let vod_i = 0
+  let qrip_r = 0
+  let qrip_i = 0
   let gsw_g = 0
   let gsw_o = 0
   let p_amp = 0
@@ -489,11 +497,19 @@ while kpt < npt
       ac lin 1 $&frel $&frel
       let vrip = abs(v(vdd))
       let vocm = abs((v(outp) + v(outn)) / 2)
-      let vodr = abs(v(outp) - v(outn))
+      let vod_r = real(v(outp) - v(outn))
+      let vod_i = imag(v(outp) - v(outn))
       alter vdd acmag = 0
     else
       let gsw_g = @m.xcol.xsga.xsw.xn.msky130_fd_pr__nfet_01v8[gds] + @m.xcol.xsga.xsw.xp.msky130_fd_pr__pfet_01v8[gds]
       let gsw_o = @m.xcol.xsoa.xsw.xn.msky130_fd_pr__nfet_01v8[gds] + @m.xcol.xsoa.xsw.xp.msky130_fd_pr__pfet_01v8[gds]
+      * the ripple the reset phase leaves in the frozen charge (same ripple
+      * source, reset levels): it reaches the sample through Kq, dtcds later
+      alter vdd acmag = 1
+      ac lin 1 $&frel $&frel
+      let qrip_r = real(v(qint))
+      let qrip_i = imag(v(qint))
+      alter vdd acmag = 0
     end
     let ph = ph + 1
   end
@@ -655,7 +671,16 @@ while kpt < npt
   let gsw_g_us = gsw_g * 1e6
   let gsw_o_us = gsw_o * 1e6
   let psrr_held_cm_db = 20 * log10(gain_noise * vrip / vocm)
-  let psrr_held_dm_db = 20 * log10(gain_noise * vrip / vodr)
+  * the differential ripple of the sample: the amplify phase's at the read
+  * instant plus the reset charge's, frozen dtcds earlier (one ripple: the
+  * two add as phasors, Kq cint q e^{-j w dtcds})
+  let wr = 2 * pi * frel
+  let br = kq_r * qrip_r - kq_i * qrip_i
+  let bi = kq_r * qrip_i + kq_i * qrip_r
+  let vs_r = vod_r + br * cos(wr * dtcds) + bi * sin(wr * dtcds)
+  let vs_i = vod_i + bi * cos(wr * dtcds) - br * sin(wr * dtcds)
+  let psrr_held_dm_db = 20 * log10(gain_noise * vrip / sqrt(vs_r^2 + vs_i^2))
+  let psrr_held_dma_db = 20 * log10(gain_noise * vrip / sqrt(vod_r^2 + vod_i^2))
   let hr_gn = hr[0]
   let hr_gp = hr[1]
   let hr_op = hr[2]

@@ -288,7 +288,7 @@ figure psrr_held_cm_db {
 }
 figure psrr_held_dm_db {
     unit dB bench noise when mc
-    what "diagnostic, never the row: the same to the differential output (Monte Carlo samples)"
+    what "diagnostic, never the row: the same to the differential output (Monte Carlo samples), the amplify phase's ripple at the read instant plus the one the reset phase leaves in the frozen charge, as phasors"
 }
 figure noise_rows_alt {
     unit rows bench noise when each
