@@ -187,12 +187,15 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
     set tau_sw [expr {$r_rst * $c_rst}]
     # each output relaxes from vco +- vod/2 through the TG, whose conductance
     # depends on the voltage: C dv/dt = -g(v) (v - vco), integrated over tres
-    set vod0 [expr {[dict get $np ncs] / double([dict get $np ncf]) * [dict get $p dvin0]}]
+    set vod0 [expr {[dict get $np ncs] / double([dict get $np ncf]) * [dict get $p dvin]}]
     set resid [expr {[_relax $c $t $vdd $vco $vod0 $c_rst $tres] / $vod0}]
-    # alternating steps: each row keeps resid of the one before; gain 4/(1+r)
+    # each row keeps resid of the one before: alternating steps read the
+    # gain 4/(1+r), a steady step 4/(1-r); the row is the worse history
     set gerr_resid [expr {$resid / (1 + $resid)}]
     set gerr_static [expr {1.0 / (1 + $t0)}]
-    set gerr [expr {(1 - (1 - $gerr_static) / (1 + $resid)) * 100}]
+    set gerr_alt [expr {(1 - (1 - $gerr_static) / (1 + $resid)) * 100}]
+    set gerr_steady [expr {abs((1 - $gerr_static) / (1 - min($resid, 0.999)) - 1) * 100}]
+    set gerr [expr {max($gerr_alt, $gerr_steady)}]
     # ---- noise ----
     set noise [_noise $c $t $ip $i_ls $i_top $i_fix $i_mir $i_cm $g_s $gm1 $gm4 \
         $beta $ugf $cs $cf $c_rst $r_rst $gmb1 $gmb5]
@@ -325,7 +328,8 @@ proc asbuilt::_offset {c t ip i_ls i_top i_fix i_mir i_cm g_s r_rst resid p gm1 
     }
     set vos [expr {sqrt($v2)}]
     set a_rst [expr {4 * $g_s * $r_rst}]
-    set n [dict get $p ncyc_off]
+    # the Monte Carlo sample's no-step run: nrow_mc rows
+    set n [dict get $p nrow_mc]
     set acc 0.0
     for {set k 0} {$k < $n} {incr k} { set acc [expr {$acc + $resid ** $k}] }
     set out [expr {(5 + $a_rst * (1 - $resid)) * $acc}]
