@@ -199,6 +199,12 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
     # ---- noise ----
     set noise [_noise $c $t $ip $i_ls $i_top $i_fix $i_mir $i_cm $g_s $gm1 $gm4 \
         $beta $ugf $cs $cf $c_rst $r_rst $gmb1 $gmb5]
+    # the noise bench refers by the gain the stage runs at (its alternating
+    # history), not by Cs/Cf: 4 (1 - 1/T0) / (1 + r) by hand
+    set to_run [expr {(1 + $resid) / (1 - $gerr_static)}]
+    foreach k {noise_in_uvrms noise_ota_in_uvrms noise_ktc_in_uvrms noise_rst_in_uvrms} {
+        dict set noise $k [expr {[dict get $noise $k] * $to_run}]
+    }
     # ---- offset ----
     set off [_offset $c $t $ip $i_ls $i_top $i_fix $i_mir $i_cm $g_s $r_rst $resid $p $gm1 $gm4 $gmb1 $gmb5]
     # ---- PSRR ----

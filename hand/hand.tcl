@@ -44,13 +44,13 @@ namespace eval hand {
         settle_0p1pct_ns {plan sc_gain col settle_0p1pct_ns worst max on sat tol {ratio 1.5}
             why "single-pole settling tau ln 1000 at the hand UGF; no slewing, no doublet, no residue of the reset"}
         gain_error_pct {plan sc_gain col gain_error_pct worst max on sat tol {ratio 2}
-            why "each output relaxing alone through the mid-rail TG (weak inversion: 20 mV of VT is 2x in R) for the reset time; static error 1/T0"}
-        noise_in_uvrms {plan noise col noise_in_uvrms worst max on {sat rst} tol {ratio 1.5}
-            why "white noise only (4kT n gamma gm), single-pole bands; the reset part through the TG's R at vco"}
+            why "each output relaxing alone through the mid-rail TG (weak inversion: 20 mV of VT is 2x in R) for the reset time, one residue r for both histories (4/(1+r) alternating, 4/(1-r) steady); static error 1/T0"}
+        noise_in_uvrms {plan noise col noise_in_uvrms worst max on {sat rst} tol {ratio 2}
+            why "white noise only (4kT n gamma gm), single-pole bands; the reset part through the TG's R at vco; referred by the hand's running gain 4 (1 - 1/T0)/(1 + r); the OTA's 1/f noise (corner about 6 kHz at tt) and its coherent part in the reset charge and the sample, which the bench adds, left out"}
         offset_sigma_mv {plan mc_sc_gain col offset_mv worst max stat sigma on sat tol {ratio 1.5}
             why "the table's Pelgrom figures per device with the hand referrals; the reset's gain 4 G R_rst and residue"}
         psrr_100k_db {plan sc_gain col psrr_cm_db worst min on sat tol {db 10}
-            why "one coupling path (the CMFB phi2 switches' channel charge into the CMFB node) with Cox W L / 2 per device: a factor of 3"}
+            why "one coupling path (the CMFB phi2 switches' channel charge into the CMFB node) with Cox W L / 2 per device: a factor of 3; the ripple the reset samples onto Cf and the CMFB caps as the stage runs left out"}
     }
 }
 

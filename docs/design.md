@@ -2,7 +2,7 @@
 
 `make hand` renders this file from `hand/design.md.in`: every number below is
 one that `hand/hand.tcl` computed from the device table
-(`hand/device_table.tcl`, `make devices`), the sizes in `cells/ota.spice` and
+(`hand/device_table.tcl`, `make devices`), the sizes in the cells (`cells/`) and
 the values of the benches. None is typed. `make hand` also prints the
 per-point tables and the hand figures held against the sweep;
 `tests/hand.test` fails when a hand figure and the simulated one differ by
@@ -30,15 +30,15 @@ at vco is 0.187 Mohm at tt 27 C 1.5 V, 15 Mohm at fs -40 C
 1.35 V. Integrated over the 1 us reset (each output relaxing through the
 switch's voltage-dependent conductance), the row keeps 21 % of
 the row before at tt 27 C 1.5 V and 43 % at fs -40 C 1.35 V:
-gain errors of 17.2 % and 30.2 %. The same resistance,
+gain errors of 25.8 % and 75.9 %. The same resistance,
 with the OTA open loop behind it in reset, sets the reset part of the noise
-(237 of 281 uVrms at tt 27 C 1.5 V, against
-158 uVrms of switch kT/C) and multiplies the offset: the
+(286 of 339 uVrms at tt 27 C 1.5 V, against
+191 uVrms of switch kT/C) and multiplies the offset: the
 OTA's offset current into the switch holds 6.5 x Vos on Cf.
 
 **Noise.** Of the OTA's white noise power at tt 27 C 1.5 V the level
 shifters make 74 % and the output devices 18 %;
-the amplify phase alone is 151 uVrms.
+the amplify phase alone is 182 uVrms.
 
 **Offset.** The OTA's own offset is 8.94 mV sigma at tt 27 C 1.5 V
 (Pelgrom, the table's coefficients); without offset storage the CDS output
@@ -161,7 +161,7 @@ analysis's stated model error, from what the model leaves out:
 | headroom_mv | headroom, margin_mv | min | abs(hand - sim) <= 40 mV | node voltages from the table's VGS with body and finger-width effects; a device short of room sits at VDS 0 |
 | lg_dm_ugf_khz | loopgain, lg_dm_ugf_khz | min | hand/sim within 1/1.5 .. 1.5 | UGF = beta 4 G/(2 pi C_eff), G the path's transconductance (body of M1, follower gain of M5); Cin and the output junctions left out |
 | settle_0p1pct_ns | sc_gain, settle_0p1pct_ns | max | hand/sim within 1/1.5 .. 1.5 | single-pole settling tau ln 1000 at the hand UGF; no slewing, no doublet, no residue of the reset |
-| gain_error_pct | sc_gain, gain_error_pct | max | hand/sim within 1/2 .. 2 | each output relaxing alone through the mid-rail TG (weak inversion: 20 mV of VT is 2x in R) for the reset time; static error 1/T0 |
-| noise_in_uvrms | noise, noise_in_uvrms | max | hand/sim within 1/1.5 .. 1.5 | white noise only (4kT n gamma gm), single-pole bands; the reset part through the TG's R at vco |
+| gain_error_pct | sc_gain, gain_error_pct | max | hand/sim within 1/2 .. 2 | each output relaxing alone through the mid-rail TG (weak inversion: 20 mV of VT is 2x in R) for the reset time, one residue r for both histories (4/(1+r) alternating, 4/(1-r) steady); static error 1/T0 |
+| noise_in_uvrms | noise, noise_in_uvrms | max | hand/sim within 1/2 .. 2 | white noise only (4kT n gamma gm), single-pole bands; the reset part through the TG's R at vco; referred by the hand's running gain 4 (1 - 1/T0)/(1 + r); the OTA's 1/f noise (corner about 6 kHz at tt) and its coherent part in the reset charge and the sample, which the bench adds, left out |
 | offset_sigma_mv | mc_sc_gain, offset_mv | max of the Monte Carlo sigma | hand/sim within 1/1.5 .. 1.5 | the table's Pelgrom figures per device with the hand referrals; the reset's gain 4 G R_rst and residue |
-| psrr_100k_db | psrr, psrr_cm_db | min | abs(hand - sim) <= 10 dB | one coupling path (the CMFB phi2 switches' channel charge into the CMFB node) with Cox W L / 2 per device: a factor of 3 |
+| psrr_100k_db | sc_gain, psrr_cm_db | min | abs(hand - sim) <= 10 dB | one coupling path (the CMFB phi2 switches' channel charge into the CMFB node) with Cox W L / 2 per device: a factor of 3; the ripple the reset samples onto Cf and the CMFB caps as the stage runs left out |
