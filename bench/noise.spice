@@ -40,7 +40,8 @@
 *                         reset charge's (.ac of the reset phase, charge
 *                         probe, through Kq), frozen dtcds earlier, as
 *                         phasors (tt seed 1: 53.0 dB, 70.2 dB from the
-*                         amplify phase alone; the sampled stage 53.5 dB)
+*                         amplify phase alone, psrr_held_dma_db; the sampled
+*                         stage 53.5 dB)
 *   hold_r_*_v hold_a_*_v the held levels (gn gp outp outn vcmfb): at the
 *                         opening of phi1e (r) and at the read instant (a)
 *   noise_rows_alt noise_rows_zero noise_conv_alt_pct noise_conv_zero_pct
@@ -718,6 +719,7 @@ while kpt < npt
   echo "psrr_held_cm_db = $&psrr_held_cm_db"
   if s_now > 0
     echo "psrr_held_dm_db = $&psrr_held_dm_db"
+    echo "psrr_held_dma_db = $&psrr_held_dma_db"
   end
   echo "hold_r_gn_v = $&hr_gn"
   echo "hold_r_gp_v = $&hr_gp"

@@ -202,7 +202,8 @@ proc asbuilt::point {c t vdd {vic_at ""} {full 1}} {
     # the noise bench refers by the gain the stage runs at (its alternating
     # history), not by Cs/Cf: 4 (1 - 1/T0) / (1 + r) by hand
     set to_run [expr {(1 + $resid) / (1 - $gerr_static)}]
-    foreach k {noise_in_uvrms noise_ota_in_uvrms noise_ktc_in_uvrms noise_rst_in_uvrms} {
+    # (the switches' kT/C stays the formula's, sqrt(2 kT (Cs + Cf)) / Cs)
+    foreach k {noise_in_uvrms noise_ota_in_uvrms noise_rst_in_uvrms} {
         dict set noise $k [expr {[dict get $noise $k] * $to_run}]
     }
     # ---- offset ----

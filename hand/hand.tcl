@@ -165,15 +165,18 @@ proc hand::compare {runs recs recs_mc} {
     return [list $lines $fails]
 }
 
-# Run only the sweep the comparison reads: each plan at the model corners of
-# its compared points (one ngspice per plan and corner, all in one pool),
-# merged into RUNS/<plan>/figures.csv; the headroom bench at every point.
-proc hand::sweep_for {runs recs recs_mc {cores ""}} {
+# Run only the sweep the comparison reads: each plan at its compared points
+# (a Monte Carlo plan at its set's points of that model corner; one ngspice
+# per plan and corner, all in one pool), merged into RUNS/<plan>/figures.csv;
+# the headroom bench at every point.
+proc hand::sweep_for {runs recs recs_mc {cores ""} {extra {}}} {
     variable checks
     variable root
     spec::load
     if {$cores eq ""} { set cores [kit::cores] }
+    # EXTRA: {plan {{corner temp vdd} ...} ...}, points a caller reads too
     set need [dict create]
+    dict for {plan pts} $extra { foreach pt $pts { dict lappend need $plan $pt } }
     foreach {name wp} [compare_points $recs $recs_mc] {
         lassign $wp w stat
         if {$w eq ""} continue

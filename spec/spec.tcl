@@ -290,6 +290,10 @@ figure psrr_held_dm_db {
     unit dB bench noise when mc
     what "diagnostic, never the row: the same to the differential output (Monte Carlo samples), the amplify phase's ripple at the read instant plus the one the reset phase leaves in the frozen charge, as phasors"
 }
+figure psrr_held_dma_db {
+    unit dB bench noise when mc
+    what "diagnostic: the amplify phase's part of psrr_held_dm_db alone (a held transient ripple of the same phase checks it, tests/noise.test)"
+}
 figure noise_rows_alt {
     unit rows bench noise when each
     what "rows of the noise deck's alternating run (rows by count, as sc_gain's run A)"
@@ -376,6 +380,9 @@ figure startup_i_min_ua {
 corners full  -cross {{tt ss ff sf fs} {-40 27 125} {1.35 1.5 1.65}}
 corners quick -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
 corners mc    -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
+# the Monte Carlo points of the short form CI runs: where each Monte Carlo
+# row is worst (offset ss -40 C, current fs 125 C, differential PSRR tt)
+corners mc_ci -points {{tt 27 1.5} {ss -40 1.35} {fs 125 1.65}}
 
 # What a complete set of figures holds: every plan, each point of its
 # corner set, view and bench as named. samples 0 = the nominal circuit
@@ -394,5 +401,5 @@ plan pex_noise    {view pex bench noise    set quick samples 0}
 plan pex_cmfb     {view pex bench cmfb     set quick samples 0}
 plan pex_swing    {view pex bench swing    set quick samples 0}
 plan pex_startup  {view pex bench startup  set quick samples 0}
-plan mc_sc_gain   {view sch bench sc_gain  set mc    samples 40}
+plan mc_sc_gain   {view sch bench sc_gain  set mc    ci mc_ci samples 40}
 

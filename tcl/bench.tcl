@@ -326,7 +326,7 @@ proc bench::collect {ctx st} {
     if {[llength $errs]} { error "bench $o(-bench) failed:\n[join $errs \n]" }
     # set order, seeds ascending: the same file whatever the split
     set records {}
-    foreach pt [expr {[llength $o(-points)] ? $o(-points) : [spec::points $o(-set)]}] {
+    foreach pt [expr {[info exists o(-points)] && [llength $o(-points)] ? $o(-points) : [spec::points $o(-set)]}] {
         lassign $pt c t v
         foreach r $byjob {
             if {[dict get $r corner] eq $c && [dict get $r temp_c] == $t && [dict get $r vdd_v] == $v} {

@@ -37,7 +37,7 @@ foreach {name cell map want} $CELL_CASES {
 # one planted problem per case, in a scratch copy of the benches
 set BENCH_CASES {
     kitdev    sc_gain {{cla outp 0 {cload}} "cla outp 0 {cload}\nxcx outp outn sky130_fd_pr__cap_mim_m3_1 W=7 L=7"} {kit device xcx}
-    nocolumn  psrr    {{xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column} "xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss columnx"} {does not instantiate the column}
+    nocolumn  loopgain {{xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss column} "xcol vina vinb outp outn phi0 phi0b phi1e phi1eb phi1 phi1b phi2 phi2b vic vco ibias vdd vss columnx"} {does not instantiate the column}
     wrapper   noise   {{.include tg.inc
 vq a as 0} ".include cmfb.inc\nvq a as 0"} {subcircuit tg is not a wrapper}
 }

@@ -47,7 +47,7 @@ test hand-14 {planted in a scratch copy of hand/hand.tcl: every tolerance of han
 # the sweep the comparison reads, run here at the model corners it needs
 kit_or_fail
 set RUNS [runfolder hand_sweep]
-hand::sweep_for $RUNS $AB $AB_MC
+hand::sweep_for $RUNS $AB $AB_MC "" {noise {{tt 27 1.5}}}
 
 test hand-3 {as built: every compared figure within the model error the analysis states for it} -body {
     lassign [hand::compare $RUNS $AB $AB_MC] lines fails

@@ -313,13 +313,15 @@ test noise-3 {referral: gain_noise = the transient's gain (tt 0.5 %, sf 5 %), ga
 # gain_noise: the common mode at tt, the differential output on Monte Carlo
 # seed 1. 0.5 dB catches a factor of 2 (6 dB) and common mode for
 # differential (tens of dB apart).
-test noise-9 {held PSRR: .ac within 0.5 dB of a transient ripple of the same held phase, common mode (tt) and differential (Monte Carlo seed 1)} -body {
+test noise-9 {held PSRR: .ac within 0.5 dB of a transient ripple of the same held phase, common mode (tt) and differential's amplify part (Monte Carlo seed 1)} -body {
     set f [nb tt]; set m [nb mc]
     set cm [expr {20 * log10([fig $f gain_noise] * [fig [nc psrr_tt] rip_vdd_uv] / [fig [nc psrr_tt] rip_cm_uv])}]
     set dm [expr {20 * log10([fig $m gain_noise] * [fig [nc psrr_mc] rip_vdd_uv] / [fig [nc psrr_mc] rip_dm_uv])}]
-    puts [format "noise-9: common mode .ac %.2f dB, transient %.2f dB; differential (seed 1) .ac %.2f dB, transient %.2f dB" \
-        [fig $f psrr_held_cm_db] $cm [fig $m psrr_held_dm_db] $dm]
-    list [db_ok [fig $f psrr_held_cm_db] $cm $::TOL(psrr_db)] [db_ok [fig $m psrr_held_dm_db] $dm $::TOL(psrr_db)]
+    # the held transient is the amplify phase alone: its part of the
+    # differential figure (the row's diagnostic adds the reset's frozen ripple)
+    puts [format "noise-9: common mode .ac %.2f dB, transient %.2f dB; differential (seed 1, amplify phase) .ac %.2f dB, transient %.2f dB" \
+        [fig $f psrr_held_cm_db] $cm [fig $m psrr_held_dma_db] $dm]
+    list [db_ok [fig $f psrr_held_cm_db] $cm $::TOL(psrr_db)] [db_ok [fig $m psrr_held_dma_db] $dm $::TOL(psrr_db)]
 } -result {1 1}
 
 # Planted: two of the four Cs units removed on each side in a scratch copy

@@ -112,28 +112,36 @@ test signoff-7 {supply current of the sweep against an .op of the same point: wi
     set bad
 } -result {}
 
-test signoff-8 {gain of the sweep against .ac of the amplify phase: within 0.3 % where the two histories agree (the reset leaves no residue); a residue lowers the alternating gain and raises the steady one} -body {
+test signoff-8 {gain of the sweep against .ac of the amplify phase: where the two histories agree (the reset leaves no residue) their harmonic mean, the gain with the residue divided out, within 0.3 %; a residue lowers the alternating gain and raises the steady one} -body {
     kit_or_fail
-    bench::run -bench sc_gain_ac -dut $OTA -run $D/accheck -set [spec::plan_set sc_gain] -view sch
+    # the .ac at every point (a tenth of a second each): signoff-15 reads
+    # the start-up points there too
+    bench::run -bench sc_gain_ac -dut $OTA -run $D/accheck -set full -view sch
     set ac [by_point $D/accheck/figures.csv gain_ac]
     set ga [by_point $D/sc_gain/figures.csv gain_alt]
     set gs [by_point $D/sc_gain/figures.csv gain_steady]
-    # the points where the two histories agree within 0.2 %: there the
-    # time-domain gain of either is the small-signal one
+    # a residue e of the previous row: alternating G/(1+e), steady G/(1-e);
+    # where the two agree within 0.2 % (e under 0.1 %) their harmonic mean
+    # 2 ga gs / (ga + gs) is G, the small-signal gain of the amplify phase
     set n 0; set near 1
-    dict for {p g} $ac {
-        if {abs([dict get $ga $p] / [dict get $gs $p] - 1) > 0.002} continue
+    dict for {p a} $ga {
+        set g [dict get $ac $p]; set s [dict get $gs $p]
+        if {abs($a / $s - 1) > 0.002} continue
         incr n
-        foreach x [list [dict get $ga $p] [dict get $gs $p]] {
-            if {abs($x / $g - 1) > 0.003} { set near 0; puts "ac $p: $g, periodic $x" }
-        }
+        set hm [expr {2 * $a * $s / ($a + $s)}]
+        puts [format "%s: alternating %.5f, steady %.5f, harmonic mean %.5f, .ac %.5f (%+.3f %%)" $p $a $s $hm $g [expr {($hm / $g - 1) * 100}]]
+        if {abs($hm / $g - 1) > 0.003} { set near 0 }
     }
     # everywhere: the .ac gain is near Cs/Cf; a residue of the previous row
     # lowers the alternating history and raises the steady one
     set ok 1
     dict for {p g} $ac {
-        if {$g < 3.9 || $g > 4.0 || [dict get $ga $p] > 1.003 * $g || [dict get $gs $p] < 0.997 * $g} {
-            set ok 0; puts "ac $p: $g, alternating [dict get $ga $p], steady [dict get $gs $p]"
+        if {$g < 3.9 || $g > 4.0} { set ok 0; puts "ac $p: $g" }
+    }
+    dict for {p a} $ga {
+        set g [dict get $ac $p]
+        if {$a > 1.003 * $g || [dict get $gs $p] < 0.997 * $g} {
+            set ok 0; puts "ac $p: $g, alternating $a, steady [dict get $gs $p]"
         }
     }
     list [expr {$n >= 1}] $near $ok
@@ -184,14 +192,14 @@ test signoff-16 {start-up current at the end of the first reset against an .op o
     list [dict size $tr] $bad
 } -result {45 {}}
 
-test signoff-9 {Monte Carlo, 40 samples at the mc set, offset, current and differential PSRR: mismatch really on (samples differ)} -body {
+test signoff-9 {Monte Carlo, 40 samples at the short form's mc points, offset, current and differential PSRR: mismatch really on (samples differ)} -body {
     kit_or_fail
     set n [dict get [spec::plan mc_sc_gain] samples]
     set res [bench::plans @mc $D -form ci]
     plan_times $res
     set recs [lindex [dict get $res mc_sc_gain] 0]
     set out [list [llength $recs]]
-    foreach pt [spec::points mc] {
+    foreach pt [spec::points [spec::plan_set mc_sc_gain]] {
         lassign $pt c t v
         set offs {}; set cur {}; set ps {}
         foreach r $recs {
@@ -203,7 +211,7 @@ test signoff-9 {Monte Carlo, 40 samples at the mc set, offset, current and diffe
         lappend out [llength [lsort -unique -real $offs]] [llength [lsort -unique -real $cur]] [llength [lsort -unique -real $ps]]
     }
     set out
-} -result {160 40 40 40 40 40 40 40 40 40 40 40 40}
+} -result {120 40 40 40 40 40 40 40 40 40}
 
 test signoff-10 {seed 7 run alone gives the figures of seed 7 inside the loop, byte for byte} -body {
     kit_or_fail

@@ -116,10 +116,18 @@ One point runs, on the same mismatch draw:
   of another draw.
 
 The bench's measurement code is checked on a synthetic OTA of known gain,
-time constant and current (`tests/cases/ota_synth.spice`, `tests/bench.test`):
-settling within 1 % of tau ln 1000, the gain, the current, an inverted stage
-(200 % gain error), settling 1 % over and under its limit, a waveform that
-never settles.
+time constant, current and reset residue (`tests/cases/ota_synth.spice`,
+with ideal stand-ins for the switch and the MIM cap,
+`tests/cases/ota_synth_cells.spice`: a point in 1 s instead of 19;
+`tests/bench.test`): settling within 1 % of tau ln 1000, the gain, the
+current, an inverted stage (200 % gain error), settling 1 % over and under
+its limit, a waveform that never settles; a stage whose reset leaves the
+fraction e of the previous row, y(k) = g in(k) + e y(k-1), read as g/(1+e)
+alternating and g/(1-e) steady (g = 4, e = 0.05: 3.80952 and 4.21053 against
+3.809524 and 4.210526), the worse gating; rows that still differ by 1.01x
+the 0.01 % at the row limit read not converged and 100 %, 0.99x converge; the
+real OTA's gains against a run of twice the rows within 0.01 % at tt 27 C
+1.5 V (+4e-5, -3e-5) and sf -40 C 1.35 V (-2e-5, 0).
 
 ## The other benches
 
@@ -182,8 +190,9 @@ inductors.
 
 Corner sets live in `spec/spec.tcl`: `full` = the specification's 45 points (tt ss
 ff sf fs x -40/27/125 C x 1.35/1.5/1.65 V), `quick` = tt 27 C 1.5 V, ss -40 C
-1.35 V, sf -40 C 1.35 V, fs 125 C 1.65 V, `mc` = the same four points (sf -40 C
-1.35 V is where the differential PSRR is worst). A plan of `spec/spec.tcl`
+1.35 V, sf -40 C 1.35 V, fs 125 C 1.65 V, `mc` = the same four points (the
+offset is worst at ss -40 C 1.35 V, the current's mean + 3 sigma at fs 125 C
+1.65 V, the differential PSRR at tt 27 C 1.5 V). A plan of `spec/spec.tcl`
 names a bench, a view and a corner set (and a sample count for Monte Carlo);
 its figures live in `runs/<plan>/figures.csv`: `sc_gain`, `loopgain`,
 `noise`, `cmfb`, `swing`, `startup` (schematic, 45 points), `pex_<bench>`
@@ -192,8 +201,10 @@ may name a `ci` corner set: the short form CI runs (the specification: "the
 short form of every bench ... at tt and at least two extreme corners"). The
 running-state benches `sc_gain` and `noise` (30 to 45 s of ngspice a point:
 four periodic runs of 8 to 24 rows at reltol 1e-6) run the quick set there,
-which holds the worst point of every row they measure; the others still run
-the 45 points. `bench::plans ... -form ci`, `tcl/check.tcl -form ci`,
+which holds the worst point of every row they measure, and the Monte Carlo
+plan three of its four points (`mc_ci`: tt 27 C 1.5 V, ss -40 C 1.35 V,
+fs 125 C 1.65 V, where the differential PSRR, the offset and the current
+are worst; a sample costs about 8 s); the others still run the 45 points. `bench::plans ... -form ci`, `tcl/check.tcl -form ci`,
 `tcl/report.tcl RUNS -form ci` (tests/signoff.test); in that form a listed
 miss whose named point the form does not measure is held only to missing. `tcl/bench.tcl -plans` puts the ngspice of every plan
 it is given into one pool, as many at once as `nproc` says: one ngspice per
@@ -241,10 +252,11 @@ The check (`tcl/check.tcl`, rules in `tcl/spec.tcl`):
   `tests/spec_history.test` holds every committed version of `spec/spec.tcl`
   against it.
 
-Independent figures (`tests/signoff.test`): supply current against an `.op`
-of the same deck at all 45 points (within 3 %), gain against `.ac` of the
-amplify phase where the reset leaves no residue (within 0.3 %), and the .ac
-gain near Cs/Cf at every point.
+Independent figures (`tests/signoff.test`, at the points of the sweep):
+supply current against an `.op` of the same deck (within 3 %), both gains
+against `.ac` of the amplify phase where the two histories agree (the reset
+leaves no residue; within 0.3 %), the .ac gain near Cs/Cf at every point,
+the alternating gain never over it and the steady one never under it.
 
 ## Sign-off
 
@@ -297,7 +309,7 @@ changed, the figure it reached). Two attempts keep it in the way
 `make faults` (and `make test`) plants faults in scratch copies: a met2
 spacing cut in the layout script (both DRC decks), the net gpa opened in the
 layout (LVS), the reference diode XMB0 at a quarter width (LVS, and the
-current row at the quick set). `tests/drc.test` shows each DRC deck gates
+current row at tt 27 C 1.5 V). `tests/drc.test` shows each DRC deck gates
 alone (a missing nwell tap only Magic sees; either deck's count alone fails
 the step).
 

@@ -33,7 +33,7 @@ the row before at tt 27 C 1.5 V and 43 % at fs -40 C 1.35 V:
 gain errors of 25.8 % and 75.9 %. The same resistance,
 with the OTA open loop behind it in reset, sets the reset part of the noise
 (286 of 339 uVrms at tt 27 C 1.5 V, against
-191 uVrms of switch kT/C) and multiplies the offset: the
+158 uVrms of switch kT/C) and multiplies the offset: the
 OTA's offset current into the switch holds 6.5 x Vos on Cf.
 
 **Noise.** Of the OTA's white noise power at tt 27 C 1.5 V the level
