@@ -380,9 +380,14 @@ figure startup_i_min_ua {
 corners full  -cross {{tt ss ff sf fs} {-40 27 125} {1.35 1.5 1.65}}
 corners quick -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
 corners mc    -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
-# the Monte Carlo points of the short form CI runs: where each Monte Carlo
-# row is worst (offset ss -40 C, current fs 125 C, differential PSRR tt)
-corners mc_ci -points {{tt 27 1.5} {ss -40 1.35} {fs 125 1.65}}
+# the Monte Carlo points of the short form CI runs: where the current (fs
+# 125 C 1.65 V) and the differential PSRR (tt 27 C 1.5 V) are worst under
+# mismatch; the offset misses at both (its worst, ss -40 C 1.35 V, in make mc)
+corners mc_ci -points {{tt 27 1.5} {fs 125 1.65}}
+# the extracted running-state benches in the short form: tt and two extreme
+# corners (an extracted point of sc_gain costs 4 to 6 minutes of ngspice;
+# ss -40 C 1.35 V, whose runs take their 24 rows, the most)
+corners pex_ci -points {{tt 27 1.5} {sf -40 1.35} {fs 125 1.65}}
 
 # What a complete set of figures holds: every plan, each point of its
 # corner set, view and bench as named. samples 0 = the nominal circuit
@@ -390,14 +395,14 @@ corners mc_ci -points {{tt 27 1.5} {ss -40 1.35} {fs 125 1.65}}
 #   plan NAME {view V bench B set S samples N}
 # A plan's figures live in RUNS/<plan>/figures.csv (tcl/bench.tcl -plans).
 plan sc_gain      {view sch bench sc_gain  set full  ci quick samples 0}
-plan loopgain     {view sch bench loopgain set full  samples 0}
+plan loopgain     {view sch bench loopgain set full  ci quick samples 0}
 plan noise        {view sch bench noise    set full  ci quick samples 0}
-plan cmfb         {view sch bench cmfb     set full  samples 0}
-plan swing        {view sch bench swing    set full  samples 0}
+plan cmfb         {view sch bench cmfb     set full  ci quick samples 0}
+plan swing        {view sch bench swing    set full  ci quick samples 0}
 plan startup      {view sch bench startup  set full  samples 0}
-plan pex_sc_gain  {view pex bench sc_gain  set quick samples 0}
+plan pex_sc_gain  {view pex bench sc_gain  set quick ci pex_ci samples 0}
 plan pex_loopgain {view pex bench loopgain set quick samples 0}
-plan pex_noise    {view pex bench noise    set quick samples 0}
+plan pex_noise    {view pex bench noise    set quick ci pex_ci samples 0}
 plan pex_cmfb     {view pex bench cmfb     set quick samples 0}
 plan pex_swing    {view pex bench swing    set quick samples 0}
 plan pex_startup  {view pex bench startup  set quick samples 0}

@@ -65,14 +65,14 @@ proc plan_lines {res} {
     return $out
 }
 
-test signoff-5 {every bench on the extracted netlist at the quick set, in one pool: 4 points each} -body {
+test signoff-5 {every bench on the extracted netlist in the short form, in one pool: the quick set, sc_gain and noise at tt and two extreme corners (pex_ci)} -body {
     kit_or_fail
     set res [bench::plans @pex $D -form ci]
     plan_times $res
     list [plan_lines $res] [lindex [split [spec::slurp $D/pex_sc_gain/figures.csv] \n] 0]
-} -result {{pex_sc_gain 4 pex_loopgain 4 pex_noise 4 pex_cmfb 4 pex_swing 4 pex_startup 4} view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,psrr_100k_db,gain_alt,gain_steady,gain_converged,rows_alt,rows_zero,rows_steady,conv_alt_pct,conv_zero_pct,conv_steady_pct,settled,settle_residual_pct,vdd_applied_v,psrr_cm_db}
+} -result {{pex_sc_gain 3 pex_loopgain 4 pex_noise 3 pex_cmfb 4 pex_swing 4 pex_startup 4} view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,psrr_100k_db,gain_alt,gain_steady,gain_converged,rows_alt,rows_zero,rows_steady,conv_alt_pct,conv_zero_pct,conv_steady_pct,settled,settle_residual_pct,vdd_applied_v,psrr_cm_db}
 
-test signoff-6 {every bench on the schematic in the short form (sc_gain and noise at the quick set, the others at the 45 points): one ngspice per model corner and bench; CDS figures positive} -body {
+test signoff-6 {every bench on the schematic in the short form (the quick set; startup at the 45 points): one ngspice per model corner and bench; CDS figures positive} -body {
     kit_or_fail
     set res [bench::plans @sch $D -form ci]
     plan_times $res
@@ -84,7 +84,7 @@ test signoff-6 {every bench on the schematic in the short form (sc_gain and nois
         }
     }
     list [plan_lines $res] $njobs $neg
-} -result {{sc_gain 4 loopgain 45 noise 4 cmfb 45 swing 45 startup 45} 4 0}
+} -result {{sc_gain 4 loopgain 4 noise 4 cmfb 4 swing 4 startup 45} 4 0}
 
 # a bench deck with its control section replaced by an operating point
 # (tests/cases/CONTROL): the same circuit, the same sources' dc values
@@ -211,14 +211,14 @@ test signoff-9 {Monte Carlo, 40 samples at the short form's mc points, offset, c
         lappend out [llength [lsort -unique -real $offs]] [llength [lsort -unique -real $cur]] [llength [lsort -unique -real $ps]]
     }
     set out
-} -result {120 40 40 40 40 40 40 40 40 40}
+} -result {80 40 40 40 40 40 40}
 
 test signoff-10 {seed 7 run alone gives the figures of seed 7 inside the loop, byte for byte} -body {
     kit_or_fail
-    bench::run -dut $OTA -run $D/seed7 -set mc -view sch -seeds 7 -only ss
+    bench::run -dut $OTA -run $D/seed7 -set [spec::plan_set mc_sc_gain] -view sch -seeds 7 -only fs
     set alone [lindex [split [spec::slurp $D/seed7/figures.csv] \n] 1]
-    set loop [lsearch -inline -glob [split [spec::slurp $D/mc_sc_gain/figures.csv] \n] "sch,sc_gain,ss,-40,1.35,7,*"]
-    list [expr {$alone eq $loop}] [string match "sch,sc_gain,ss,-40,1.35,7,*" $alone]
+    set loop [lsearch -inline -glob [split [spec::slurp $D/mc_sc_gain/figures.csv] \n] "sch,sc_gain,fs,125,1.65,7,*"]
+    list [expr {$alone eq $loop}] [string match "sch,sc_gain,fs,125,1.65,7,*" $alone]
 } -result {1 1}
 
 # the list is true: every miss listed at a point that misses, its worst

@@ -88,7 +88,7 @@ test spec-5 {the quick and Monte Carlo sets; every bench at 45 points on the sch
     lappend out [lmap p [spec::plan_select @sch] {expr {[dict get [spec::plan $p] ci] eq "full" ? [continue] : "$p [dict get [spec::plan $p] ci]"}}]
     lappend out [lmap p [spec::plan_select @mc] {list [dict get [spec::plan $p] bench] [dict get [spec::plan $p] set] [dict get [spec::plan $p] ci]}]
     lappend out [spec::points mc_ci]
-} -result {{{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} 1 1 {{sc_gain quick} {noise quick}} {{sc_gain mc mc_ci}} {{tt 27 1.5} {ss -40 1.35} {fs 125 1.65}}}
+} -result {{{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}} 1 1 {{sc_gain quick} {loopgain quick} {noise quick} {cmfb quick} {swing quick}} {{sc_gain mc mc_ci}} {{tt 27 1.5} {fs 125 1.65}}}
 
 test spec-18 {every row of the table is measured by a bench that exists; every bench a plan names exists} -body {
     spec::load

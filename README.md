@@ -201,10 +201,14 @@ may name a `ci` corner set: the short form CI runs (the specification: "the
 short form of every bench ... at tt and at least two extreme corners"). The
 running-state benches `sc_gain` and `noise` (30 to 45 s of ngspice a point:
 four periodic runs of 8 to 24 rows at reltol 1e-6) run the quick set there,
-which holds the worst point of every row they measure, and the Monte Carlo
-plan three of its four points (`mc_ci`: tt 27 C 1.5 V, ss -40 C 1.35 V,
-fs 125 C 1.65 V, where the differential PSRR, the offset and the current
-are worst; a sample costs about 8 s); the others still run the 45 points. `bench::plans ... -form ci`, `tcl/check.tcl -form ci`,
+which holds the worst point of every row they measure; so do `loopgain`,
+`cmfb` and `swing` (no binding row of theirs), while `startup` (a gain-error
+row at every point) runs the 45. The extracted sc_gain and noise (4 to 6
+minutes of ngspice a point on the RC netlist) run tt and two extreme
+corners (`pex_ci`: tt 27 C 1.5 V, sf -40 C 1.35 V, fs 125 C 1.65 V), the
+Monte Carlo plan two of its four points (`mc_ci`: tt 27 C 1.5 V and fs
+125 C 1.65 V, where the differential PSRR and the current are worst under
+mismatch; the offset misses at both; a sample costs about 8 s). `bench::plans ... -form ci`, `tcl/check.tcl -form ci`,
 `tcl/report.tcl RUNS -form ci` (tests/signoff.test); in that form a listed
 miss whose named point the form does not measure is held only to missing. `tcl/bench.tcl -plans` puts the ngspice of every plan
 it is given into one pool, as many at once as `nproc` says: one ngspice per
