@@ -384,10 +384,10 @@ corners mc    -points {{tt 27 1.5} {ss -40 1.35} {sf -40 1.35} {fs 125 1.65}}
 # 125 C 1.65 V) and the differential PSRR (tt 27 C 1.5 V) are worst under
 # mismatch; the offset misses at both (its worst, ss -40 C 1.35 V, in make mc)
 corners mc_ci -points {{tt 27 1.5} {fs 125 1.65}}
-# the extracted running-state benches in the short form: tt and two extreme
-# corners (an extracted point of sc_gain costs 4 to 6 minutes of ngspice;
-# ss -40 C 1.35 V, whose runs take their 24 rows, the most)
-corners pex_ci -points {{tt 27 1.5} {sf -40 1.35} {fs 125 1.65}}
+# the extracted running-state benches in the short form: tt (an extracted
+# point of sc_gain costs 3 to 6 minutes of ngspice, of noise 2; the quick
+# set in make pex and make signoff)
+corners pex_ci -points {{tt 27 1.5}}
 
 # What a complete set of figures holds: every plan, each point of its
 # corner set, view and bench as named. samples 0 = the nominal circuit

@@ -65,12 +65,12 @@ proc plan_lines {res} {
     return $out
 }
 
-test signoff-5 {every bench on the extracted netlist in the short form, in one pool: the quick set, sc_gain and noise at tt and two extreme corners (pex_ci)} -body {
+test signoff-5 {every bench on the extracted netlist in the short form, in one pool: the quick set, sc_gain and noise at tt (pex_ci)} -body {
     kit_or_fail
     set res [bench::plans @pex $D -form ci]
     plan_times $res
     list [plan_lines $res] [lindex [split [spec::slurp $D/pex_sc_gain/figures.csv] \n] 0]
-} -result {{pex_sc_gain 3 pex_loopgain 4 pex_noise 3 pex_cmfb 4 pex_swing 4 pex_startup 4} view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,psrr_100k_db,gain_alt,gain_steady,gain_converged,rows_alt,rows_zero,rows_steady,conv_alt_pct,conv_zero_pct,conv_steady_pct,settled,settle_residual_pct,vdd_applied_v,psrr_cm_db}
+} -result {{pex_sc_gain 1 pex_loopgain 4 pex_noise 1 pex_cmfb 4 pex_swing 4 pex_startup 4} view,bench,corner,temp_c,vdd_v,seed,supply_current_ua,gain_error_pct,settle_0p1pct_ns,psrr_100k_db,gain_alt,gain_steady,gain_converged,rows_alt,rows_zero,rows_steady,conv_alt_pct,conv_zero_pct,conv_steady_pct,settled,settle_residual_pct,vdd_applied_v,psrr_cm_db}
 
 test signoff-6 {every bench on the schematic in the short form (the quick set; startup at the 45 points): one ngspice per model corner and bench; CDS figures positive} -body {
     kit_or_fail

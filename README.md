@@ -203,9 +203,9 @@ running-state benches `sc_gain` and `noise` (30 to 45 s of ngspice a point:
 four periodic runs of 8 to 24 rows at reltol 1e-6) run the quick set there,
 which holds the worst point of every row they measure; so do `loopgain`,
 `cmfb` and `swing` (no binding row of theirs), while `startup` (a gain-error
-row at every point) runs the 45. The extracted sc_gain and noise (4 to 6
-minutes of ngspice a point on the RC netlist) run tt and two extreme
-corners (`pex_ci`: tt 27 C 1.5 V, sf -40 C 1.35 V, fs 125 C 1.65 V), the
+row at every point) runs the 45. The extracted sc_gain and noise (3 to 6
+and 2 minutes of ngspice a point on the RC netlist) run tt 27 C 1.5 V
+(`pex_ci`; the quick set in `make pex` and `make signoff`), the
 Monte Carlo plan two of its four points (`mc_ci`: tt 27 C 1.5 V and fs
 125 C 1.65 V, where the differential PSRR and the current are worst under
 mismatch; the offset misses at both; a sample costs about 8 s). `bench::plans ... -form ci`, `tcl/check.tcl -form ci`,
