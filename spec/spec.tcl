@@ -90,7 +90,7 @@ figure offset_mv {
 }
 figure offset_draw_ppm {
     unit ppm bench sc_gain when mc
-    what "offset run against gain run of one Monte Carlo sample: relative difference of the mean supply current of the first reset, before any pixel step; 0 when both runs saw the same mismatch draw; tcl/bench.tcl refuses a sample past its tolerance"
+    what "the no-step run (the offset's) against the alternating run (the gain's) of one Monte Carlo sample: relative difference of the mean supply current of the first reset, before any pixel step; 0 when both runs saw the same mismatch draw; tcl/bench.tcl refuses a sample past its tolerance"
 }
 figure gain_alt {
     unit V/V bench sc_gain when each

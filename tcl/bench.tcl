@@ -229,8 +229,10 @@ proc bench::prepare {args} {
 # same draw reads 0 exactly (24 of 24: the first reset is the same
 # simulation bit for bit); the offset run on the next draw (the second
 # setseed left out) reads |34 000| to |150 000| ppm, rms 83 000 (that
-# current's sample-to-sample sigma is 7-12 %). 10 ppm is 3400x under the
-# smallest of those; a different draw lands inside it about once in 10^4.
+# current's sample-to-sample sigma is 7-12 %; the no-step run Z against the
+# alternating run A of today's deck, next draw, tt seed 1: 17 900 ppm). 10
+# ppm is 1800x under the smallest of those; a different draw lands inside
+# it about once in 10^4.
 namespace eval bench { variable draw_tol_ppm 10 }
 
 # The driver's checks of one reported point, in one place: reported at the
