@@ -10,8 +10,12 @@ set pat [expr {$argc ? [lindex $argv 0] : "*"}]
 set files [lsort [glob -directory $here $pat.test]]
 # the longest files first, so that the short ones fill in behind them
 set first {signoff.test devices.test hand.test}
-set files [concat [lmap f $files {expr {[file tail $f] in $first ? $f : [continue]}}] \
-                  [lmap f $files {expr {[file tail $f] in $first ? [continue] : $f}}]]
+set head {}
+foreach t $first {
+    set f [file join $here $t]
+    if {$f in $files} { lappend head $f }
+}
+set files [concat $head [lmap f $files {expr {[file tail $f] in $first ? [continue] : $f}}]]
 set passed 0; set failed 0; set skipped 0
 set live 0; set t_all [clock milliseconds]
 

@@ -322,59 +322,41 @@ the step).
 `make bench-speed` (a benchmark, not a test) times the 45-point CDS sweep
 with one ngspice per model corner against one per point on the same cores,
 and checks that both give the same figures file byte for byte; then every
-plan alone on the same cores. Measured here:
+plan alone on the same cores. Measured with the 4-row bench of before (a
+point of the running bench costs 30 to 45 s of ngspice, so the per-point
+split costs it little more: run it on 8 cores):
 
 | cores | per corner (5 ngspice) | per point (45 ngspice) | ratio |
 |---|---|---|---|
 | 8 | 15.0 s | 29.3 s | 1.95 |
 | 2 (`taskset -c 2,3`) | 36.1 s | 106.9 s | 2.96 |
 
-A model load takes about 3 s and a point's periodic transient about 1 s:
-one load per corner is what keeps the sweep short on 2 cores.
+The running-state benches measure the stage as it runs, and pay for it: a
+nominal point of `sc_gain` is four periodic transients of 8 to 24 rows at
+reltol 1e-6 (30 to 45 s of ngspice), of `noise` two transients and the
+held analyses (about 16 s), a Monte Carlo sample of `sc_gain` three
+transients of 8 rows at reltol 1e-4 (about 8 s), and the extracted OTA
+(RC) makes a point 5 times dearer. Seconds of ngspice per plan (the sum of
+its ngspice run times, which `bench::plans` and `tests/signoff.test` print),
+on a shared 8-core host:
 
-Each plan alone on 2 cores (`taskset -c 2,3`, schematic, 45 points unless
-said), and the test file that checks the bench (2 cores, from the clean
-clone's CI log):
+| plan | full form (`make sweep`, `make mc`, `make pex`) | short form (CI) |
+|---|---|---|
+| sc_gain | 1320 s (45 points) | 136 s (4) |
+| noise | 1102 s (45) | 81 s (4) |
+| mc_sc_gain | 1639 s (160 samples: 40 x 4 points) | 690 s (80: 40 x 2) |
+| pex_sc_gain | 1030 s (4) | about 200 s (1) |
+| pex_noise | 448 s (4) | about 110 s (1) |
+| loopgain, cmfb, swing | 45 points: 15, 62, 47 s of wall time on 2 cores | 24, 37, 31 s (4) |
+| startup | 45 points: 38 s of wall time on 2 cores | 80 s (45) |
 
-| bench | sweep | Monte Carlo, 40 x 4 points | its test file |
-|---|---|---|---|
-| sc_gain | 36.7 s | 145.0 s | bench.test 62.9 s |
-| loopgain | 15.3 s | - | loopgain.test 30.1 s |
-| noise | 15.1 s | - | noise.test 63.4 s |
-| psrr | 10.9 s | 22.2 s | psrr.test 54.4 s |
-| cmfb | 62.4 s | - | cmfb.test 30.2 s |
-| swing | 46.5 s | - | swing.test 15.7 s |
-| startup | 37.9 s | - | startup.test 58.1 s |
+`tests/all.tcl` runs as many test files at once as `nproc` (the longest
+first): a file that runs one ngspice at a time leaves the other core to the
+next file.
 
-The hand analysis (milestone 1): `make devices` 197 to 217 s on 8 cores
-(one ngspice per corner, about 3 min each); `make hand` 38 s when the sweep's
-figures are there; on 2 cores (`taskset -c 0,1`, clean clone's CI log)
-devices.test 173 s (it regenerates the sf corner), hand.test 111 s (it runs
-the sweep points the comparison reads), headroom.test 33 s.
+CI_TIMES_HERE
 
-Whole runs on a clean clone: `.ci/run` with the hand analysis's tests took
-22 min 51 s on 2 cores (`taskset -c 0,1`). Before them, `.ci/run` (every
-bench at 45 points, every bench on the extracted netlist at the quick set,
-40-sample Monte Carlo of offset and PSRR, and every test) took 13 min 36 s
-and, on a later run of the same suite, 17 min 21 s on 2 cores (`taskset -c 0,1`; signoff.test 8 to
-10.5 min of it: the machine's speed varies by about a quarter from run to
-run), and 7 min 28 s to 9 min 25 s on 8; `make signoff
-MC_N=40` 3 min 31 s on 8 cores, `make signoff` (500 samples) 8 min 14 s.
-
-With the specification's gates of issue 13 (the LVS terms, the driver's
-per-point checks, the single-item cases, the unmet list of deliverables),
-`.ci/run` on a clean clone took 48 min 29 s on 2 cores (`taskset -c 0,1`,
-212 passed). The host was slower that day: the commit before those tests
-took 44 min 26 s on the same cores the same day (163 passed), and test
-files that did not change ran 2 to 2.5 times their times above
-(cmfb.test 55 to 76 s over four runs against 30.2 s, loopgain.test 68 s
-against 30.1 s, signoff.test 1122 s against 8 to 10.5 min). The new tests
-cost about 4 minutes of it: bench.test 166 s against 154 s, psrr.test 175 s
-against 147 s, startup.test 84 s against 65 s, lvs.test 3 s, the rest
-under a second each. Test files that run one ngspice at a time leave the
-second core idle (74 min of CPU in 48.5 min on 2 cores).
-
-## Hand analysis (milestone 1)
+## Hand analysis (milestone 1)## Hand analysis (milestone 1)
 
 `make devices` characterises the kit's devices into `hand/device_table.tcl`
 (committed; regenerating gives the same file byte for byte): the lvt nfet
