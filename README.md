@@ -354,7 +354,22 @@ on a shared 8-core host:
 first): a file that runs one ngspice at a time leaves the other core to the
 next file.
 
-CI_TIMES_HERE
+Whole runs on a clean clone, `.ci/run` on 2 cores (`taskset -c 0,1`),
+236 tests: 45 min 8 s (87 min of CPU), green. Each file's wall time, two at
+once: signoff.test 2093 s (started only after hand.test there: `all.tcl`
+now starts it first), psrr.test 684 s, devices.test 552 s, hand.test 513 s,
+noise.test 448 s, bench.test 344 s, headroom.test 138 s, cmfb.test 130 s,
+loopgain.test 116 s, drc.test 101 s, startup.test 94 s, swing.test 93 s,
+the rest under 90 s. Inside signoff.test, seconds of ngspice (two at once,
+so about twice their CPU): mc_sc_gain 1571, pex_sc_gain 518, sc_gain 353,
+pex_noise 287, startup 221, pex_cmfb 203, pex_swing 115, noise 111, the
+others under 100. The 40 minutes CI is meant to take on 2 cores are not yet
+met: the Monte Carlo of the running stage (three periodic runs per sample)
+is the largest part; the next cuts are the Monte Carlo rows (8 rows are
+needed for the PSRR fit to hold 0.5 dB, 6 moved sf -40 C 1.35 V samples
+by 1.2 dB) and the test files' own runs of the running bench (psrr.test,
+hand.test's 40 offset samples). Before the running-state benches the same
+suite took 27 min on the CI host (1642 s).
 
 ## Hand analysis (milestone 1)## Hand analysis (milestone 1)
 
