@@ -355,9 +355,11 @@ first): a file that runs one ngspice at a time leaves the other core to the
 next file.
 
 Whole runs on a clean clone, `.ci/run` on 2 cores (`taskset -c 0,1`),
-236 tests: 45 min 8 s (87 min of CPU), green. Each file's wall time, two at
-once: signoff.test 2093 s (started only after hand.test there: `all.tcl`
-now starts it first), psrr.test 684 s, devices.test 552 s, hand.test 513 s,
+236 tests: 45 min 8 s (87 min of CPU), green; with signoff.test started
+first (`taskset -c 2,3`, the same tree) 44 min 39 s (86 min of CPU): the
+run is bound by its CPU, 86 min on 2 cores. Each file's wall time in the
+first run, two at once: signoff.test 2093 s (started only after hand.test
+there), psrr.test 684 s, devices.test 552 s, hand.test 513 s,
 noise.test 448 s, bench.test 344 s, headroom.test 138 s, cmfb.test 130 s,
 loopgain.test 116 s, drc.test 101 s, startup.test 94 s, swing.test 93 s,
 the rest under 90 s. Inside signoff.test, seconds of ngspice (two at once,
