@@ -307,4 +307,26 @@ test check-19 {the unmet list's worst of a dB row: 1.94 dB (25 % in ratio) off t
     set out
 } -result {-2.0 1 -1.9 0 1.9 0 2.0 1}
 
+# The short form (ci) measures fewer points: a listed miss whose named point
+# it did not measure is held only to missing there; the full form holds the
+# named point. Each side alone, on one row's verdict.
+test check-23 {short form: a listed row whose named point the form did not measure passes while it misses, fails once it is met; the full form fails the same verdict; a named point measured but met fails in both} -body {
+    set d [runfolder check_ci_form]
+    spit $d/unmet.tcl "unmet gain_error_pct -worst 50 -at {sch sf -40C 1.35V} -why {case}\n"
+    spec::load $SPEC $d/unmet.tcl
+    set elsewhere {sch tt 27C 1.5V}
+    set miss [dict create gain_error_pct [dict create status miss worst 45 at $elsewhere where $elsewhere n 1 misses 1 missat [list $elsewhere] pts [list $elsewhere]]]
+    set met [dict create gain_error_pct [dict create status met worst 0.5 at $elsewhere where $elsewhere n 1 misses 0 missat {} pts [list $elsewhere]]]
+    set named {sch sf -40C 1.35V}
+    set namedmet [dict create gain_error_pct [dict create status miss worst 45 at $elsewhere where $elsewhere n 2 misses 1 missat [list $elsewhere] pts [list $elsewhere $named]]]
+    set out {}
+    foreach f {ci full} {
+        spec::set_form $f
+        foreach v [list $miss $met $namedmet] { lappend out [llength [spec::gate $v]] }
+    }
+    spec::set_form full
+    spec::load
+    set out
+} -result {0 1 1 1 1 1}
+
 cleanupTests
